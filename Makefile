@@ -8,17 +8,27 @@ BENCH   ?= wake
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 WAKE    := build/signoff/illico_dac.sim.wake/spec/wake/tt/wake.txt
 
-.PHONY: all build wake sim test signoff check clean
+.PHONY: all build layout rules wake sim test signoff check clean
 
 all: build
 
 # ------------------------------------------------------------------- build --
 
-build: build/wake_seq
+build: build/wake_seq layout
 
 build/wake_seq: rtl/wake_seq.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# ------------------------------------------------------------------ layout --
+
+# The drawn buffer and its plot; the GDS stays under build/
+layout:
+	PYTHONPYCACHEPREFIX=build/pycache $(PYTHON) -m layout.buffer
+
+# LU.b and wide-metal spacing of the drawn buffer
+rules: layout
+	$(PYTHON) -m layout.rule_check build/gds/buffer.gds --top buffer
 
 # ------------------------------------------------------------------ design --
 
@@ -47,7 +57,7 @@ signoff: build
 	done
 	@echo; echo "== signoff/pending =="; cat signoff/pending
 
-check: build test signoff
+check: build test rules signoff
 
 clean:
 	rm -rf build

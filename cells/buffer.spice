@@ -35,12 +35,4 @@ xcz    zc   enb   avss avss sg13_hv_nmos w=1u   l=0.6u ng=1   $ defines the Mz-C
 xcg    zg   enb   avss avss sg13_hv_nmos w=1u   l=0.6u ng=1   $ holds Mz off
 xcp    pb   en    avdd avdd sg13_hv_pmos w=2u   l=0.5u ng=1   $ local pull-up at the wide output PMOS
 
-* ------------------------------------------------- estimated wire loads --
-* Until the buffer is drawn, about 0.1 fF/um of Metal1 to Metal3 route
-cwire_x     x     avss  30f    $ M4 drain to the 16 fingers of M5 and to Mz
-cwire_tail  tail  avss  15f
-cwire_out   out   avss  40f    $ M5 and MP drains to Cc and the pin
-cwire_zc    zc    avss  10f
-cwire_zg    zg    avss  10f
-
 .ends buffer

@@ -1,0 +1,347 @@
+# ----------------------------------------------------------------------------
+# buffer.py : layout of the buffer with replica and compensation
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+sys.path[:0] = [str(KLAYOUT / "python"), str(KLAYOUT / "python" / "pycell4klayout-api" / "source" / "python")]
+
+import klayout.db as db          # noqa: E402
+import sg13g2_pycell_lib         # noqa: E402,F401  registers library SG13_dev
+
+GDS = ROOT / "build" / "gds" / "buffer.gds"
+PLOT = ROOT / "doc" / "plots" / "buffer_layout.png"
+
+LAYERS = {
+    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "thickox": (44, 0), "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0),
+    "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
+    "topvia1": (125, 0), "topmetal1": (126, 0),
+}
+PIN = {"metal1": (8, 2), "metal2": (10, 2), "metal3": (30, 2)}
+TEXT = {"metal1": (8, 25), "metal2": (10, 25), "metal3": (30, 25)}
+
+TRACK_WIDTH = 0.30
+TRACK_PITCH = 0.80
+STUB_WIDTH = 0.20
+RISER_WIDTH = 0.30
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+# ============================================================================
+# Drawing primitives
+# ============================================================================
+
+class Canvas:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell(name)
+        self.tracks = []
+        self.risers = {}
+        self.landings = {}
+
+    def layer(self, name):
+        return self.layout.layer(*LAYERS[name])
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.top.shapes(self.layer(layer)).insert(
+            db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+    def pcell(self, name, params, x, y, flip=False):
+        cell = self.layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
+        trans = db.Trans(db.Trans.M0 if flip else db.Trans.R0, nm(x), nm(y))
+        self.top.insert(db.CellInstArray(cell.cell_index(), trans))
+        return cell, trans
+
+    def shapes_of(self, cell, trans, layer):
+        """Boxes of one layer of a placed PCell, in um, top-cell coordinates."""
+        found = []
+        for shape in cell.shapes(self.layout.layer(*LAYERS[layer])).each():
+            box = (trans * shape.bbox()).to_dtype(0.001)
+            found.append((box.left, box.bottom, box.right, box.top))
+        return sorted(found)
+
+    def label(self, name, layer, x1, y1, x2, y2):
+        self.top.shapes(self.layout.layer(*PIN[layer])).insert(db.Box(nm(x1), nm(y1), nm(x2), nm(y2)))
+        self.top.shapes(self.layout.layer(*TEXT[layer])).insert(
+            db.Text(name, db.Trans(nm((x1 + x2) / 2), nm((y1 + y2) / 2))))
+
+    # Vias
+    def via1(self, x, y):
+        self.box("via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.box("metal1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+        self.box("metal2", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+
+    def via2(self, x, y):
+        self.box("via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.box("metal2", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        self.box("metal3", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+
+    def via_array(self, cut, lower, upper, x1, y1, x2, y2, size=0.19, space=0.22, enclosure=0.1):
+        """Cuts of one via layer over a rectangle, with both metals around them.
+
+        At most 3 by 3, because larger arrays need a wider cut space.
+        """
+        self.box(lower, x1, y1, x2, y2)
+        self.box(upper, x1, y1, x2, y2)
+        pitch = size + space
+        columns = min(3, max(1, int((x2 - x1 - 2 * enclosure + space) // pitch)))
+        rows = min(3, max(1, int((y2 - y1 - 2 * enclosure + space) // pitch)))
+        x0 = (x1 + x2) / 2 - (columns * pitch - space) / 2
+        y0 = (y1 + y2) / 2 - (rows * pitch - space) / 2
+        for i in range(columns):
+            for j in range(rows):
+                self.box(cut, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
+
+    # Wiring on tracks
+    def track(self, net, y):
+        """A horizontal Metal2 track; its length follows what lands on it."""
+        entry = {"net": net, "y": y, "xs": []}
+        self.tracks.append(entry)
+        return entry
+
+    def drop(self, track, x, y_from):
+        """Metal1 stub from a terminal at (x, y_from) to a track, with its via."""
+        self.box("metal1", x - STUB_WIDTH / 2, y_from, x + STUB_WIDTH / 2, track["y"])
+        self.via1(x, track["y"])
+        track["xs"].append(x)
+
+    def riser(self, net, x):
+        self.risers[net] = x
+
+    def land(self, net, y):
+        """A riser also reaches y, where a via stack lands on it."""
+        self.landings[net] = y
+
+    def finish_wiring(self):
+        """Risers on Metal3 join every track of their net; then the tracks are drawn."""
+        for net, x in self.risers.items():
+            ys = [track["y"] for track in self.tracks if track["net"] == net]
+            if net in self.landings:
+                ys.append(self.landings[net])
+            if len(ys) < 2:
+                raise ValueError(f"riser of {net} joins {len(ys)} track")
+            for track in self.tracks:
+                if track["net"] == net:
+                    self.via2(x, track["y"])
+                    track["xs"].append(x)
+            self.box("metal3", x - RISER_WIDTH / 2, min(ys) - 0.15, x + RISER_WIDTH / 2, max(ys) + 0.15)
+        for track in self.tracks:
+            if not track["xs"]:
+                raise ValueError(f"track {track['net']} at y = {track['y']} carries nothing")
+            half = TRACK_WIDTH / 2
+            left, right = min(track["xs"]) - 0.15, max(track["xs"]) + 0.15
+            right = max(right, left + 1.0)
+            self.box("metal2", left, track["y"] - half, right, track["y"] + half)
+
+
+# ============================================================================
+# Devices
+# ============================================================================
+
+def mos(canvas, kind, w, l, ng, x, y, nets, sd_tracks, gate_track, flip=False, gate_offset=0.0):
+    """A MOS PCell with its source and drain strips dropped to tracks on one
+    side and its gates strapped and dropped to a track on the other.
+
+    nets holds one net per strip, left to right (S D S ... for fingers).
+    """
+    cell, trans = canvas.pcell(kind, {"w": f"{w}u", "l": f"{l}u", "ng": ng}, x, y, flip)
+    strips = canvas.shapes_of(cell, trans, "metal1")
+    gates = canvas.shapes_of(cell, trans, "gatpoly")
+    if len(strips) != len(nets):
+        raise ValueError(f"{kind} {w}/{l} x{ng}: {len(strips)} strips for {len(nets)} nets")
+    sign = -1 if flip else 1
+    active = max(canvas.shapes_of(cell, trans, "activ"), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+    bottom, top = (active[3], active[1]) if flip else (active[1], active[3])
+
+    for (x1, _, x2, _), net in zip(strips, nets):
+        canvas.drop(sd_tracks[net], (x1 + x2) / 2, bottom)
+
+    # Gate strap over the field, one contact per finger
+    left, right = gates[0][0], gates[-1][2]
+    canvas.box("gatpoly", left, top + sign * 0.10, right, top + sign * 0.62)
+    for x1, _, x2, _ in gates:
+        centre = (x1 + x2) / 2
+        canvas.box("cont", centre - 0.08, top + sign * 0.30, centre + 0.08, top + sign * 0.46)
+    canvas.box("metal1", left, top + sign * 0.26, right, top + sign * 0.50)
+    canvas.drop(gate_track, (left + right) / 2 + gate_offset, top + sign * 0.38)
+    return active
+
+
+def resistor(canvas, l, x, y, bottom_track, top_track, w=1.0):
+    """An rppd bar with its lower head dropped to one track and its upper to another."""
+    cell, trans = canvas.pcell("rppd", {"w": f"{w}u", "l": f"{l}u"}, x, y)
+    heads = canvas.shapes_of(cell, trans, "metal1")
+    lower, upper = heads[0], heads[-1]
+    centre = (lower[0] + lower[2]) / 2
+    canvas.drop(bottom_track, centre, lower[1])
+    canvas.drop(top_track, centre, upper[3])
+
+
+def ptap(canvas, x1, y1, x2, y2):
+    """Substrate tie strip; its Metal1 is AVSS."""
+    canvas.pcell("ptap1", {"w": f"{x2 - x1:.2f}u", "l": f"{y2 - y1:.2f}u"}, x1, y1)
+
+
+def ntap(canvas, x1, y1, x2, y2):
+    canvas.pcell("ntap1", {"w": f"{x2 - x1:.2f}u", "l": f"{y2 - y1:.2f}u"}, x1, y1)
+
+
+# ============================================================================
+# Buffer
+# ============================================================================
+
+def ring(canvas, x1, y1, x2, y2, width=0.78, gap=0.42):
+    """Substrate-tie ring; the corners are joined on Metal1."""
+    ptap(canvas, x1, y1, x2, y1 + width)
+    ptap(canvas, x1, y2 - width, x2, y2)
+    for x in (x1, x2 - width):
+        ptap(canvas, x, y1 + width + gap, x + width, y2 - width - gap)
+        canvas.box("metal1", x + 0.14, y1 + 0.2, x + width - 0.14, y2 - 0.2)
+
+
+def stack_to_metal3(canvas, x, y):
+    """A Metal5 pad down to the Metal3 riser at x: via4 array, Metal4, via3."""
+    canvas.via_array("via4", "metal5", "metal4", x - 1.0, y - 1.0, x + 1.0, y + 1.0)
+    for k in range(-1, 2):
+        canvas.box("via3", x - 0.095, y + k * 0.5 - 0.095, x + 0.095, y + k * 0.5 + 0.095)
+    canvas.box("metal3", x - RISER_WIDTH / 2, y - 0.8, x + RISER_WIDTH / 2, y + 0.8)
+
+
+def draw():
+    c = Canvas("buffer")
+    width, height = 126.0, 89.3
+    riser_x = {net: 53.0 + 0.9 * k for k, net in enumerate(
+        ["tail", "d2", "x", "s1", "s2", "zg", "xr", "avss", "pb", "avdd", "zc", "out"])}
+
+    # ------------------------------------------------------------ outer ring --
+    ring(c, 0.0, 0.0, width, height)
+    avss_outer = c.track("avss", 0.39)
+    c.drop(avss_outer, riser_x["avss"] + 1.5, 0.39)
+
+    # ------------------------------------------------------ input pair, band A --
+    # Two rows, ABBA over BAAB, a dummy at each row end; the lower row's gates
+    # face up and the upper row's down, onto shared gate tracks.
+    base = 6.5
+    lower = {net: c.track(net, base - 1.0 - 0.8 * k) for k, net in enumerate(["tail", "d2", "x", "s2", "s1"])}
+    gates = {net: c.track(net, base + 11.2 + 0.8 * k) for k, net in enumerate(["inp", "inn", "tail"])}
+    upper_base = base + 23.8
+    upper = {net: c.track(net, upper_base + 1.0 + 0.8 * k) for k, net in enumerate(["tail", "d2", "x", "s2", "s1"])}
+    pair = {"A": (["s1", "x"], "inp"), "B": (["s2", "d2"], "inn"), "D": (["tail", "tail"], "tail")}
+    for row, order, flip, tracks, offset in (
+            (base, "DABBAD", False, lower, -0.3),
+            (upper_base, "DBAABD", True, upper, 0.3)):
+        for k, name in enumerate(order):
+            nets, gate = pair[name]
+            mos(c, "pmosHV", 10, 1, 1, 5.6 + 2.6 * k, row, nets, tracks, gates[gate], flip, offset)
+    for x in (3.0, 21.3):
+        ntap(c, x, base + 0.5, x + 1.0, upper_base - 0.5)
+        c.drop(lower["tail"], x + 0.5, base + 0.66)
+    c.box("nwell", 2.4, base - 0.9, 22.9, upper_base + 0.9)
+
+    # Degeneration, each resistor as two halves in series, ABBA
+    middle = {net: c.track(net, base + 7.3 + 0.8 * k) for k, net in enumerate(["mid1", "mid2"])}
+    for k, (bottom, top) in enumerate((("tail", "mid1"), ("tail", "mid2"), ("s2", "mid2"), ("s1", "mid1"))):
+        resistor(c, 6, 25.0 + 2.4 * k, base, lower[bottom], middle[top])
+
+    # ------------------------------------------------------- NMOS, band B --
+    ring(c, 1.6, 35.5, 37.0, 69.2)
+    avss_inner = c.track("avss", 35.89)
+    c.drop(avss_inner, 36.0, 35.89)
+
+    low_base = 41.7
+    low = {net: c.track(net, low_base - 1.0 - 0.8 * k) for k, net in enumerate(["avss", "d2", "x", "zc", "zg", "xr"])}
+    middle_gates = {net: c.track(net, low_base + 9.2 + 0.8 * k) for k, net in enumerate(["d2", "zg", "enb", "x", "xr"])}
+    high_base = low_base + 23.4
+    high = {net: c.track(net, high_base + 1.0 + 0.8 * k) for k, net in enumerate(["out", "avss", "xr"])}
+
+    # Mirror interdigitated ABBA
+    for k, drain in enumerate(("d2", "x", "x", "d2")):
+        mos(c, "nmosHV", 7, 3, 1, 4.0 + 4.6 * k, low_base, ["avss", drain], low, middle_gates["d2"])
+
+    # Clamps, then the replica's Mr1 with Mz beside it in the same orientation
+    for k, drain in enumerate(("x", "zc", "zg")):
+        mos(c, "nmosHV", 1, 0.6, 1, 22.4 + 2.4 * k, low_base, [drain, "avss"], low, middle_gates["enb"])
+    mos(c, "nmosHV", 2, 1, 1, 30.0, low_base, ["xr", "zg"], low, middle_gates["zg"])
+    mos(c, "nmosHV", 8, 1, 1, 32.4, low_base, ["x", "zc"], low, middle_gates["zg"])
+
+    # Second stage with Mr2 beside it
+    mos(c, "nmosHV", 32, 1, 4, 4.0, high_base, ["avss", "xr"] * 2 + ["avss"], high, middle_gates["xr"], flip=True)
+    mos(c, "nmosHV", 160, 1, 16, 11.0, high_base, ["avss", "out"] * 8 + ["avss"], high, middle_gates["x"], flip=True)
+    c.box("thickox", 3.3, low_base - 0.7, 35.0, high_base + 0.7)
+
+    # ---------------------------------------------------- AVDD PMOS, band C --
+    top_base = 73.8
+    sources = {net: c.track(net, top_base - 1.0 - 0.8 * k) for k, net in enumerate(["avdd", "out", "tail", "zg", "pb"])}
+    top_gates = {net: c.track(net, top_base + 10.2 + 0.8 * k) for k, net in enumerate(["pb", "en"])}
+    mos(c, "pmosHV", 216, 1, 24, 4.0, top_base, ["avdd", "out"] * 12 + ["avdd"], sources, top_gates["pb"])
+    mos(c, "pmosHV", 36, 1, 4, 39.0, top_base, ["avdd", "tail"] * 2 + ["avdd"], sources, top_gates["pb"])
+    # replica source
+    mos(c, "pmosHV", 18, 1, 2, 45.6, top_base, ["avdd", "zg", "avdd"], sources, top_gates["pb"])
+    mos(c, "pmosHV", 2, 0.5, 1, 49.6, top_base, ["avdd", "pb"], sources, top_gates["en"])
+    ntap(c, 4.0, 85.8, 51.0, 86.8)
+    avdd_tie = c.track("avdd", 86.3)
+    c.drop(avdd_tie, 50.0, 86.3)
+    c.box("nwell", 2.4, top_base - 0.9, 52.0, 87.6)
+    c.box("thickox", 2.4, top_base - 0.9, 52.0, 87.6)
+
+    # -------------------------------------------------------- compensation --
+    # Top plate (zc) faces the Mz side, bottom plate on VOUT
+    c.pcell("cmim", {"w": "58u", "l": "58u"}, 66.0, 15.0)
+    zc_y, out_y = 60.0, 50.0
+    zc_x, out_x = riser_x["zc"], riser_x["out"]
+    stack_to_metal3(c, zc_x, zc_y)
+    c.box("topmetal1", zc_x - 1.5, zc_y - 1.0, 66.5, zc_y + 1.0)
+    for x in (zc_x - 0.63, zc_x + 0.21):
+        c.box("topvia1", x, zc_y - 0.21, x + 0.42, zc_y + 0.21)
+    stack_to_metal3(c, out_x, out_y)
+    c.box("metal5", out_x, out_y - 1.0, 66.0, out_y + 1.0)
+    c.land("zc", zc_y)
+    c.land("out", out_y)
+
+    # -------------------------------------------------------------- wiring --
+    for net, x in riser_x.items():
+        c.riser(net, x)
+    c.finish_wiring()
+
+    # Ports
+    for net, track in (("inp", gates["inp"]), ("inn", gates["inn"]), ("out", high["out"]),
+                       ("pb", top_gates["pb"]), ("en", top_gates["en"]), ("enb", middle_gates["enb"]),
+                       ("avdd", sources["avdd"]), ("avss", avss_outer)):
+        x = min(track["xs"])
+        c.label(net, "metal2", x - 0.15, track["y"] - 0.15, x + 0.15, track["y"] + 0.15)
+    return c
+
+
+def plot(gds, png):
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(str(gds))
+    view.load_layer_props(str(KLAYOUT / "tech" / "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(png), 900, 640)
+
+
+def main():
+    canvas = draw()
+    GDS.parent.mkdir(parents=True, exist_ok=True)
+    canvas.layout.write(str(GDS))
+    print(f"wrote {GDS.relative_to(ROOT)}")
+    PLOT.parent.mkdir(parents=True, exist_ok=True)
+    plot(GDS, PLOT)
+    print(f"wrote {PLOT.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()
