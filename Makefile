@@ -8,7 +8,11 @@ BENCH   ?= wake
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 WAKE    := build/signoff/illico_dac.sim.wake/spec/wake/tt/wake.txt
 
-.PHONY: all build layout rules wake sim test signoff check clean
+CROSSINGS        := crossings/illico_dac.toml
+CROSSING_CORNERS := slow_3v6 fast_3v0 ss_hot ff_cold sf_cold fs_cold ss_bcs ff_wcs
+CROSSING_BENCHES := function wake linearity loop
+
+.PHONY: all build layout rules wake sim crossings test signoff check clean
 
 all: build
 
@@ -35,11 +39,26 @@ rules: layout
 # Main job: the wake at typical through the sequencer, with its plot
 wake: build
 	signoff sim signoff/illico_dac.toml wake --corner tt
-	$(PYTHON) -m measure.plot_wake $(WAKE) doc/plots/wake_tt.png "Wake at tt (schematic, code 128)"
+	$(PYTHON) -m measure.plot_wake $(WAKE) doc/plots/wake_tt.png "Wake at tt (extracted buffer, code 128)"
 
 # One bench at one corner, e.g. make sim BENCH=loop CORNER=slow
 sim: build
 	signoff sim signoff/illico_dac.toml $(BENCH) --corner $(CORNER)
+
+# --------------------------------------------------------------- crossings --
+
+# Each block's shortest bench at every crossing corner, outside CI, three
+# runs at a time. A run that fails is left for the table, whose script then
+# exits non-zero.
+crossings: build
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	    echo $$corner $$bench; \
+	done; done | xargs -P 3 -L 1 sh -c \
+	    'signoff sim $(CROSSINGS) $$1 --corner $$0 -j 1 --out build/crossings/$$0.$$1 \
+	        > build/crossings/$$0.$$1.log 2>&1; echo $$? > build/crossings/$$0.$$1.rc'
+	$(PYTHON) -m measure.crossings build/crossings
 
 # ------------------------------------------------------------------- tests --
 
