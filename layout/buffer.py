@@ -161,19 +161,19 @@ def mos(canvas, kind, w, l, ng, x, y, nets, sd_tracks, gate_track, flip=False, g
         raise ValueError(f"{kind} {w}/{l} x{ng}: {len(strips)} strips for {len(nets)} nets")
     sign = -1 if flip else 1
     active = max(canvas.shapes_of(cell, trans, "activ"), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
-    bottom, top = (active[3], active[1]) if flip else (active[1], active[3])
+    strip_end, gate_end = (active[3], active[1]) if flip else (active[1], active[3])
 
     for (x1, _, x2, _), net in zip(strips, nets):
-        canvas.drop(sd_tracks[net], (x1 + x2) / 2, bottom)
+        canvas.drop(sd_tracks[net], (x1 + x2) / 2, strip_end)
 
     # Gate strap over the field, one contact per finger
     left, right = gates[0][0], gates[-1][2]
-    canvas.box("gatpoly", left, top + sign * 0.10, right, top + sign * 0.62)
+    canvas.box("gatpoly", left, gate_end + sign * 0.10, right, gate_end + sign * 0.62)
     for x1, _, x2, _ in gates:
         centre = (x1 + x2) / 2
-        canvas.box("cont", centre - 0.08, top + sign * 0.30, centre + 0.08, top + sign * 0.46)
-    canvas.box("metal1", left, top + sign * 0.26, right, top + sign * 0.50)
-    canvas.drop(gate_track, (left + right) / 2 + gate_offset, top + sign * 0.38)
+        canvas.box("cont", centre - 0.08, gate_end + sign * 0.30, centre + 0.08, gate_end + sign * 0.46)
+    canvas.box("metal1", left, gate_end + sign * 0.26, right, gate_end + sign * 0.50)
+    canvas.drop(gate_track, (left + right) / 2 + gate_offset, gate_end + sign * 0.38)
     return active
 
 
@@ -232,10 +232,10 @@ def draw():
     # Two rows, ABBA over BAAB, a dummy at each row end; the lower row's gates
     # face up and the upper row's down, onto shared gate tracks.
     base = 6.5
-    lower = {net: c.track(net, base - 1.0 - 0.8 * k) for k, net in enumerate(["tail", "d2", "x", "s2", "s1"])}
-    gates = {net: c.track(net, base + 11.2 + 0.8 * k) for k, net in enumerate(["inp", "inn", "tail"])}
+    lower = {net: c.track(net, base - 1.0 - TRACK_PITCH * k) for k, net in enumerate(["tail", "d2", "x", "s2", "s1"])}
+    gates = {net: c.track(net, base + 11.2 + TRACK_PITCH * k) for k, net in enumerate(["inp", "inn", "tail"])}
     upper_base = base + 23.8
-    upper = {net: c.track(net, upper_base + 1.0 + 0.8 * k) for k, net in enumerate(["tail", "d2", "x", "s2", "s1"])}
+    upper = {net: c.track(net, upper_base + 1.0 + TRACK_PITCH * k) for k, net in enumerate(["tail", "d2", "x", "s2", "s1"])}
     pair = {"A": (["s1", "x"], "inp"), "B": (["s2", "d2"], "inn"), "D": (["tail", "tail"], "tail")}
     for row, order, flip, tracks, offset in (
             (base, "DABBAD", False, lower, -0.3),
@@ -249,7 +249,7 @@ def draw():
     c.box("nwell", 2.4, base - 0.9, 22.9, upper_base + 0.9)
 
     # Degeneration, each resistor as two halves in series, ABBA
-    middle = {net: c.track(net, base + 7.3 + 0.8 * k) for k, net in enumerate(["mid1", "mid2"])}
+    middle = {net: c.track(net, base + 7.3 + TRACK_PITCH * k) for k, net in enumerate(["mid1", "mid2"])}
     for k, (bottom, top) in enumerate((("tail", "mid1"), ("tail", "mid2"), ("s2", "mid2"), ("s1", "mid1"))):
         resistor(c, 6, 25.0 + 2.4 * k, base, lower[bottom], middle[top])
 
@@ -259,10 +259,10 @@ def draw():
     c.drop(avss_inner, 36.0, 35.89)
 
     low_base = 41.7
-    low = {net: c.track(net, low_base - 1.0 - 0.8 * k) for k, net in enumerate(["avss", "d2", "x", "zc", "zg", "xr"])}
-    middle_gates = {net: c.track(net, low_base + 9.2 + 0.8 * k) for k, net in enumerate(["d2", "zg", "enb", "x", "xr"])}
+    low = {net: c.track(net, low_base - 1.0 - TRACK_PITCH * k) for k, net in enumerate(["avss", "d2", "x", "zc", "zg", "xr"])}
+    middle_gates = {net: c.track(net, low_base + 9.2 + TRACK_PITCH * k) for k, net in enumerate(["d2", "zg", "enb", "x", "xr"])}
     high_base = low_base + 23.4
-    high = {net: c.track(net, high_base + 1.0 + 0.8 * k) for k, net in enumerate(["out", "avss", "xr"])}
+    high = {net: c.track(net, high_base + 1.0 + TRACK_PITCH * k) for k, net in enumerate(["out", "avss", "xr"])}
 
     # Mirror interdigitated ABBA
     for k, drain in enumerate(("d2", "x", "x", "d2")):
@@ -281,8 +281,8 @@ def draw():
 
     # ---------------------------------------------------- AVDD PMOS, band C --
     top_base = 73.8
-    sources = {net: c.track(net, top_base - 1.0 - 0.8 * k) for k, net in enumerate(["avdd", "out", "tail", "zg", "pb"])}
-    top_gates = {net: c.track(net, top_base + 10.2 + 0.8 * k) for k, net in enumerate(["pb", "en"])}
+    sources = {net: c.track(net, top_base - 1.0 - TRACK_PITCH * k) for k, net in enumerate(["avdd", "out", "tail", "zg", "pb"])}
+    top_gates = {net: c.track(net, top_base + 10.2 + TRACK_PITCH * k) for k, net in enumerate(["pb", "en"])}
     mos(c, "pmosHV", 216, 1, 24, 4.0, top_base, ["avdd", "out"] * 12 + ["avdd"], sources, top_gates["pb"])
     mos(c, "pmosHV", 36, 1, 4, 39.0, top_base, ["avdd", "tail"] * 2 + ["avdd"], sources, top_gates["pb"])
     # replica source
