@@ -59,24 +59,91 @@ benches named.
   source now loses its current within about 0.3 V of AVDD, as a PMOS
   current source does, and the supply bench reads the real gate voltages.
 
-2.3 Linearity sweep dominated by gmin stepping
-  In a 256-code DC sweep in binary order, nearly every point needed dynamic
-  gmin stepping, with singular matrices at the ladder's nodes (3.5 minutes
-  a sample), and some samples fell back on ngspice's transient operating
-  point. The deck now sets a 1 TOhm shunt on every node (3.6 pA at most
-  against ladder currents of microamperes) and the KLU solver, and steps
-  the codes in Gray order, so that each step flips one level shifter. A
-  sample takes 50 s to 2 minutes. A transient sweep with a bench counter
-  was tried and took 4.5 minutes a sample. The fix is partial: in
-  ``signoff run``, 13 of the 60 samples (9 at slow, 4 at tt) still reach
-  one or more codes through ngspice's transient fallback after a singular
-  matrix at a leg switch node, and signoff notes it. None of these
-  transfers shows an outlier, since the largest DNL over all 60 samples is
-  0.196 LSB.
+2.3 Linearity sweep reaching codes through ngspice's fallbacks
+  The 256-code DC sweep steps in Gray order, so each step flips one level
+  shifter from the previous operating point. At the nominal DVDD a shifter
+  has hysteresis, and Newton's method does not cross its fold. A flip
+  under the full reference span also moves the ladder and the buffer within
+  one solution, which fails as well. About half of the steps failed, and
+  each failure restarted its code from ngspice's initial guesses with gmin
+  stepping. At some samples that failed too and ended in the transient
+  operating point, which can leave a shifter unsettled. In the first
+  ``signoff run`` 13 of the 60 samples (9 at slow, 4 at tt) did so. On the
+  schematic buffer 9 of 20 slow samples fell back, at 67 s a sample.
 
-2.4 Planted fault fixed_nulling_gate is not caught
-  With Mz's gate held at its settled value the phase margin at 20% bias
-  and code 0 falls by about 17 to 21 degrees but stays above 70 degrees,
-  and the wake time does not change. Section 3 of the design notes gives
-  the figures and the reason. The fault stays in the faults check and is
-  listed in ``signoff/pending``.
+  The attempts were timed on the extracted buffer at slow, sample 20, each
+  beside one other ngspice process. The table gives the codes that needed
+  gmin stepping and those that needed the transient operating point.
+
+  ==========================================  =====  ====  =========
+  Deck                                        Time   gmin  Transient
+  ==========================================  =====  ====  =========
+  Gray order, one code a step (before)        110 s  116   4
+  itl1 and itl2 at 500                        225 s  112   0
+  Sparse solver in place of KLU               79 s   110   1
+  rshunt of 1 GOhm                            36 s   55    0
+  Sweep from 255 down to 0                    90 s   117   1
+  Four smooth sub-steps a code                77 s   87    1
+  Eight smooth sub-steps a code               87 s   110   0
+  DVDD raised between codes                   122 s  62    0
+  References at mid-scale between codes       15 s   1     0
+  Both (the present deck)                     12 s   1     0
+  ==========================================  =====  ====  =========
+
+  The 1 GOhm shunt changes the figures by up to 1 nA a node, and it was
+  not kept. Smooth sub-steps never removed the gmin stepping.
+
+  The deck now sweeps the index in quarter steps. At n + 0.25 DVDD is
+  raised by 1.4 V, which removes the hysteresis (it is gone from about
+  1.8 V at slow), and VREFH and VREFL meet at mid-scale. The next code is
+  applied at n + 0.5, and both are back at their levels at n + 1, the only
+  points that are reported. The phase is a step function of the index,
+  because with a ramp Newton's first iterate overshot DVDD and the
+  references and the flip failed. The first code is still an operating
+  point from ngspice's initial guesses, found by gmin stepping. itl1 and
+  itl2 are set to 500 for it, because without them 2 of 20 slow samples
+  fell back there. The post script checks that every level-shifter output
+  lies within 5% of AVDD of its rail at every code (shifter_off_rail).
+
+  With ``signoff sim signoff/illico_dac.toml linearity --corner C
+  --samples 20 -j 2`` at slow, tt and fast, no sample uses a fallback after
+  the first code, and shifter_off_rail is 0 in every sample. 20 samples
+  take 2.2 to 3.1 minutes on two cores, or about 10 s a sample. The former
+  deck, run on the same 40 slow and tt samples, took 60 s and 118 s a
+  sample and fell back in 3 and 9 of them. The two transfers agree within
+  13 uV at every code but one. At slow sample 19, code 222, the former
+  deck's point was 137 uV away from a solution at reltol 1e-7, and the
+  present deck meets that solution within 0.2 uV.
+
+2.4 Planted fault fixed_nulling_gate caught at one corner only
+  With Mz's gate held at AVDD / 2 (its settled value at tt) the phase
+  margin at 20% bias and code 0 stays at 72 degrees at tt and 68 degrees at
+  fast, and falls to 1.1 degrees at slow on the extracted buffer (2.1
+  degrees on the first schematic), where Mz needs 1.80 V on its gate. The
+  fault is caught by phase_margin_low_bias at slow. Section 3 of the design
+  notes gives the figures and the reason why the other corners hold.
+
+2.5 Fault check text found without the fault
+  signoff's faults check refused the layout fault's first entry, because
+  the own rule check prints ``LU.b`` on a clean layout too (its figure
+  line). The entry now expects ``LU.b violation``, which only a failing
+  point prints.
+
+3 Layout
+========
+
+3.1 First DRC run of the buffer
+  The kit's deck found three rules broken. NW.e1: the AVDD well enclosed
+  its tie by 0.60 um, where 0.62 um is needed inside ThickGateOx, so the
+  well was extended. M2.d: the en track carried one via and had 0.09 um^2
+  of Metal2, under the 0.144 um^2 minimum, so every track is now at least
+  1 um long. V4.b1: the via4 arrays under Cc's plates were 4 by 4, which
+  needs a wider cut space, so arrays are held to 3 by 3.
+
+3.2 Cc's landings off their risers in the fault copy
+  The Metal3 risers were placed by their order in a list. The nulling-gate
+  fault removes the replica's net xr and its riser, which moved the zc and
+  out risers by 0.9 um and left Cc's via stacks beside them. LVS on the
+  patched copy found Cc's bottom plate unconnected, and DRC found via3
+  without its Metal4 end cap (M4.c1). Each stack is now drawn around its
+  riser's position, and the patched copy passes DRC and LVS.

@@ -3,10 +3,11 @@ Illico-DAC design notes
 =======================
 
 These notes hold the figures that the design review asked to be kept with
-the design. Every figure is from the schematic with estimated wire loads,
-simulated by the run named beside it. ``signoff run`` means the whole
-sign-off run of ``signoff/illico_dac.toml``; ``signoff sim`` runs are
-single benches.
+the design, each simulated by the run named beside it. ``signoff run`` means
+the whole sign-off run of ``signoff/illico_dac.toml``, in which the buffer
+is its extracted layout and the other blocks are schematics. ``signoff
+sim`` runs are single benches, on the same netlists unless marked
+``--schematic``.
 
 1 Power-down leakage
 ====================
@@ -117,19 +118,30 @@ sweep it moves codes 127 and 129 by about 42 LSB, and in ``signoff run`` the
 function_typical row counts 5 failures at tt.
 
 ``fixed_nulling_gate`` ties Mz's gate to a divider at AVDD / 2, which is
-the settled gate voltage at tt (1.63 V). ``signoff run`` catches it on the
-phase_margin_low_bias row at the slow corner, where the margin falls to
-2.1 degrees, because the slow corner needs 1.80 V on the gate and Mz is
-nearly off at 1.5 V. At tt the margin at 20% bias stays at 72 degrees.
-In a scratch block bench of the buffer, not kept in the project, a gate
-held at each corner's own settled value by an ideal source gave 71 to 75
-degrees at 20% bias, against 87 to 95 degrees with the replica, and no
-change in the wake time. The
-replica's tracking therefore shows on these benches across process and
-temperature, but not yet during the bias ramp of the wake. The reason is
-that the second stage runs near weak inversion (160/1 um), which puts the
-output pole well above the loop's unity-gain frequency, so the nulling
-zero adds only 5 to 10 degrees at full bias.
+the settled gate voltage at tt (1.63 V). The patch makes the slip in the
+schematic and in the layout alike (two rppd bars in place of the replica
+stack), and the faulted layout passes DRC and LVS. On the extracted buffer
+(``signoff sim signoff/illico_dac.toml loop`` on the patched copy) the margin
+at 20% bias and code 0 is 71.9 degrees at tt, 1.1 degrees at slow and 67.8
+degrees at fast, so phase_margin_low_bias catches it at slow. The slow
+corner needs 1.80 V on the gate, and Mz is nearly off at 1.5 V. On the first
+schematic the slow figure was 2.1 degrees. In a scratch block bench of the
+buffer, not kept in the project, a gate held at each corner's own settled
+value by an ideal source gave 71 to 75 degrees at 20% bias, against 87 to 95
+degrees with the replica, and no change in the wake time. The replica's
+tracking therefore shows on these benches across process and temperature,
+but not yet during the bias ramp of the wake. The reason is that the second
+stage runs near weak inversion (160/1 um), which puts the output pole well
+above the loop's unity-gain frequency, so the nulling zero adds only 5 to 10
+degrees at full bias.
+
+``layout_far_substrate_tie`` leaves out the tie ring of the NMOS region.
+The second stage's far end is then 32.6 um from the outer ring
+(``tests/test_layout.py``), and the own LU.b check fails. The kit's deck
+(``signoff run signoff/buffer.toml --only drc`` on the patched copy) flags
+LU.b on five small N+ shapes (the three clamps, Mr1 and Mz), which have no
+tie at all within 20 um, but not on the second stage, whose near end lies
+within reach of the outer ring.
 
 4 Gate voltages
 ===============
@@ -140,3 +152,198 @@ corner (3.6 V, ``signoff run``) they are 3.61 V (the boost release device
 in the bias block) and 3.64 V (the replica's PMOS source), 9% and 10% above
 the rating. Every device that sees the full supply across its gate has at
 least the rated length (0.6 um NMOS, 0.5 um PMOS).
+
+5 Layout of the buffer
+======================
+
+``layout/buffer.py`` draws every device of ``cells/buffer.spice`` with the
+kit's PCells and writes ``build/gds/buffer.gds`` (126 by 89.3 um). The block
+has three bands beside Cc.
+
+- The input pair sits in an n-well of its own tied to the tail node, as two
+  rows of 10 um fingers in common centroid (ABBA over BAAB) with a dummy at
+  each row end. The degeneration resistors are split into two series halves
+  each and placed ABBA beside the well.
+- The NMOS region holds the mirror (ABBA), the clamps, Mr1 with Mz beside it
+  in the same orientation, and the second stage with Mr2 beside it, inside
+  a ring of substrate ties.
+- The AVDD n-well holds the output PMOS, the tail source, the replica
+  source and the PMOS clamp, with a tie along its top.
+
+Cc (58 by 58 um cap_cmim) has its top plate (TopMetal1) on zc and its bottom
+plate (Metal5) on VOUT. Each device's source and drain strips drop on Metal1
+to Metal2 tracks, gates are strapped in poly, and Metal3 risers join the
+tracks of each net. A second ring of ties surrounds the whole block.
+
+The kit's DRC finds no violation and LVS matches all 18 devices and 8 ports
+(``signoff run signoff/buffer.toml``). The capacitance-only extraction adds
+345.6 fF of wiring. The table below compares the loop and wake figures of
+the schematic (``--schematic``, no wire loads) with those of the extracted
+buffer, from ``signoff sim signoff/illico_dac.toml loop`` and ``wake`` at
+each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Schematic
+     - Extracted
+   * - Phase margin, code 255 (deg)
+     - tt / slow / fast
+     - 79.01 / 82.34 / 75.73
+     - 79.05 / 82.54 / 75.63
+   * - Phase margin, 20% bias, code 0 (deg)
+     - tt / slow / fast
+     - 90.29 / 95.32 / 86.62
+     - 90.92 / 96.38 / 86.95
+   * - Wake to 0.5 LSB (us)
+     - tt / slow / fast
+     - 1.414 / 1.406 / 1.428
+     - 1.416 / 1.410 / 1.428
+
+The buffer alone as a follower (``signoff/buffer.toml``, input through 25
+kOhm, 50 kOhm parallel with 20 pF) has its lowest margin at VIN = 1.7 V: 78.9
+degrees at tt, 82.5 at slow and 75.4 at fast, on the extracted netlist.
+
+6 Own layout rule checks
+========================
+
+``make rules`` measures two of the kit's rules on ``build/gds/buffer.gds``
+with the project's own geometry (``layout/rule_check.py``) as well as with
+the kit's deck. For LU.b it takes the straight-line distance from every
+point of N+ active outside an n-well, gates included, to the nearest
+substrate tie (P+ active outside any n-well) and fails above 20 um. For the
+wide-metal rules it selects the part of each line wider than the limit and
+fails any space from it to other metal below the limit along a parallel run
+longer than the limit. Run on small layouts, the statements of the kit's
+deck passed an N+ shape 28.6 um from a tie whose sized region it touched
+(LU.b), and found no violation between two wide lines 0.21 um apart (M1.e),
+so both rules are measured here as well.
+
+The limits of the specification are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Layer
+     - Width above (um)
+     - Run above (um)
+     - Space (um)
+   * - M1.e
+     - Metal1
+     - 0.3
+     - 1
+     - 0.22
+   * - M2.e to M5.e
+     - Metal2 to Metal5
+     - 0.39
+     - 1
+     - 0.24
+   * - M1.f, M2.f to M5.f
+     - Metal1 to Metal5
+     - 10
+     - 10
+     - 0.6
+   * - TM2.bR
+     - TopMetal2
+     - 5
+     - 50
+     - 5
+
+On the drawn buffer the worst N+ point lies 13.3 um from a tie, at the
+second stage's lower edge, and no metal space is below its limit. The
+buffer has no TopMetal2, which the check reports as not checked.
+
+7 Crossings of the specification's ranges
+=========================================
+
+Before the corners close, each block's shortest bench is run once at the
+crossings that the specification's ranges allow, outside CI. The corners are
+held in ``crossings/illico_dac.toml`` with rows at the locked limits, and
+``make crossings`` runs every bench at every crossing corner with ``signoff
+sim`` and writes ``build/crossings/table.rst``, failures included. The loop
+bench stands for the buffer, the function bench for the level shifters, the
+wake bench for the bias rails and the linearity sweep with mismatch off for
+the ladder. The buffer is its extraction and the other blocks are
+schematics.
+
+The table below gives the worst figure of each crossing from one run of
+``make crossings`` (9 minutes on 8 cores). Every figure meets its limit, and
+the worst phase margin of every crossing is at code 255.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Phase margin (deg)
+     - At 20% bias (deg)
+     - Function failures
+     - Wake (us)
+     - DNL (LSB)
+     - Mid-code error (LSB)
+   * - ss, -40 C, 3.6 V, wcs, DVDD 1.08 V
+     - 83.4
+     - 97.1
+     - 0
+     - 1.39
+     - 0.032
+     - 0.069
+   * - ff, 85 C, 3.0 V, bcs, DVDD 1.32 V
+     - 74.7
+     - 86.2
+     - 0
+     - 1.46
+     - 0.068
+     - 0.033
+   * - ss, 85 C, 3.0 V, wcs, DVDD 1.08 V
+     - 79.6
+     - 90.6
+     - 0
+     - 1.62
+     - 0.068
+     - 0.034
+   * - ff, -40 C, 3.6 V, bcs, DVDD 1.32 V
+     - 78.5
+     - 92.0
+     - 0
+     - 1.28
+     - 0.040
+     - 0.063
+   * - sf, -40 C, 3.6 V, DVDD 1.08 V
+     - 81.2
+     - 95.0
+     - 0
+     - 1.34
+     - 0.041
+     - 0.057
+   * - fs, -40 C, 3.6 V, DVDD 1.08 V
+     - 81.2
+     - 94.6
+     - 0
+     - 1.33
+     - 0.035
+     - 0.074
+   * - ss MOS, bcs passives, -40 C, 3.0 V
+     - 77.7
+     - 91.9
+     - 0
+     - 1.32
+     - 0.046
+     - 0.046
+   * - ff MOS, wcs passives, 85 C, 3.6 V
+     - 80.3
+     - 90.9
+     - 0
+     - 1.54
+     - 0.061
+     - 0.066
+
+The slowest wake is at ss, 85 C and 3.0 V (1.62 us against 1.41 us at the
+locked slow corner), because the output takes longer there to return within
+0.5 LSB after the boost is released. The sequencer's minimum READY count,
+which covers the unboosted wake, must therefore be set from this crossing
+and not from the locked slow corner alone. In a one-shifter deck, not kept
+in the project, the level shifter flipped both ways at sf and ss, -40 C and
+3.6 V down to DVDD 0.9 V, 0.18 V below the corner.

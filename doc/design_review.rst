@@ -7,9 +7,11 @@ Illico-DAC design review findings
 
 The plan was reviewed against the specification before design work began,
 by reviewers who had no part in it. Each finding below was shown with a
-failing case. Findings R1 to R10 come from the first review; S1 and S2 come
+failing case. Findings R1 to R10 come from the first review. S1 and S2 come
 from a second reading of the plan and were each checked against the
-transistor-level design at the shortest bench that shows them.
+transistor-level design at the shortest bench that shows them. L1 to L5 come
+from the review of the layout, model and logic plan, made after every
+transistor row was met on the schematic.
 
 2 Findings
 ==========
@@ -99,8 +101,9 @@ stands in ``signoff/pending`` until it is built.
      - Planted faults that cannot fail their rows.
      - high
      - Faults aimed at short rows and shown on the first schematic.
-       ``fixed_nulling_gate`` fails no row on this schematic (design notes,
-       section 3) and stays pending.
+       ``fixed_nulling_gate`` (Mz's gate on a divider at AVDD / 2) fails
+       phase_margin_low_bias at the slow corner only (design notes,
+       section 3).
      - signoff faults check.
    * - S1
      - At the slow corner, code 255, boost of 2 and en_req just before a
@@ -116,6 +119,53 @@ stands in ``signoff/pending`` until it is built.
        the specification holds them on the extracted one.
      - medium
      - The layout draws the whole buffer, replica and PMOS sources
-       included; the loop and wake decks will load its extracted netlist
-       and fail without it.
-     - pending rows ``wake_extracted`` and ``phase_margin_extracted``.
+       included, and every bench of ``signoff/illico_dac.toml`` simulates
+       its extraction through the buffer's layout key.
+     - wake, phase_margin and phase_margin_low_bias rows on the extracted
+       buffer; buffer_phase_margin in ``signoff/buffer.toml``.
+   * - L1
+     - Once the DAC's benches simulate the extracted buffer, a
+       nulling-gate fault that patches only the schematic no longer
+       reaches them.
+     - high
+     - The patch makes the slip in the schematic and in
+       ``layout/buffer.py`` alike (a drawn rppd divider in place of the
+       replica), with ``build = "make layout"``.
+     - signoff faults check of ``signoff/illico_dac.toml``; figure in the
+       design notes, section 3.
+   * - L2
+     - With only the second stage's own ties removed, a nearby ring keeps
+       every point within 20 um, and a check on square-cornered sizing
+       misses N+ up to 28 um away on a diagonal.
+     - high
+     - The layout fault leaves out every tie of the NMOS region, so the
+       second stage's far end is 32.6 um from the outer ring. The own
+       LU.b check measures straight-line distance.
+     - ``tests/test_rule_check.py`` (19.9 and 20.1 um on an axis, 14.0 and
+       14.2 um on a diagonal); ``tests/test_layout.py``; faults check of
+       ``signoff/buffer.toml``.
+   * - L3
+     - With boost_cycles 0, READY rises 1.26 to 1.49 us after en_req,
+       before even the boosted wake (1.41 us) has settled.
+     - high
+     - READY waits for the later of 4 cycles after the boost and a
+       minimum count that covers the unboosted wake.
+     - Not built yet. The sequencer's bench and the function bench's
+       ready_settled check at boost_cycles 0, 1 and 2 come with the
+       sequencer work, and stand in ``signoff/pending``.
+   * - L4
+     - The model bench cannot probe devices of the extracted buffer, and
+       the model is singular in power-down.
+     - medium
+     - Parameters from ports and kept net names; power-down clamps and a
+       small conductance on every internal node of the model.
+     - Not built yet. The model bench stands in ``signoff/pending``.
+   * - L5
+     - Solving each code of the linearity sweep as its own operating point
+       could cost ten times the CI budget of that bench.
+     - medium
+     - The sweep stays a continued DC sweep, timed on one sample before
+       and after each change; every level shifter output is checked at
+       its rail at every code.
+     - linearity bench (``shifter_off_rail``); design failures, section
+       2.3; the time of the whole ``.ci/run``.
