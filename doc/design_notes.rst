@@ -270,7 +270,7 @@ the ladder. The buffer is its extraction and the other blocks are
 schematics.
 
 The table below gives the worst figure of each crossing from one run of
-``make crossings`` (9 minutes on 8 cores). Every figure meets its limit, and
+``make crossings`` (4.6 minutes on 8 cores). Every figure meets its limit, and
 the worst phase margin of every crossing is at code 255.
 
 .. list-table::
@@ -289,13 +289,13 @@ the worst phase margin of every crossing is at code 255.
      - 0
      - 1.39
      - 0.032
-     - 0.069
+     - 0.073
    * - ff, 85 C, 3.0 V, bcs, DVDD 1.32 V
      - 74.7
      - 86.2
      - 0
      - 1.46
-     - 0.068
+     - 0.066
      - 0.033
    * - ss, 85 C, 3.0 V, wcs, DVDD 1.08 V
      - 79.6
@@ -310,21 +310,21 @@ the worst phase margin of every crossing is at code 255.
      - 0
      - 1.28
      - 0.040
-     - 0.063
+     - 0.069
    * - sf, -40 C, 3.6 V, DVDD 1.08 V
      - 81.2
      - 95.0
      - 0
      - 1.34
      - 0.041
-     - 0.057
+     - 0.063
    * - fs, -40 C, 3.6 V, DVDD 1.08 V
      - 81.2
      - 94.6
      - 0
      - 1.33
      - 0.035
-     - 0.074
+     - 0.079
    * - ss MOS, bcs passives, -40 C, 3.0 V
      - 77.7
      - 91.9
@@ -337,7 +337,7 @@ the worst phase margin of every crossing is at code 255.
      - 90.9
      - 0
      - 1.54
-     - 0.061
+     - 0.059
      - 0.066
 
 The slowest wake is at ss, 85 C and 3.0 V (1.62 us against 1.41 us at the
