@@ -22,19 +22,23 @@ the fast corner (ff, 3.6 V, 85 C, ``signoff run``).
    * - Pin
      - Current
    * - AVDD
-     - 3.83 nA
+     - 1.92 nA
    * - DVDD
      - below 1 fA
    * - IBIAS
      - 4.1 pA
    * - Total (limit 100 nA)
-     - 3.84 nA
+     - 1.93 nA
+
+The first schematic, with estimated junction areas in the buffer, gave
+3.84 nA. The difference lies in the buffer, whose extraction carries the
+drawn source and drain areas.
 
 The off devices that carry the most channel current are listed below, from
 ``signoff sim signoff/illico_dac.toml leakage --corner fast`` (power-down
-operating point, code 128). Their channel currents add up to 1.19 nA. The
-rest of the 3.83 nA from AVDD is drain and well junction leakage, mostly at
-the wide output PMOS and the ladder's 180 um switches.
+operating point, code 128), with the fingers of each extracted buffer device
+added up. Their channel currents add up to 0.98 nA. The rest of the 1.92 nA
+from AVDD is drain and well junction leakage.
 
 .. list-table::
    :header-rows: 1
@@ -49,11 +53,11 @@ the wide output PMOS and the ladder's 180 um switches.
      - 467
    * - buffer mirror diode (xm3)
      - 14 / 3
-     - 0.14
-     - 395
+     - 0.11
+     - 187
    * - buffer tail source (xtail)
      - 36 / 1
-     - 3.45
+     - 3.48
      - 78
    * - replica source (xmrp)
      - 18 / 1
@@ -92,15 +96,15 @@ at each corner. The budget is 0.1 LSB.
      - At code
      - Mid-code error (LSB)
    * - tt
-     - 0.041
+     - 0.040
      - 1
      - 0.052
    * - slow
      - 0.038
      - 192
-     - 0.050
+     - 0.051
    * - fast
-     - 0.071
+     - 0.068
      - 1
      - 0.059
 
@@ -108,7 +112,8 @@ The step at code 1 comes from the buffer, whose second stage
 has the least overdrive with the output near 0.2 V. With mismatch, the
 largest DNL over the 20 fixed-seed samples of ``signoff run`` is 0.188 LSB
 at tt, 0.196 LSB at slow and 0.182 LSB at fast, and the largest mid-code
-error is 0.49 LSB.
+error is 0.51, 0.50 and 0.52 LSB. Every level shifter output sits on its
+rail at every code of every sample (shifters_on_rail).
 
 3 Planted faults
 ================
@@ -148,9 +153,11 @@ within reach of the outer ring.
 
 The kit rates sg13_hv gates to 3.3 V. The supply bench prints the largest
 gate-source and gate-drain voltages over its whole transient. At the fast
-corner (3.6 V, ``signoff run``) they are 3.61 V (the boost release device
-in the bias block) and 3.64 V (the replica's PMOS source), 9% and 10% above
-the rating. Every device that sees the full supply across its gate has at
+corner (3.6 V, ``signoff run``) both are 3.64 V, 10% above the rating, at
+two PMOS fingers of the extracted buffer (extraction renumbers them, so the
+bench names them only as x35 and x2). On the first schematic they were
+3.61 V at the boost release device in the bias block and 3.64 V at the
+replica's PMOS source. Every device that sees the full supply across its gate has at
 least the rated length (0.6 um NMOS, 0.5 um PMOS).
 
 5 Layout of the buffer

@@ -9,7 +9,8 @@ power-down to within 0.5 LSB in under 4 us, so firmware can duty-cycle it
 between samples. Its nulling resistor is a triode NMOS in series with a
 cap_cmim, and the NMOS's gate comes from a replica of the second stage, so
 the zero follows the second stage's gm while the bias ramps and while the
-wake boost is on.
+wake boost is on. The buffer, with its replica and compensation, is drawn
+and signed off on its extracted netlist; the other blocks are schematics.
 
 ## 1 Block diagram
 
@@ -32,7 +33,7 @@ wake boost is on.
 |---|---|---|
 | `r2r_ladder` | `cells/r2r_ladder.spice` | 8 legs of 2R, 25 kOhm rppd units, PMOS switches to VREFH and NMOS switches to VREFL, dummies in every series arm and the termination |
 | `bias` | `cells/bias.spice` | IBIAS diode behind an enable switch, PMOS rail PB, boost fingers (x3.5) with a slow release |
-| `buffer` | `cells/buffer.spice` | PMOS-input two-stage Miller amplifier, Cc 5 pF in series with Mz, replica stack for Mz's gate |
+| `buffer` | `cells/buffer.spice`, `layout/buffer.py` | PMOS-input two-stage Miller amplifier, Cc 5 pF in series with Mz, replica stack for Mz's gate; drawn |
 | `level_shifter` | `cells/level_shifter.spice` | DVDD to AVDD, source-driven input, no static path from DVDD |
 | `illico_dac` | `cells/illico_dac.spice` | top level with ten shifters and estimated wire loads |
 | `wake_seq` | `rtl/wake_seq.sv` | synchroniser, boost counter and READY 4 cycles after the boost |
@@ -41,60 +42,89 @@ wake boost is on.
 
 The table gives each row of the specification with its worst figure over
 the corners (tt 3.3 V 27 C, slow ss 3.0 V -40 C, fast ff 3.6 V 85 C) and
-the fixed-seed mismatch run. Every figure comes from the schematic with
-estimated wire loads, from `signoff run signoff/illico_dac.toml` at the
-commit that added this table. No block is drawn yet, so no figure comes
-from an extracted layout.
+the fixed-seed mismatch run. The figures come from `signoff run` on both
+configurations inside `.ci/run` on a clean clone. In every row the buffer
+is its extracted layout, while the ladder, the bias block and the level
+shifters are schematics, with estimated wire loads between the blocks.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| Wake to 0.5 LSB, mid-scale | 4 us | 1.43 us | fast | met on the schematic; the specification holds it on the extracted buffer (pending) |
-| Full-scale step settling | 5 us | 1.30 us | slow, rising | met |
-| Phase margin, codes 0, 128, 255 | 55 deg | 75.5 deg | fast, code 255 | met on the schematic; extracted buffer pending |
-| Phase margin, 20% bias, code 0 | 55 deg | 86.5 deg | fast | met on the schematic; extracted buffer pending |
-| DNL, 20 samples | 0.75 LSB | 0.196 LSB | slow, sample 1 | met |
-| Mid-code error, 20 samples | 3 LSB | 0.49 LSB | slow, sample 17 | met |
-| Active supply current | 150 uA | 97.9 uA | tt, code 128 | met |
-| Power-down supply current | 100 nA | 3.84 nA | fast | met |
-| Function at typical | 0 failures | 0 | tt | met |
-| Function at every corner, AVDD 3.0 and 3.6 V | 0 failures | 0 | all | met |
-| Wake within 2 us (stretch) | 2 us | 1.43 us | fast | met |
-| PSRR at 100 kHz (stretch) | 40 dB | 43.8 dB | slow | met |
-| Model against transistors | 10% | not built | | pending |
-| Sequencer bench, reset test, flow | | not built | | pending |
+| Row | Limit | Worst figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| Wake to 0.5 LSB, mid-scale | 4 us | 1.43 us | fast | extracted buffer in the DAC | met |
+| Full-scale step settling | 5 us | 1.29 us | slow | extracted buffer in the DAC | met |
+| Phase margin, codes 0, 128, 255 | 55 deg | 75.6 deg | fast, code 255 | extracted buffer in the DAC | met |
+| Phase margin, 20% bias, code 0 | 55 deg | 87.0 deg | fast | extracted buffer in the DAC | met |
+| Phase margin of the buffer alone, VIN 0.2, 0.95, 1.7 V | 55 deg | 75.4 deg | fast, 1.7 V | extracted buffer | met |
+| DNL, 20 samples | 0.75 LSB | 0.196 LSB | slow, sample 1 | extracted buffer in the DAC | met |
+| Mid-code error, 20 samples | 3 LSB | 0.52 LSB | fast, sample 9 | extracted buffer in the DAC | met |
+| Active supply current | 150 uA | 97.9 uA | tt, code 128 | extracted buffer in the DAC | met |
+| Power-down supply current | 100 nA | 1.93 nA | fast | extracted buffer in the DAC | met |
+| Function at typical | 0 failures | 0 | tt | extracted buffer in the DAC | met |
+| Function at every corner, AVDD 3.0 and 3.6 V | 0 failures | 0 | all | extracted buffer in the DAC | met |
+| Wake within 2 us (stretch) | 2 us | 1.43 us | fast | extracted buffer in the DAC | met |
+| PSRR at 100 kHz (stretch) | 40 dB | 43.9 dB | slow | extracted buffer in the DAC | met |
+| Model against transistors | 10% | not built | | | pending |
+| Sequencer bench, reset test, flow | | not built | | | pending |
+
+The project adds two rows of its own: the output is within 0.5 LSB when
+READY rises (ready_settled, 0 failures at every corner) and every level
+shifter output sits on its rail at every code of the linearity sweep
+(shifters_on_rail, 0 in all 60 samples). The drawn buffer passes the kit's
+DRC and LVS, and the planted faults are caught (`doc/design_notes.rst`,
+section 3). Extraction moves the phase margin by at most 1.1 degrees and
+the wake by at most 4 ns against the schematic (section 5 of the same
+notes). Each block's shortest bench also meets every limit at the eight
+crossings of the specification's ranges (section 7).
 
 The wake through the sequencer at tt is plotted below by `make wake`
-(schematic, code 128, EN_REQ 10 ns after a rising clock edge, boost of two
-cycles).
+(extracted buffer, code 128, EN_REQ 10 ns after a rising clock edge, boost
+of two cycles).
 
 ![Wake at tt](doc/plots/wake_tt.png)
 
-The largest gate voltages at the fast corner are 3.61 V (gate to source)
-and 3.64 V (gate to drain), 9% and 10% above the kit's 3.3 V rating for
-sg13_hv gates. Every device that sees them has at least the rated length.
+The largest gate voltages at the fast corner are 3.64 V (gate to source
+and gate to drain), 10% above the kit's 3.3 V rating for sg13_hv gates.
+Every device that sees them has at least the rated length.
 
-## 3 Use
+## 3 Layout
+
+`layout/buffer.py` draws the whole buffer (126 by 89.3 um) with the kit's
+PCells: the input pair in common centroid in its own n-well, the mirror and
+the degeneration resistors interdigitated, Mz beside Mr1 and Mr2 beside the
+second stage, Cc with its top plate on zc, tie rings around the NMOS region
+and the whole block, and ties in each n-well. The kit's DRC finds no
+violation, LVS matches all 18 devices and 8 ports, and the
+capacitance-only extraction adds 345.6 fF of wiring (`signoff run
+signoff/buffer.toml`). The worst N+ point lies 13.3 um from a substrate tie
+by the own LU.b check (`make rules`).
+
+![Layout of the buffer](doc/plots/buffer_layout.png)
+
+## 4 Use
 
 Two commands do all the set-up on a fresh clone.
 
 | Command | What it does |
 |---|---|
-| `make wake` | the main job: builds the sequencer, runs the wake through the sequencer at tt and plots VOUT, EN, BOOST and READY to `doc/plots/wake_tt.png` |
-| `make check` | the tests, as CI runs them (`.ci/run` installs the packages first): pytest on the measurements, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make wake` | the main job: builds the sequencer and the buffer's layout, runs the wake through the sequencer at tt and plots VOUT, EN, BOOST and READY to `doc/plots/wake_tt.png` |
+| `make check` | the tests, as CI runs them (`.ci/run` installs the packages first): builds the sequencer and the layout, runs pytest, the own rule checks on the drawn buffer, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
 While designing, `make sim BENCH=loop CORNER=slow` runs one bench at one
-corner.
+corner. `make layout` draws the buffer to `build/gds/buffer.gds` and its
+plot, `make rules` runs the own LU.b and wide-metal checks on it, and `make
+crossings` runs each block's shortest bench at the crossings of the
+specification's ranges (outside CI, about 5 minutes) and writes
+`build/crossings/table.rst`.
 
 The project needs these tools on the machine: `signoff` (the sign-off
 command, installed with the machine), ngspice 45 with XSPICE and d_cosim,
-Icarus Verilog 13, the ihp-sg13g2 kit under `$PDK_ROOT`, and Python 3 with
-the packages of `requirements.txt`. Only a last line of `SIGNOFF PASS` from
+Icarus Verilog 13, the ihp-sg13g2 kit under `$PDK_ROOT` (its KLayout PCells
+draw the layout), and Python 3 with the packages of `requirements.txt`. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off. `SIGNOFF OPEN` means that everything that
 failed stands in `signoff/pending`, which lists every row, bench, cell and
 fault not yet met or built, with its reason.
 
-## 4 Documents
+## 5 Documents
 
 - `doc/design_review.rst`: the review findings, their fixes and the runs that cover them.
-- `doc/design_notes.rst`: leakage, linearity with mismatch off, the planted faults.
+- `doc/design_notes.rst`: leakage, linearity with mismatch off, the planted faults, the layout and its extraction, the own rule checks and the crossings of the specification's ranges.
 - `doc/design_failures.rst`: each design failure met, with its cause and fix.
