@@ -9,9 +9,9 @@ xtail  tail pb    avdd avdd sg13_hv_pmos w=36u  l=1u   ng=4   $ 2 units of pb, 1
 xm1    x    inp   s1   tail sg13_hv_pmos w=40u  l=1u   ng=4   $ weak inversion for headroom at 1.7 V; 40 um^2 for offset
 xm2    d2   inn   s2   tail sg13_hv_pmos w=40u  l=1u   ng=4   $ n-well on the tail node, so no body effect
 xrs1   tail s1    avss rppd  w=1u   l=12u                       $ about 3.3 kOhm of degeneration sets GBW near 1.8 MHz
-xrs2   tail s2    avss rppd  w=1u   l=12u
+xrs2   tail s2    avss rppd  w=1u   l=12u                       $ matches xrs1
 xm3    d2   d2    avss avss sg13_hv_nmos w=14u  l=3u   ng=2   $ 42 um^2, overdrive 0.16 V at 5 uA
-xm4    x    d2    avss avss sg13_hv_nmos w=14u  l=3u   ng=2
+xm4    x    d2    avss avss sg13_hv_nmos w=14u  l=3u   ng=2   $ matches xm3
 
 * ----------------------------------------------------------- output stage --
 xm5    out  x     avss avss sg13_hv_nmos w=160u l=1u   ng=16  $ near weak inversion, so X moves little when the boost ends
