@@ -5,7 +5,8 @@
 `timescale 1ns/1ps
 
 module wake_seq #(
-    parameter int SETTLE_CYCLES = 4
+    parameter int SETTLE_CYCLES    = 4,
+    parameter int MIN_READY_CYCLES = 6
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -16,7 +17,8 @@ module wake_seq #(
     output logic       ready
 );
 
-    localparam int SETTLE_WIDTH = (SETTLE_CYCLES > 2) ? $clog2(SETTLE_CYCLES) : 1;
+    localparam int SETTLE_WIDTH  = (SETTLE_CYCLES > 2)    ? $clog2(SETTLE_CYCLES)    : 1;
+    localparam int ELAPSED_WIDTH = (MIN_READY_CYCLES > 2) ? $clog2(MIN_READY_CYCLES) : 1;
 
     // Every flop is cleared while the request or the reset is low. The clear
     // releases on a raw edge of en_req, so only the first synchroniser stage
@@ -55,17 +57,40 @@ module wake_seq #(
         end
     end
 
-    // Settle counter
-    logic [SETTLE_WIDTH-1:0] settle;
+    // Minimum count from the synchronised request
+    // READY also waits 6 edges after active rises. At boost_cycles 0 the
+    // settle count alone gives 4 cycles (1 us) from active, which covers the
+    // slowest wake only with the synchroniser's latency credited. Transistor
+    // runs of the wake at boost_cycles 0, 1 and 2 and both request phases put
+    // the slowest wake at boost_cycles 0 at 1.114 us from en_req (crossing
+    // corner ss, 85 C, 3.0 V, request 10 ns after an edge) and at 0.928 us
+    // over the sign-off corners (fast). 6 cycles (1.5 us) cover 1.114 us plus
+    // one cycle from active alone.
+    logic [ELAPSED_WIDTH-1:0] elapsed;
+    logic                     elapsed_met;
 
     always_ff @(posedge clk or negedge clear_n) begin
-        if (!clear_n) begin
-            settle <= '0;
-            ready  <= 1'b0;
-        end else if (done && !ready) begin
-            if (settle == SETTLE_WIDTH'(SETTLE_CYCLES - 1)) ready  <= 1'b1;
-            else                                           settle <= settle + 1'b1;
-        end
+        if (!clear_n)                    elapsed <= '0;
+        else if (active && !elapsed_met) elapsed <= elapsed + 1'b1;
+    end
+
+    assign elapsed_met = (elapsed == ELAPSED_WIDTH'(MIN_READY_CYCLES - 1));
+
+    // Settle counter
+    logic [SETTLE_WIDTH-1:0] settle;
+    logic                    settle_met;
+
+    always_ff @(posedge clk or negedge clear_n) begin
+        if (!clear_n)                 settle <= '0;
+        else if (done && !settle_met) settle <= settle + 1'b1;
+    end
+
+    assign settle_met = (settle == SETTLE_WIDTH'(SETTLE_CYCLES - 1));
+
+    // Ready
+    always_ff @(posedge clk or negedge clear_n) begin
+        if (!clear_n)                       ready <= 1'b0;
+        else if (settle_met && elapsed_met) ready <= 1'b1;
     end
 
     // Outputs

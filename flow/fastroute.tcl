@@ -1,0 +1,8 @@
+# ----------------------------------------------------------------------------
+# fastroute.tcl : global routing layers and their adjustment
+# ----------------------------------------------------------------------------
+
+# 30% of every layer's capacity is held back, against the platform's 5%
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

@@ -1,0 +1,9 @@
+# ----------------------------------------------------------------------------
+# final_report.tcl : worst slack of each corner into the metrics
+# ----------------------------------------------------------------------------
+
+# The flow's own metrics hold only the worst over all corners.
+foreach corner $::env(CORNERS) {
+    utl::metric_float "timing__setup__ws__corner:$corner" [worst_slack -max -corner $corner]
+    utl::metric_float "timing__hold__ws__corner:$corner"  [worst_slack -min -corner $corner]
+}

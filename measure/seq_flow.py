@@ -1,0 +1,142 @@
+# ----------------------------------------------------------------------------
+# seq_flow.py : wake sequencer through ORFS, violations and slack
+# ----------------------------------------------------------------------------
+
+import json
+import math
+import os
+import shutil
+import signal
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from measure.data import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "flow" / "config.mk"
+WORK = ROOT / "build" / "flow"
+LOG = WORK / "flow.log"
+
+PLATFORM = "ihp-sg13g2"
+DESIGN = "wake_seq"
+CORNERS = ("slow", "fast")
+CORES = 2
+
+# The flow takes about a minute here. A hung step fails at this limit instead
+# of holding CI until its own time-out.
+TIME_LIMIT_S = 900
+
+# OpenSTA reports an unconstrained design as a slack of 1e30
+UNCONSTRAINED_NS = 1e20
+
+
+# ------------------------------------------------------------------- metrics --
+
+def read_metrics(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    try:
+        metrics = json.loads(path.read_text())
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if not isinstance(metrics, dict):
+        raise MeasureError(f"{path}: not a table of metrics")
+    return metrics
+
+
+def metric(metrics, key, path):
+    if key not in metrics:
+        raise MeasureError(f"{path}: no {key}")
+    value = metrics[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise MeasureError(f"{path}: {key} = {value!r} is not a number")
+    if not math.isfinite(value):
+        raise MeasureError(f"{path}: {key} = {value} is not finite")
+    return value
+
+
+def route_violations(path):
+    """Detailed-route violations left after the router's last pass."""
+    count = metric(read_metrics(path), "detailedroute__route__drc_errors", path)
+    if count != int(count) or count < 0:
+        raise MeasureError(f"{path}: {count} is not a count of violations")
+    return int(count)
+
+
+def corner_slacks(path, corners=CORNERS):
+    """{(check, corner): worst slack in ns} from the final report's metrics."""
+    metrics = read_metrics(path)
+    slacks = {}
+    for check in ("setup", "hold"):
+        for corner in corners:
+            value = metric(metrics, f"finish__timing__{check}__ws__corner:{corner}", path)
+            if abs(value) >= UNCONSTRAINED_NS:
+                raise MeasureError(f"{path}: no constrained {check} path at {corner}")
+            slacks[(check, corner)] = value
+    return slacks
+
+
+def worst(slacks, check):
+    return min(value for (kind, _), value in slacks.items() if kind == check)
+
+
+# ---------------------------------------------------------------------- flow --
+
+def run_flow():
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home or not Path(flow_home, "Makefile").is_file():
+        raise MeasureError("FLOW_HOME does not hold the ORFS Makefile")
+
+    # The flow's own 'make lvs' fails as installed on ihp-sg13g2, so the run
+    # ends with the final report and GDS.
+    command = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={CONFIG}",
+               f"WORK_HOME={WORK}", f"NUM_CORES={CORES}", "finish"]
+
+    # Yosys's abc hangs where TMPDIR is long. The flow runs inside WORK, because
+    # OpenRCX leaves a scratch file in the current folder.
+    environment = dict(os.environ, TMPDIR="/tmp")
+    with open(LOG, "w") as log:
+        log.write(" ".join(command) + "\n")
+        log.flush()
+        process = subprocess.Popen(command, cwd=WORK, env=environment, stdout=log,
+                                   stderr=subprocess.STDOUT, start_new_session=True)
+        try:
+            code = process.wait(timeout=TIME_LIMIT_S)
+        except subprocess.TimeoutExpired:
+            os.killpg(process.pid, signal.SIGTERM)
+            process.wait()
+            raise MeasureError(f"the flow ran past {TIME_LIMIT_S} s (log {LOG})") from None
+    if code != 0:
+        raise MeasureError(f"the flow stopped with exit code {code} (log {LOG})")
+
+
+def main():
+    if WORK.exists():
+        shutil.rmtree(WORK)
+    WORK.mkdir(parents=True)
+
+    start = time.monotonic()
+    run_flow()
+    elapsed = time.monotonic() - start
+
+    logs = WORK / "logs" / PLATFORM / DESIGN / "base"
+    violations = route_violations(logs / "5_2_route.json")
+    slacks = corner_slacks(logs / "6_report.json")
+
+    for (check, corner), value in sorted(slacks.items()):
+        print(f"{check} slack at {corner}: {value:.3f} ns", file=sys.stderr)
+    print(f"flow run time: {elapsed:.0f} s", file=sys.stderr)
+
+    print(f"route_violations = {violations}")
+    print(f"setup_slack_ns = {worst(slacks, 'setup'):.4f}")
+    print(f"hold_slack_ns = {worst(slacks, 'hold'):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"seq_flow: {error}")
