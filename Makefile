@@ -12,7 +12,7 @@ CROSSINGS        := crossings/illico_dac.toml
 CROSSING_CORNERS := slow_3v6 fast_3v0 ss_hot ff_cold sf_cold fs_cold ss_bcs ff_wcs
 CROSSING_BENCHES := function wake linearity loop
 
-.PHONY: all build layout rules wake sim crossings test signoff check clean
+.PHONY: all build layout rules wake sim crossings wake-boost records datasheet test signoff check clean
 
 all: build
 
@@ -59,6 +59,49 @@ crossings: build
 	    'signoff sim $(CROSSINGS) $$1 --corner $$0 -j 1 --out build/crossings/$$0.$$1 \
 	        > build/crossings/$$0.$$1.log 2>&1; echo $$? > build/crossings/$$0.$$1.rc'
 	$(PYTHON) -m measure.crossings build/crossings
+
+# ----------------------------------------------------------------- records --
+
+# Runs outside CI whose results the datasheet and the design notes quote.
+# Each writes under build/records; the small tables in doc/records are
+# generated from them and committed with the run that made them.
+RECORDS        := build/records
+BOOST_SWEEP    := --at boost_cycles=0,1,2 --at t_request=0.99u,1.01u
+BIAS_SWEEP     := --at code=0 --at bias_scale=0.05,0.1,0.2,0.3,0.5,0.75,1
+FIXED_RZ       := -D buffer=$(RECORDS)/buffer_fixed_rz.spice
+comma          := ,
+empty          :=
+space          := $(empty) $(empty)
+
+# Wake at boost_cycles 0, 1 and 2 and both request phases, at the three
+# corners and the eight crossings; READY must follow the settled output
+wake-boost: build
+	rm -rf $(RECORDS)/wake_boost
+	mkdir -p $(RECORDS)/wake_boost doc/records
+	signoff sim signoff/illico_dac.toml wake --corner tt,slow,fast $(BOOST_SWEEP) -j 3 \
+	    --out $(RECORDS)/wake_boost/corners > $(RECORDS)/wake_boost/corners.log 2>&1
+	signoff sim $(CROSSINGS) wake --corner $(subst $(space),$(comma),$(CROSSING_CORNERS)) $(BOOST_SWEEP) -j 3 \
+	    --out $(RECORDS)/wake_boost/crossings > $(RECORDS)/wake_boost/crossings.log 2>&1
+	$(PYTHON) -m measure.wake_boost doc/records/wake_boost.csv \
+	    $(RECORDS)/wake_boost/corners $(RECORDS)/wake_boost/crossings
+
+# Curves of the datasheet: wake, step, loop gain, linearity with its
+# samples, and the phase margin against bias with the replica-driven Mz
+# and with a fixed rppd of Mz's settled value at tt
+records: build
+	rm -rf $(RECORDS)/curves
+	mkdir -p $(RECORDS)/curves
+	signoff sim signoff/illico_dac.toml wake --corner tt,slow,fast -j 3 --out $(RECORDS)/curves/wake
+	signoff sim signoff/illico_dac.toml step --corner tt,slow,fast -j 3 --out $(RECORDS)/curves/step
+	signoff sim signoff/illico_dac.toml loop --corner tt --at code=0,255 --at bias_scale=1 -j 2 --out $(RECORDS)/curves/loop
+	signoff sim signoff/illico_dac.toml linearity --corner tt -j 3 --out $(RECORDS)/curves/linearity
+	$(PYTHON) -m measure.fixed_rz cells/buffer.spice $(RECORDS)/buffer_fixed_rz.spice
+	signoff sim records/illico_dac.toml loop --corner tt,slow,fast $(BIAS_SWEEP) -j 3 \
+	    --out $(RECORDS)/curves/pm_replica
+	signoff sim records/illico_dac.toml loop --corner tt,slow,fast $(BIAS_SWEEP) -j 3 $(FIXED_RZ) \
+	    --out $(RECORDS)/curves/pm_fixed
+	signoff sim records/illico_dac.toml wake --corner slow --out $(RECORDS)/curves/wake_replica
+	signoff sim records/illico_dac.toml wake --corner slow $(FIXED_RZ) --out $(RECORDS)/curves/wake_fixed
 
 # ------------------------------------------------------------------- tests --
 

@@ -2,6 +2,7 @@
 
 .param bias_scale=1
 .param t_request=1.01u
+.param boost_cycles=2
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/wake_seq_cosim.inc
 .include $ROOT/cells/illico_dac.spice
@@ -16,7 +17,10 @@ vclk    clk     0  pulse(0 {vdd_core} 0 2n 2n 123n 250n)
 vrst    rst_n   0  pwl(0 0 200n 0 202n {vdd_core})
 vreq    en_req  0  pwl(0 0 {t_request} 0 {t_request+2n} {vdd_core})
 vhigh   high    0  {vdd_core}
-xseq    clk rst_n en_req 0 high 0 0 en boost ready  wake_seq_cosim
+* boost_cycles 0 to 3 on its two low bits
+vbc0    bc0     0  {vdd_core*(boost_cycles-2*floor(boost_cycles/2))}
+vbc1    bc1     0  {vdd_core*floor(boost_cycles/2)}
+xseq    clk rst_n en_req bc0 bc1 0 0 en boost ready  wake_seq_cosim
 
 * The core's bias source follows the request over about 100 ns
 rbias_on  en_req   bias_ramp  25k

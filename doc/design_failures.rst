@@ -147,3 +147,12 @@ benches named.
   patched copy found Cc's bottom plate unconnected, and DRC found via3
   without its Metal4 end cap (M4.c1). Each stack is now drawn around its
   riser's position, and the patched copy passes DRC and LVS.
+
+4 Logic and flow
+================
+
+4.1 Sequencer core narrower than the power grid
+  With the core sized by utilisation, the stock flow made a core about
+  48 um wide for the sequencer's 61 cells, and the power grid stopped with
+  PDN-0185, because the platform's TopMetal1 straps need a core of about
+  54 um. ``flow/config.mk`` now fixes a 60 um core inside a 95 um die.

@@ -349,8 +349,115 @@ the worst phase margin of every crossing is at code 255.
 
 The slowest wake is at ss, 85 C and 3.0 V (1.62 us against 1.41 us at the
 locked slow corner), because the output takes longer there to return within
-0.5 LSB after the boost is released. The sequencer's minimum READY count,
-which covers the unboosted wake, must therefore be set from this crossing
-and not from the locked slow corner alone. In a one-shifter deck, not kept
+0.5 LSB after the boost is released. The sequencer's minimum READY count is
+therefore set from the crossings as well as the locked corners (section 8). In a one-shifter deck, not kept
 in the project, the level shifter flipped both ways at sf and ss, -40 C and
 3.6 V down to DVDD 0.9 V, 0.18 V below the corner.
+
+8 Wake against boost length
+===========================
+
+The wake was run on transistors at boost_cycles 0, 1 and 2, with EN_REQ
+10 ns after and 10 ns before a rising clock edge, at the three corners and
+the eight crossings (``make wake-boost``, 66 runs, extracted buffer, code
+128). Its table is ``doc/records/wake_boost.csv``, and the datasheet,
+section 4, prints it.
+
+The wake is set by the release of the boost, not by the slew. The output
+settles within 0.5 LSB between 0.24 and 0.62 us after BOOST falls, so a
+shorter boost gives a shorter wake. The slowest wake at boost_cycles 0 is
+1.114 us (ss, 85 C, 3.0 V, request 10 ns after an edge), and 1.039 us over
+the locked corners and the other crossings. A boost released during the
+slew is therefore no slower than the default one on these runs.
+
+READY rises on the later of the fourth edge after the boost counter's done
+and the sixth edge after the synchronised request. Six cycles (1.5 us)
+cover the slowest wake at boost_cycles 0 plus one cycle without counting the
+synchroniser's own latency. With boost_cycles 0 to 2 READY rises 1.76 or
+1.99 us after EN_REQ, depending on the phase, and leads nothing: in all 66
+runs it comes at least 0.376 us after the output has settled (ss, 85 C,
+3.0 V, boost_cycles 2, request 10 ns after an edge). The earlier rule, 4
+cycles after done alone, gave 1.26 to 1.49 us at boost_cycles 0, which was
+also later than every wake measured, so the minimum count is a margin for
+slower conditions than these runs rather than a repair.
+
+The function bench now wakes at boost_cycles 0, 1 and 2, each to codes 128
+and 255 at both phases, and the own row ready_settled counts a READY with
+the output more than 0.5 LSB off its final value. At tt
+(``signoff sim signoff/illico_dac.toml function --corner tt``) the largest
+error at READY is 0.0014 LSB.
+
+9 Sequencer logic
+=================
+
+The sequencer's testbench (``tests/seq/wake_seq_tb.sv``, in Icarus, row
+sequencer_bench) drives ``rtl/wake_seq.sv`` together with a behavioural
+model of the macro's wake. The model settles 0.624 us after BOOST falls and
+not before 0.842 us after EN rises, the slowest of the 24 transistor runs at
+tt, slow, fast and ss at 85 C typed into it, and it leaves the settled state
+on any change of EN or BOOST. The bench checks every wake for the edge
+counts of BOOST and READY, for READY never before the model has settled,
+never during BOOST and never while cleared, and for EN following EN_REQ. Its
+cases are listed below. All 50 wakes reach READY with no failure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Runs
+   * - boost_cycles 0, 1, 2 and 15
+     - both request phases
+   * - EN_REQ low for 100 ns between clock edges
+     - boost_cycles 0 and 2, at 2 and 5 edges into the wake and after READY
+   * - EN_REQ edges 0.05 ns before and after a clock edge
+     - rise; fall at the edge where done sets and where READY rises
+   * - fall during the boost, return one cycle later
+     - boost_cycles 2 and 15, both phases
+   * - rst_n low in the middle of a wake
+     - in the boost, in the settle count and after READY
+   * - rst_n released 0.05 ns before and after a clock edge
+     - once each
+   * - clock stopped
+     - in the boost (low), in the settle count (high) and before the request
+   * - boost_cycles changed after the request is synchronised
+     - to 15 and to 0
+
+Icarus has no metastability, so an EN_REQ edge near a clock edge always
+resolves the same way. The bench accepts either outcome of the synchroniser
+as long as BOOST and READY follow from the same one, but only one of them
+occurs. Run against deliberately broken copies of the RTL, not kept in the
+project, the bench found 16 failures with the old READY rule (4 cycles after
+done alone), 14 with a minimum of 5 cycles, 4 with a settle count of 3, 173
+without the clear from EN_REQ and 2 with boost_cycles read live. The planted
+fault ``sequencer_early_ready`` (READY taken straight from done) gives 120.
+
+The reset test (``tests/seq/wake_seq_reset.sv``, row sequencer_reset) holds
+rst_n low from power-up with EN_REQ low in one instance and high in another,
+and counts every X or Z on en, boost and ready before the first clock edge,
+through the release, a wake, a reset in the middle of it and power-down. It
+counts none.
+
+The flow script (``measure/seq_flow.py``, ``flow/``) runs the kit's stock
+OpenROAD flow on the RTL with the slow and fast standard-cell corners, a
+4 MHz clock, 20% of the period for the input and output delays and a 5%
+derate. Synthesis gives 61 cells (13 flip-flops). The results are below
+(``signoff sim signoff/illico_dac.toml seq_flow``). The worst setup paths
+are the port paths, and the worst hold path is the synchroniser's second
+stage at the fast corner, with no hold buffer needed. The flow's own ``make
+lvs`` fails as installed and is not run, so the sequencer's layout has no
+LVS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Setup slack
+     - Hold slack
+   * - slow (1.08 V, 125 C)
+     - 149.36 ns
+     - 0.431 ns
+   * - fast (1.32 V, -40 C)
+     - 149.74 ns
+     - 0.172 ns
+
+The detailed route ends with no violation.

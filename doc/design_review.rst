@@ -150,9 +150,12 @@ stands in ``signoff/pending`` until it is built.
      - high
      - READY waits for the later of 4 cycles after the boost and a
        minimum count that covers the unboosted wake.
-     - Not built yet. The sequencer's bench and the function bench's
-       ready_settled check at boost_cycles 0, 1 and 2 come with the
-       sequencer work, and stand in ``signoff/pending``.
+     - ``make wake-boost`` (66 transistor runs): the wake at boost_cycles
+       0 is 1.114 us at worst, so READY before the fix already followed
+       it. READY now also waits 6 edges after the synchronised request and
+       comes at least 0.376 us after the settled output (design notes,
+       section 8). Function bench with ready_settled at boost_cycles 0, 1
+       and 2; sequencer_bench at 0, 1, 2 and 15 at both phases.
    * - L4
      - The model bench cannot probe devices of the extracted buffer, and
        the model is singular in power-down.
