@@ -12,17 +12,21 @@ CROSSINGS        := crossings/illico_dac.toml
 CROSSING_CORNERS := slow_3v6 fast_3v0 ss_hot ff_cold sf_cold fs_cold ss_bcs ff_wcs
 CROSSING_BENCHES := function wake linearity loop
 
-.PHONY: all build layout rules wake sim crossings wake-boost records datasheet test signoff check clean
+.PHONY: all build layout rules wake sim crossings wake-boost records model-records datasheet test signoff check clean
 
 all: build
 
 # ------------------------------------------------------------------- build --
 
-build: build/wake_seq layout
+build: build/wake_seq build/model/illico_dac.osdi layout
 
 build/wake_seq: rtl/wake_seq.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+build/model/illico_dac.osdi: model/illico_dac.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # ------------------------------------------------------------------ layout --
 
@@ -96,12 +100,22 @@ records: build
 	signoff sim signoff/illico_dac.toml loop --corner tt --at code=0,255 --at bias_scale=1 -j 2 --out $(RECORDS)/curves/loop
 	signoff sim signoff/illico_dac.toml linearity --corner tt -j 3 --out $(RECORDS)/curves/linearity
 	$(PYTHON) -m measure.fixed_rz cells/buffer.spice $(RECORDS)/buffer_fixed_rz.spice
-	signoff sim records/illico_dac.toml loop --corner tt,slow,fast $(BIAS_SWEEP) -j 3 \
+	signoff sim records/illico_dac.toml loop --corner tt,slow,fast $(BIAS_SWEEP) -j 3 --schematic \
 	    --out $(RECORDS)/curves/pm_replica
-	signoff sim records/illico_dac.toml loop --corner tt,slow,fast $(BIAS_SWEEP) -j 3 $(FIXED_RZ) \
+	signoff sim records/illico_dac.toml loop --corner tt,slow,fast $(BIAS_SWEEP) -j 3 --schematic $(FIXED_RZ) \
 	    --out $(RECORDS)/curves/pm_fixed
-	signoff sim records/illico_dac.toml wake --corner slow --out $(RECORDS)/curves/wake_replica
-	signoff sim records/illico_dac.toml wake --corner slow $(FIXED_RZ) --out $(RECORDS)/curves/wake_fixed
+	signoff sim records/illico_dac.toml wake --corner slow --schematic --out $(RECORDS)/curves/wake_replica
+	signoff sim records/illico_dac.toml wake --corner slow --schematic $(FIXED_RZ) --out $(RECORDS)/curves/wake_fixed
+
+# The model's wake at every code, and the average supply current of a DAC
+# woken for each sample, fitted at tt on the extracted buffer
+model-records: build
+	rm -rf $(RECORDS)/model_codes $(RECORDS)/model_duty
+	mkdir -p $(RECORDS) doc/records
+	signoff sim records/illico_dac.toml model_codes --corner tt --out $(RECORDS)/model_codes
+	signoff sim records/illico_dac.toml model_duty --corner tt --out $(RECORDS)/model_duty
+	cp $(RECORDS)/model_codes/spec/model_codes/tt/model_codes.csv doc/records/model_wake_codes.csv
+	cp $(RECORDS)/model_duty/spec/model_duty/tt/model_duty.csv doc/records/model_duty.csv
 
 # ------------------------------------------------------------------- tests --
 

@@ -1,0 +1,322 @@
+# ----------------------------------------------------------------------------
+# test_model.py : Verilog-A model, its fits and its bench's decks
+# ----------------------------------------------------------------------------
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import model_fit as fit
+from measure.data import MeasureError
+from measure.model import record_pin
+from measure.model_codes import write_record
+from measure.model_duty import STEP, write_steps
+from measure.model_spice import inline, printed, pwl_source, run, set_parameters
+from measure.reference import LSB, VREFH, VREFL, ideal_output
+
+ROOT = Path(__file__).resolve().parents[1]
+PARAMETERS = ROOT / "tests" / "cases" / "model_tt.inc"
+IDEAL = [2.0 ** bit / 256 for bit in range(8)]
+THERMAL = 0.025852
+
+
+# ==================================================================== the model
+
+@pytest.fixture(scope="module")
+def library(tmp_path_factory):
+    target = tmp_path_factory.mktemp("osdi") / "illico_dac.osdi"
+    done = subprocess.run(["openvaf", str(ROOT / "model" / "illico_dac.va"), "-o", str(target)],
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return target
+
+
+def deck(library, body, analysis, code=128, card=f'.include "{PARAMETERS}"'):
+    """Supplies, references, a bias source that is off, the code at DVDD levels and the model."""
+    bits = "\n".join(f"vd{bit}  d{bit}  0  {{vdd_core*{code >> bit & 1}}}" for bit in range(8))
+    return f"""* model test
+.param vdd=3.3 vdd_core=1.2
+{card}
+vavdd   avdd   0  {{vdd}}
+vdvdd   dvdd   0  {{vdd_core}}
+vrefh   vrefh  0  {VREFH}
+vrefl   vrefl  0  {VREFL}
+vsup    avdd_bias  0  {{vdd}}
+rsource avdd_bias  ibias  10meg
+{bits}
+ndut avdd 0 dvdd vrefh vrefl ibias d0 d1 d2 d3 d4 d5 d6 d7 en boost vout illico_dac_fit
+{body}
+.control
+pre_osdi {library}
+set num_threads=1
+{analysis}
+.endc
+.end
+"""
+
+
+def node_values(output):
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\S+) = (\S+)\s*$", output)}
+
+
+def test_powered_down_operating_point_is_regular(library, tmp_path, monkeypatch):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    body = """ven     en     0  0
+vboost  boost  0  0
+vload   held   0  1.0
+rload   vout   held  50k
+"""
+    output = run(deck(library, body, "op\nprint all\nprint i(vavdd)"), tmp_path, "powerdown", regular=True)
+    values = node_values(output)
+    assert values["vout"] == pytest.approx(1.0, abs=1e-6)
+    assert values["i(vavdd)"] == pytest.approx(0.0, abs=1e-12)
+    assert values["ndut#bias"] == pytest.approx(0.0, abs=1e-9)
+    assert values["ndut#x"] == pytest.approx(0.0, abs=1e-6)
+    assert values["ndut#zc"] == pytest.approx(0.0, abs=1e-6)
+    assert values["ndut#vdac"] == pytest.approx(ideal_output(128), abs=0.1 * LSB)
+
+
+def test_wake_settles_at_mid_scale(library, tmp_path, monkeypatch):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    body = """ven     en     0  pwl(0 0 1u 0 1.002u 1.2)
+vboost  boost  0  pwl(0 0 1u 0 1.002u 1.2 2u 1.2 2.002u 0)
+rload   vout   0  50k
+cload   vout   0  20p
+isource avdd_bias ibias pwl(0 0 1u 0 1.1u 5u)
+"""
+    analysis = """tran 2n 8u 0 5n
+meas tran v_off find v(vout) at=0.9u
+meas tran v_end find v(vout) at=8u
+meas tran i_boosted find i(vavdd) at=1.9u
+meas tran i_nominal find i(vavdd) at=8u"""
+    output = run(deck(library, body, analysis), tmp_path, "wake", regular=True)
+    values = printed(output, ["v_off", "v_end", "i_boosted", "i_nominal"])
+    assert values["v_off"] == pytest.approx(0.0, abs=1e-6)
+    assert values["v_end"] == pytest.approx(ideal_output(128), abs=0.5 * LSB)
+    assert -values["i_nominal"] == pytest.approx(92.6e-6, rel=0.02)
+    assert values["i_boosted"] / values["i_nominal"] == pytest.approx(3.46, rel=0.02)
+
+
+# ===================================================================== ladder
+
+@pytest.mark.parametrize("code", [128, 1, 255])
+def test_ideal_weights_give_the_ideal_vdac(library, tmp_path, monkeypatch, code):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    body = "ven  en  0  0\nvboost  boost  0  0\nrload  vout  0  50k\n"
+    card = ".model illico_dac_fit illico_dac"
+    output = run(deck(library, body, "op\nprint all", code, card), tmp_path, f"code{code}", regular=True)
+    assert node_values(output)["ndut#vdac"] == pytest.approx(ideal_output(code), abs=0.01 * LSB)
+
+
+def test_weights_from_single_bits():
+    bits = [(VREFL + (VREFH - VREFL) * weight, VREFH, VREFL) for weight in IDEAL]
+    assert np.allclose(fit.ladder_weights(bits), IDEAL, rtol=1e-12)
+    bits[7] = (VREFL + (VREFH - VREFL) * 2 / 3, VREFH, VREFL)
+    assert fit.ladder_weights(bits)[7] == pytest.approx(2 / 3)
+
+
+@pytest.mark.parametrize("bits", [
+    [(0.5, 1.7, 0.2)] * 7,
+    [(0.5, 0.2, 1.7)] * 8,
+    [(1.8, 1.7, 0.2)] * 8,
+])
+def test_garbled_ladder_fails(bits):
+    with pytest.raises(MeasureError):
+        fit.ladder_weights(bits)
+
+
+def test_output_resistance():
+    assert fit.output_resistance(0.95, 0.925, 1e-6) == pytest.approx(25e3)
+    with pytest.raises(MeasureError):
+        fit.output_resistance(0.925, 0.95, 1e-6)
+
+
+# ======================================================================= bias
+
+def test_power_exponent_in_both_orders():
+    assert fit.power_exponent(1.0, 2.0, 4.0) == pytest.approx(0.5)
+    assert fit.power_exponent(2.0, 1.0, 4.0) == pytest.approx(-0.5)
+    with pytest.raises(MeasureError):
+        fit.power_exponent(1.0, 2.0, 1.0)
+    with pytest.raises(MeasureError):
+        fit.power_exponent(0.0, 2.0, 4.0)
+
+
+@pytest.mark.parametrize("tau", [50e-9, 100e-9])
+def test_step_deficit_of_a_lag_is_its_time_constant(tau):
+    t = np.linspace(0, 3e-6, 30001)
+    rise = np.where(t > 1e-7, 1 - np.exp(-(t - 1e-7) / tau), 0.0)
+    assert fit.step_deficit(t, rise, 1e-7, 2.9e-6) == pytest.approx(tau, rel=1e-3)
+
+
+def test_step_deficit_of_a_delayed_step_is_its_delay():
+    t = np.linspace(0, 1e-6, 10001)
+    step = np.where(t >= 3e-7, 2.0, 0.0)
+    assert fit.step_deficit(t, step, 1e-7, 9e-7) == pytest.approx(2e-7, rel=1e-3)
+    with pytest.raises(MeasureError):
+        fit.step_deficit(t, 2.0 - step, 1e-7, 9e-7)
+
+
+@pytest.mark.parametrize("tau, delay", [(45e-9, 27e-9), (90e-9, 0.0)])
+def test_decay_time_constant_leaves_out_the_delay(tau, delay):
+    t = np.linspace(0, 2e-6, 20001)
+    start = 1e-7
+    decay = 1 + 2.5 * np.where(t > start + delay, np.exp(-(t - start - delay) / tau), 1.0)
+    assert fit.decay_time_constant(t, decay, start, 3.5, 1.0) == pytest.approx(tau, rel=2e-3)
+
+
+def test_decay_that_never_ends_fails():
+    t = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(MeasureError):
+        fit.decay_time_constant(t, np.full_like(t, 3.5), 1e-7, 3.5, 1.0)
+
+
+# ===================================================================== buffer
+
+def test_slew_rate_past_the_input_kick():
+    t = np.linspace(0, 2e-6, 20001)
+    start = 2e-7
+    v = np.where(t < start, 1.6, np.maximum(1.5 - 2e6 * (t - start), 0.3))
+    v[(t >= start) & (t < start + 5e-9)] = 1.5 - 3e7 * (t[(t >= start) & (t < start + 5e-9)] - start)
+    assert fit.slew_rate(t, v, start) == pytest.approx(2e6, rel=5e-3)
+
+
+def test_rising_output_fails_as_a_slew():
+    t = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(MeasureError):
+        fit.slew_rate(t, np.linspace(0.3, 1.6, 1001), 1e-7)
+
+
+def test_unity_gain_frequency_of_a_one_pole_loop():
+    frequency = np.logspace(1, 8, 141)
+    gain = 1e4 / (1 + 1j * frequency / 180.0)
+    assert fit.unity_gain_frequency(frequency, gain) == pytest.approx(1.8e6, rel=0.01)
+    with pytest.raises(MeasureError):
+        fit.unity_gain_frequency(frequency, np.full(frequency.size, 20.0))
+
+
+def synthetic_nodes(gm2=8.5e-4, conductance=7e-6, gm1=5.7e-5, x_conductance=3e-7, c_x=1.1e-12, rz=6.3e3, cc=5e-12):
+    """Node phasors of the buffer's loop that satisfy the currents at OUT, X and ZC."""
+    frequency = np.logspace(4, 7, 31)
+    w = 2 * np.pi * frequency
+    generator = np.random.default_rng(7)
+    v_diff = generator.normal(size=w.size) + 1j * generator.normal(size=w.size)
+    i_inject = 1e-6 * (generator.normal(size=w.size) + 1j * generator.normal(size=w.size))
+    # X, ZC and OUT solved together from the three node equations
+    v_x, v_zc, v_out = [], [], []
+    for k, omega in enumerate(w):
+        y_cc, g_z = 1j * omega * cc, 1 / rz
+        matrix = np.array([
+            [x_conductance + 1j * omega * c_x + g_z, -g_z, 0],
+            [-g_z, g_z + y_cc, -y_cc],
+            [gm2, -y_cc, 1 / 50e3 + conductance + 1j * omega * 20e-12 + y_cc],
+        ])
+        rhs = np.array([-gm1 * v_diff[k], 0, i_inject[k]])
+        x, zc, out = np.linalg.solve(matrix, rhs)
+        v_x.append(x)
+        v_zc.append(zc)
+        v_out.append(out)
+    return frequency, v_diff, np.array(v_x), np.array(v_zc), np.array(v_out), i_inject
+
+
+def test_output_stage_recovers_gm2_and_conductance():
+    frequency, _, v_x, v_zc, v_out, i_inject = synthetic_nodes()
+    gm2, conductance = fit.output_stage(frequency, v_out, v_x, v_zc, i_inject, 5e-12, 1 / 50e3, 20e-12, (1e4, 1e7))
+    assert gm2 == pytest.approx(8.5e-4, rel=1e-6)
+    assert conductance == pytest.approx(7e-6, rel=1e-6)
+
+
+def test_node_x_and_nulling_resistance():
+    frequency, v_diff, v_x, v_zc, v_out, _ = synthetic_nodes()
+    conductance, capacitance = fit.first_stage_node(frequency, v_diff, v_x, v_zc, v_out, 5e-12, (1e4, 1e7))
+    assert conductance == pytest.approx(3e-7, rel=1e-6)
+    assert capacitance == pytest.approx(1.1e-12, rel=1e-6)
+    assert fit.nulling_resistance(frequency, v_x, v_zc, v_out, 5e-12, 1e5) == pytest.approx(6.3e3, rel=1e-9)
+
+
+def test_output_stage_band_too_narrow_fails():
+    frequency, _, v_x, v_zc, v_out, i_inject = synthetic_nodes()
+    with pytest.raises(MeasureError):
+        fit.output_stage(frequency, v_out, v_x, v_zc, i_inject, 5e-12, 1 / 50e3, 20e-12, (1e5, 1.5e5))
+
+
+def test_ekv_fit_recovers_its_curve():
+    specific, threshold, slope = 27e-6, 0.59, 1.25
+    points = []
+    for current in (50e-6, 220e-6):
+        q = math.sqrt(current / specific)
+        v = threshold + 2 * slope * THERMAL * math.log(math.expm1(q))
+        points.append((v, current, fit.ekv_gm(current, specific, slope, THERMAL)))
+    found = fit.ekv_fit(points[0], points[1], THERMAL)
+    assert found == pytest.approx((specific, threshold, slope), rel=1e-3)
+    with pytest.raises(MeasureError):
+        fit.ekv_fit(points[1], points[0], THERMAL)
+
+
+# ====================================================================== decks
+
+def test_set_parameters_once():
+    text = ".param boost_on=0\n.param code=128 bias_scale=1\n"
+    assert set_parameters(text, {"code": 7}) == ".param boost_on=0\n.param code=7 bias_scale=1\n"
+    with pytest.raises(MeasureError):
+        set_parameters(text, {"missing": 1})
+    with pytest.raises(MeasureError):
+        set_parameters(text + ".param code=3\n", {"code": 7})
+
+
+def test_missing_include_fails():
+    with pytest.raises(MeasureError):
+        inline(".include $ROOT/benches/model/none.inc\n")
+
+
+def test_pwl_source_keeps_edges_and_ends():
+    t = np.linspace(0, 10e-9, 11)
+    v = np.where(t >= 5e-9, 1.2, 0.0)
+    lines = pwl_source("ven", "en", t, v).splitlines()
+    points = [tuple(float(word) for word in line.split()[1:]) for line in lines[1:-1]]
+    assert points == [(0.0, 0.0), (4e-9, 0.0), (5e-9, 1.2), (10e-9, 1.2)]
+    with pytest.raises(MeasureError):
+        pwl_source("ven", "en", t[:1], v[:1])
+
+
+@pytest.mark.parametrize("output", ["v_x = 0.5\nv_x = 0.6\n", "v_y = 0.5\n", "v_x = none\n"])
+def test_printed_value_must_stand_once(output):
+    with pytest.raises(MeasureError):
+        printed(output, ["v_x"])
+
+
+def test_record_pin_adds_to_save_and_write():
+    text = "save v(vout) v(boost)\nwrdata wake.txt v(vout) v(boost)\n"
+    assert record_pin(text, "en") == "save v(vout) v(boost) v(en)\nwrdata wake.txt v(vout) v(boost) v(en)\n"
+    with pytest.raises(MeasureError):
+        record_pin("wrdata wake.txt v(vout)\n", "en")
+
+
+def test_failed_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        run("* broken\nr1 a 0 1k\nx1 a b missing_cell\n.control\nop\n.endc\n.end\n", tmp_path, "broken")
+
+
+def test_steps_keep_a_corner_every_step(tmp_path):
+    write_steps(tmp_path, 1e-6, 2e-6)
+    lines = (tmp_path / "steps.inc").read_text().splitlines()
+    times = np.array([float(line.split()[1]) for line in lines[1:-1]])
+    assert times[0] == pytest.approx(1e-6)
+    assert np.allclose(np.diff(times), STEP)
+    assert times[-1] < 2e-6 <= times[-1] + STEP
+
+
+def test_code_record_names_its_run_and_signs_the_error(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    record = tmp_path / "codes.csv"
+    write_record(record, [(0, 1.45e-6, ideal_output(0) + LSB), (255, 1.41e-6, ideal_output(255) - 0.5 * LSB)])
+    lines = record.read_text().splitlines()
+    assert any(line.startswith("# Project at commit ") for line in lines)
+    assert any(line == "# Generated by measure/model_codes.py at corner tt" for line in lines)
+    assert lines[-2:] == ["0,1.4500,0.205859,1.000", "255,1.4100,1.691211,-0.500"]
