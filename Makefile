@@ -117,6 +117,15 @@ model-records: build
 	cp $(RECORDS)/model_codes/spec/model_codes/tt/model_codes.csv doc/records/model_wake_codes.csv
 	cp $(RECORDS)/model_duty/spec/model_duty/tt/model_duty.csv doc/records/model_duty.csv
 
+# --------------------------------------------------------------- datasheet --
+
+# Curves and tables of doc/datasheet.md from the records above and the last
+# sign-off run under build/signoff (make signoff), which RUN names, e.g.
+# make datasheet RUN=".ci/run on a clean clone at commit 1234abc"
+datasheet:
+	$(PYTHON) -m measure.datasheet --values build/signoff --records $(RECORDS)/curves \
+	    --run "$(or $(RUN),$(error give RUN, the run that made build/signoff))"
+
 # ------------------------------------------------------------------- tests --
 
 test:
