@@ -129,6 +129,28 @@ benches named.
   line). The entry now expects ``LU.b violation``, which only a failing
   point prints.
 
+2.6 Model's release constant fitted at the half-way point
+  The bias block's release was first fitted as a first-order lag through
+  its 50% point (83 ns at tt). The model's wake then came 7.3% away from
+  the transistors', because the release's tail, not its start, sets the
+  settle after BOOST falls. The fit now takes the slope of the decay
+  between its 50% and 90% points, (t90 - t50) / ln 5, which gives 45 ns
+  and 0.59%.
+
+2.7 Model loaded twice through OSDI
+  With ``[spice] osdi`` set, signoff's start-up file loads
+  ``build/model/illico_dac.osdi`` before any deck, and ngspice keeps the
+  first module of a name that it loads. A bench that loaded a model
+  compiled elsewhere would silently run the build's copy. The model bench
+  therefore uses the build's file, and fails when it is missing or older
+  than ``model/illico_dac.va``.
+
+2.8 BOOST edge lost by the model in co-simulation
+  At slow, the model's wake driven by its own copy of the sequencer in
+  d_cosim missed the rise of BOOST, because d_cosim drops an output edge
+  that falls in a time step ngspice rejects. The model is now driven by
+  EN_REQ, EN and BOOST replayed from the transistor run of the same bench.
+
 3 Layout
 ========
 

@@ -120,7 +120,15 @@ rail at every code of every sample (shifters_on_rail).
 
 ``ladder_msb_single_unit`` draws the MSB leg's 2R as one unit. In a ladder
 sweep it moves codes 127 and 129 by about 42 LSB, and in ``signoff run`` the
-function_typical row counts 5 failures at tt.
+function_typical row counts 5 failures at tt. The same patch, entered a
+second time as ``ladder_msb_single_unit_model``, moves the model's MSB
+weight, which the model bench takes from the ladder's block run, and its
+mid-code error to 42.5 LSB, so the own row model_midcode_error fails
+(section 10).
+
+``sequencer_early_ready`` takes READY straight from the boost counter's
+done, so it rises when BOOST falls. The sequencer's testbench counts 120
+failures on it (section 9).
 
 ``fixed_nulling_gate`` ties Mz's gate to a divider at AVDD / 2, which is
 the settled gate voltage at tt (1.63 V). The patch makes the slip in the
@@ -461,3 +469,108 @@ LVS.
      - 0.172 ns
 
 The detailed route ends with no violation.
+
+10 Model
+========
+
+``model/illico_dac.va`` is a Verilog-A model of the macro, compiled by
+OpenVAF and loaded through signoff's ``[spice] osdi``. Its digital inputs
+pass a tanh threshold at DVDD / 2, and every state is written with ddt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Equation
+   * - Ladder
+     - VDAC = VREFL + (VREFH - VREFL) x sum of w_k d_k, behind R_ladder
+   * - Bias
+     - the bias scale s = i_b / i_b,nom lags towards (I_pin / I_pin,nom)
+       x (1 + (r_boost - 1) BOOST), with tau_ramp rising and tau_release
+       falling
+   * - Scaling
+     - every current and transconductance is its nominal value x s^e, the
+       exponent from the nominal and boosted block runs
+   * - First stage
+     - the tail current steered by tanh(gm1 / I_tail x (VDAC - VOUT)) into
+       X, so it saturates at I_tail, with gm1 / gain1 and C_x on X
+   * - Second stage
+     - an EKV-shaped NMOS on X against the PMOS source current I_source(s)
+   * - Compensation
+     - Cc in series with gm2 / rz_ratio, gm2 taken at I_source, which the
+       replica copies without the load
+   * - Power-down
+     - 1 mS clamps on X and ZC switched by EN, 1 nS on every internal node
+
+The model bench (``measure/model.py``, row model_agreement) fits the model
+at the corner it is given, from block runs through signoff's header and
+netlist with the buffer extracted. The ladder's bit weights and output
+resistance come from the ladder alone. The ramp and release time constants
+and the boost ratio come from the bias block. Cc is the netlist's cap_cmim
+simulated alone. The buffer's figures are taken at its ports and at the
+nets x, zc and out, which the extraction keeps. The tail current is the
+slew rate times Cc, and gm1 the unity-gain frequency times Cc. gm2 is fitted
+from the output node's currents, which sets the output pole, and Rz from
+the current through Cc. The second stage's source current is V / R of a
+load heavier than the stage can supply, and the rest of the AVDD current is
+the quiescent part. The AVDD current alone at two loads, as planned, cannot
+separate the source from the tail and replica currents, which also follow
+the bias. The bench then runs the wake bench's deck on transistors and the
+model with EN_REQ, EN and BOOST replayed from it.
+
+The figures below come from ``signoff sim signoff/illico_dac.toml model``
+at each corner. model_agreement is judged at tt only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - wake, transistors / model
+     - 1.416 / 1.424 us
+     - 1.410 / 1.413 us
+     - 1.428 / 1.440 us
+   * - wake_error_pct
+     - 0.59
+     - 0.22
+     - 0.84
+   * - mid-code error, model / transistors
+     - 0.053 / 0.052 LSB
+     - 0.051 / 0.051 LSB
+     - 0.060 / 0.059 LSB
+   * - tau_ramp / tau_release
+     - 163 / 45.1 ns
+     - 187 / 34.3 ns
+     - 140 / 57.9 ns
+   * - tail current, gm1
+     - 11.2 uA, 57.3 uS
+     - 11.0 uA, 61.6 uS
+     - 11.5 uA, 54.2 uS
+   * - source current, gm2, Rz
+     - 69.6 uA, 852 uS, 6.24 kOhm
+     - 68.0 uA, 940 uS, 6.31 kOhm
+     - 71.4 uA, 779 uS, 6.34 kOhm
+   * - Cc, R_ladder
+     - 5.06 pF, 25.0 kOhm
+     - 5.56 pF, 27.3 kOhm
+     - 4.55 pF, 22.8 kOhm
+
+With EN low the model's operating point converges without gmin or source
+stepping, draws no AVDD current and leaves VOUT to the load
+(``tests/test_model.py``). The ladder fault ``ladder_msb_single_unit``
+moves the model's MSB weight from 0.50006 to 0.666, and its mid-code error
+to 42.5 LSB at tt (transistors 42.5 LSB), so the own row
+model_midcode_error (3 LSB, the specification's limit for the transistors)
+catches it as the fault ``ladder_msb_single_unit_model``.
+
+Two records use the model, fitted at tt (``make model-records``). The wake
+at every code from 0 to 255 lies between 1.409 us (code 255) and 1.445 us
+(code 0), smooth over the codes (``doc/records/model_wake_codes.csv``).
+Spot runs of the transistors' wake gave 1.452 us at code 0 and 1.396 us at
+code 255. The second record is the average supply current when firmware
+wakes the DAC for each sample, holds it 1 us after READY and powers it down
+until the next sample (``doc/records/model_duty.csv``). The model's charge
+per sample is 482 pC, so the current is 0.482 uA per kS/s. Transistor runs
+of one whole period gave 0.480, 4.80 and 48.0 uA at 1, 10 and 100 kS/s.

@@ -162,7 +162,9 @@ stands in ``signoff/pending`` until it is built.
      - medium
      - Parameters from ports and kept net names; power-down clamps and a
        small conductance on every internal node of the model.
-     - Not built yet. The model bench stands in ``signoff/pending``.
+     - Model bench at tt on the extracted netlist, with no fallback:
+       0.59% against 1.416 us (design notes, section 10). Operating-point
+       test of the model with EN low in ``tests/test_model.py``.
    * - L5
      - Solving each code of the linearity sweep as its own operating point
        could cost ten times the CI budget of that bench.

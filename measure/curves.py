@@ -199,7 +199,7 @@ def wake_codes(record, path):
     axis.set_ylabel("wake time (us)")
     axis.set_xlim(0, 255)
     low, high = np.min(record["t_wake_us"]), np.max(record["t_wake_us"])
-    axis.set_ylim(0, max(4.0, 1.2 * high))
+    axis.set_ylim(0, max(4.5, 1.2 * high))
     axis.axhline(4.0, color="tab:red", linestyle=":", linewidth=1.0, label="limit 4 us")
     axis.legend(loc="lower right", fontsize=8, title=f"{low:.3f} to {high:.3f} us", title_fontsize=8)
     save(figure, path)

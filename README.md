@@ -36,7 +36,8 @@ and signed off on its extracted netlist; the other blocks are schematics.
 | `buffer` | `cells/buffer.spice`, `layout/buffer.py` | PMOS-input two-stage Miller amplifier, Cc 5 pF in series with Mz, replica stack for Mz's gate; drawn |
 | `level_shifter` | `cells/level_shifter.spice` | DVDD to AVDD, source-driven input, no static path from DVDD |
 | `illico_dac` | `cells/illico_dac.spice` | top level with ten shifters and estimated wire loads |
-| `wake_seq` | `rtl/wake_seq.sv` | synchroniser, boost counter and READY 4 cycles after the boost |
+| model | `model/illico_dac.va` | Verilog-A model of the macro, fitted to the transistors at each corner |
+| `wake_seq` | `rtl/wake_seq.sv` | synchroniser, boost counter, and READY at the later of 4 cycles after the boost and 6 after the synchronised request |
 
 ## 2 Results
 
@@ -62,8 +63,12 @@ shifters are schematics, with estimated wire loads between the blocks.
 | Function at every corner, AVDD 3.0 and 3.6 V | 0 failures | 0 | all | extracted buffer in the DAC | met |
 | Wake within 2 us (stretch) | 2 us | 1.43 us | fast | extracted buffer in the DAC | met |
 | PSRR at 100 kHz (stretch) | 40 dB | 43.9 dB | slow | extracted buffer in the DAC | met |
-| Model against transistors | 10% | not built | | | pending |
-| Sequencer bench, reset test, flow | | not built | | | pending |
+| Model wake against transistors | 10% | 0.59% | tt | model against extracted buffer in the DAC | met |
+| Sequencer testbench | 0 failures | 0 | | logic (Icarus) | met |
+| Sequencer reset test | 0 unknown outputs | 0 | | logic (Icarus) | met |
+| Sequencer route | 0 violations | 0 | | ORFS flow | met |
+| Sequencer setup slack, 5% derate | 0 ns | 149.36 ns | slow | ORFS flow | met |
+| Sequencer hold slack, 5% derate | 0 ns | 0.172 ns | fast | ORFS flow | met |
 
 The project adds two rows of its own: the output is within 0.5 LSB when
 READY rises (ready_settled, 0 failures at every corner) and every level
@@ -110,21 +115,31 @@ Two commands do all the set-up on a fresh clone.
 
 While designing, `make sim BENCH=loop CORNER=slow` runs one bench at one
 corner. `make layout` draws the buffer to `build/gds/buffer.gds` and its
-plot, `make rules` runs the own LU.b and wide-metal checks on it, and `make
-crossings` runs each block's shortest bench at the crossings of the
-specification's ranges (outside CI, about 5 minutes) and writes
-`build/crossings/table.rst`.
+plot, and `make rules` runs the own LU.b and wide-metal checks on it. The
+targets below run outside CI and record what the documents quote.
+
+| Command | What it runs |
+|---|---|
+| `make crossings` | each block's shortest bench at the eight crossings of the specification's ranges (about 5 minutes), table in `build/crossings/table.rst` |
+| `make wake-boost` | the wake at boost_cycles 0, 1 and 2 and both request phases at the corners and crossings (about 6 minutes), table in `doc/records/wake_boost.csv` |
+| `make records` | the datasheet's transistor curves, and the phase margin against bias with the replica-driven Mz and with a fixed resistor (about 10 minutes) |
+| `make model-records` | the model's wake at every code and the average current against sample rate, with transistor runs at three rates (about 3 minutes), tables in `doc/records` |
+| `make datasheet RUN="..."` | the datasheet's plots and tables from the records and the last `make signoff`, which RUN names |
 
 The project needs these tools on the machine: `signoff` (the sign-off
 command, installed with the machine), ngspice 45 with XSPICE and d_cosim,
-Icarus Verilog 13, the ihp-sg13g2 kit under `$PDK_ROOT` (its KLayout PCells
-draw the layout), and Python 3 with the packages of `requirements.txt`. Only a last line of `SIGNOFF PASS` from
-`signoff run` is signed off. `SIGNOFF OPEN` means that everything that
-failed stands in `signoff/pending`, which lists every row, bench, cell and
-fault not yet met or built, with its reason.
+Icarus Verilog 13, OpenVAF, Yosys with its built-in read_slang, OpenROAD
+with the stock OpenROAD flow under `$FLOW_HOME`, the ihp-sg13g2 kit under
+`$PDK_ROOT` (its KLayout PCells draw the layout), and Python 3 with the
+packages of `requirements.txt`. The stock flow's own `make lvs` fails as
+installed, so the sequencer's flow stops before it. Only a last line of
+`SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
+everything that failed stands in `signoff/pending`, which lists every row,
+bench, cell and fault not yet met or built, with its reason.
 
 ## 5 Documents
 
+- `doc/datasheet.md`: the datasheet, with its characteristics, timing, curves, layout and the application note on duty-cycled use.
 - `doc/design_review.rst`: the review findings, their fixes and the runs that cover them.
-- `doc/design_notes.rst`: leakage, linearity with mismatch off, the planted faults, the layout and its extraction, the own rule checks and the crossings of the specification's ranges.
+- `doc/design_notes.rst`: leakage, linearity with mismatch off, the planted faults, the layout and its extraction, the own rule checks, the crossings of the specification's ranges, the wake against boost length, the sequencer's verification and the model.
 - `doc/design_failures.rst`: each design failure met, with its cause and fix.
