@@ -84,6 +84,7 @@ DESCRIPTIONS = {
     "ready_settled":         "wakes with VOUT unsettled at READY",
     "shifters_on_rail":      "codes with a level shifter off its rail",
     "model_agreement":       "model against transistor wake time",
+    "model_midcode_error":   "the model's error at code 128",
     "buffer_phase_margin":   "buffer alone as a follower, full bias",
     "sequencer_bench":       "failures of the sequencer testbench",
     "sequencer_reset":       "outputs unknown after reset",
