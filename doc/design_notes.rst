@@ -285,8 +285,10 @@ the ladder. The buffer is its extraction and the other blocks are
 schematics.
 
 The table below gives the worst figure of each crossing from one run of
-``make crossings`` (4.6 minutes on 8 cores). Every figure meets its limit, and
-the worst phase margin of every crossing is at code 255.
+``make crossings`` (7.6 minutes on 8 cores), made with the function bench's
+wakes at boost_cycles 0, 1 and 2 and the sequencer's minimum READY count
+(section 8). Every figure meets its limit, ready_settled counts no failure,
+and the worst phase margin of every crossing is at code 255.
 
 .. list-table::
    :header-rows: 1

@@ -122,7 +122,7 @@ targets below run outside CI and record what the documents quote.
 
 | Command | What it runs |
 |---|---|
-| `make crossings` | each block's shortest bench at the eight crossings of the specification's ranges (about 5 minutes), table in `build/crossings/table.rst` |
+| `make crossings` | each block's shortest bench at the eight crossings of the specification's ranges (about 8 minutes), table in `build/crossings/table.rst` |
 | `make wake-boost` | the wake at boost_cycles 0, 1 and 2 and both request phases at the corners and crossings (about 6 minutes), table in `doc/records/wake_boost.csv` |
 | `make records` | the datasheet's transistor curves, and the phase margin against bias with the replica-driven Mz and with a fixed resistor (about 10 minutes) |
 | `make model-records` | the model's wake at every code and the average current against sample rate, with transistor runs at three rates (about 3 minutes), tables in `doc/records` |

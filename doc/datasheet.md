@@ -200,7 +200,9 @@ The slowest wake is 1.62 us, at ss_hot with boost_cycles 2 and EN_REQ 10 ns afte
 Every curve is simulated on transistors, with the buffer as its extracted
 layout and the other blocks as schematics, except where the caption says
 otherwise. The runs are the record targets of the Makefile (`make records`,
-`make model-records`), listed in section 8.
+`make model-records`, section 9). The plots, and the tables marked as
+generated, are written from those runs and the sign-off run by `make
+datasheet` (`measure/datasheet.py`).
 
 ![Wake at the three corners](plots/ds_wake.png)
 
