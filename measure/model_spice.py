@@ -123,6 +123,11 @@ def run(text, folder, name, regular=False):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)
+
+    # Tables of an earlier run in the same folder go first, so that a run
+    # which writes none fails on reading instead of passing on old data
+    for table in folder.glob("*.txt"):
+        table.unlink()
     try:
         with log.open("w") as stream:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,

@@ -302,6 +302,13 @@ def test_failed_run_fails(tmp_path, monkeypatch):
         run("* broken\nr1 a 0 1k\nx1 a b missing_cell\n.control\nop\n.endc\n.end\n", tmp_path, "broken")
 
 
+def test_run_leaves_no_table_of_an_earlier_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    (tmp_path / "wake_model.txt").write_text("time vout\n0 0.95\n1e-6 0.95\n")
+    run("* writes no table\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n", tmp_path, "quiet")
+    assert not (tmp_path / "wake_model.txt").exists()
+
+
 def test_steps_keep_a_corner_every_step(tmp_path):
     write_steps(tmp_path, 1e-6, 2e-6)
     lines = (tmp_path / "steps.inc").read_text().splitlines()

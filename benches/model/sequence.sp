@@ -10,7 +10,6 @@
 * dropped again at t_release
 * ==========================================================================
 
-vdvdd   dvdd    0  {vdd_core}
 vclk    clk     0  pulse(0 {vdd_core} 0 2n 2n 123n 250n)
 vrst    rst_n   0  pwl(0 0 200n 0 202n {vdd_core})
 vreq    en_req  0  pwl(0 0 {t_request} 0 {t_request+2n} {vdd_core} {t_release} {vdd_core} {t_release+2n} 0)

@@ -235,7 +235,10 @@ transconductance. The curve compares the phase margin at code 0, with the
 bias current scaled from 5% to 100% of nominal, for the replica-driven Mz
 and for a fixed rppd resistor of Mz's settled value at tt (7.42 kOhm). Both
 variants are simulated with the buffer as its schematic, so that the
-nulling resistor is the only difference.
+nulling resistor is the only difference. That schematic carries no wiring
+capacitance, because the drawn buffer's wiring lives in its extraction.
+Extraction moves the product's margin by at most 1.1 degrees against the
+schematic (design notes, section 5).
 
 ![Phase margin against bias](plots/ds_pm_bias.png)
 
