@@ -24,7 +24,7 @@ rboost     boost_src boost   1k
 vboostb    boostb_src 0      {vdd}
 rboostb    boostb_src boostb 1k
 
-xbias  ibias en enb boost boostb pb avdd 0  bias
+xbias  ibias en enb boost boostb pb pbb avdd 0  bias
 
 * ==========================================================================
 * Device under test, input through the ladder's 25 kOhm, loop opened at INN
@@ -32,7 +32,7 @@ xbias  ibias en enb boost boostb pb avdd 0  bias
 
 vin_src    in_src    0       {vin}
 rin        in_src    inp     25k
-xdut       inp fb out pb en enb avdd 0  buffer
+xdut       inp fb out pb pbb en enb avdd 0  buffer
 
 vinject    fb        out     dc 0 ac 1
 iinject    0         out     dc 0 ac 0

@@ -2,32 +2,43 @@
 * bias.spice : current-mirror bias with enable and wake boost
 * ----------------------------------------------------------------------------
 
-.subckt bias ibias en enb boost boostb pb avdd avss
+.subckt bias ibias en enb boost boostb pb pbb avdd avss
 
 * ---------------------------------------------------------- reference leg --
 xen    ibias en    nb   avss sg13_hv_nmos w=2u   l=1u   ng=1   $ opens IBIAS in power-down; L >= 1 um with 3.6 V across it
 xn0    nb    nb    avss avss sg13_hv_nmos w=10u  l=2u   ng=2   $ IBIAS diode, 5 uA
 xn1    pb    nb    avss avss sg13_hv_nmos w=10u  l=2u   ng=2   $ 1:1 into the PMOS reference leg
-xp0    pb    pb    avdd avdd sg13_hv_pmos w=18u  l=1u   ng=2   $ PMOS unit of the buffer's mirrors, 5 uA
+xp0    pb    pb    avdd avdd sg13_hv_pmos w=18u  l=1u   ng=2   $ PMOS unit of the buffer's mirrors, 5 uA, never boosted
 
 * ------------------------------------------------------------------ boost --
-xnb    pb    nbb   avss avss sg13_hv_nmos w=25u  l=2u   ng=5   $ 2.5 units, so every current rises x3.5
-xsb    nb    boost nbb  avss sg13_hv_nmos w=2u   l=0.6u ng=1   $ joins the finger gates to nb
-xcb    nbb   avss  cap_cmim w=18u l=18u                         $ 0.5 pF sets the release time
+* The boost has a rail of its own, pbb, which carries current only while
+* the fingers are on. In the buffer it raises the output stage and the
+* replica about x3 and the tail only x1.5, so the output stage always has
+* current to spare and the first stage sets the slew. M5 then carries most
+* of the output current while the output rises and needs little more when
+* it arrives, so the output does not overshoot.
+xnb    pbb   nbb   avss avss sg13_hv_nmos w=25u  l=2u   ng=5   $ 2.5 units of xn1 on its 5 um fingers, 12.5 uA
+xpb0   pbb   pbb   avdd avdd sg13_hv_pmos w=9u   l=1u   ng=1   $ one of xp0's fingers; the buffer's boost fingers mirror it
+xsb    nb    boost nbb  avss sg13_hv_nmos w=0.3u l=0.6u ng=1   $ joins the finger gates to nb; minimum width for little charge
+xsd    nbb   boostb nbb avss sg13_hv_nmos w=0.3u l=0.6u ng=1   $ dummy on the opposite phase takes back xsb's channel charge
+xcb    nbb   avss  cap_cmim w=10u l=10u                          $ 0.15 pF with the finger gates sets the release
 
-* The release path is a long always-on NMOS with the switch behind it, so
-* the boostb edge does not couple into nbb. The finger current falls 90%
-* in about 150 ns, slow enough for the buffer loop to follow.
-xres   nbb   avdd  nr   avss sg13_hv_nmos w=0.5u l=80u  ng=1   $ several hundred kOhm
-xrel   nr    boostb avss avss sg13_hv_nmos w=1u  l=0.6u ng=1   $ switch only; xres sets the release
+* When BOOST falls the finger gates are pulled down by a constant 6 nA, so
+* the boost current decays over about 10 us. X then moves slowly enough
+* for the first stage to follow within 0.2 LSB, which a release of 150 ns
+* did not (7 LSB). The sink stays on, so no switching edge reaches nbb.
+xrd    nbb   nb    avss avss sg13_hv_nmos w=0.5u l=80u  ng=1   $ nb mirror at 1/800, about 6 nA
 
 * ------------------------------------------------------------- power-down --
 xcn    nb    enb   avss avss sg13_hv_nmos w=1u   l=0.6u ng=1   $ NMOS rail to AVSS; sinks leakage only
+xcnb   nbb   enb   avss avss sg13_hv_nmos w=1u   l=0.6u ng=1   $ finger gates to AVSS
 xcp    pb    en    avdd avdd sg13_hv_pmos w=2u   l=0.5u ng=1   $ PMOS rail to AVDD; rated L, 3.6 V across its gate
+xcpb   pbb   en    avdd avdd sg13_hv_pmos w=2u   l=0.5u ng=1   $ boost rail to AVDD
 
 * ------------------------------------------------- estimated wire loads --
 cwire_nb    nb    avss  20f    $ diode to the boost switch and mirror
 cwire_nbb   nbb   avss  10f
 cwire_pb    pb    avss  20f    $ inside the bias block; the route to the buffer is in the top
+cwire_pbb   pbb   avss  10f
 
 .ends bias

@@ -2,10 +2,11 @@
 * buffer.spice : two-stage Miller buffer with replica-tracked nulling MOS
 * ----------------------------------------------------------------------------
 
-.subckt buffer inp inn out pb en enb avdd avss
+.subckt buffer inp inn out pb pbb en enb avdd avss
 
 * ------------------------------------------------------------ input stage --
 xtail  tail pb    avdd avdd sg13_hv_pmos w=36u  l=1u   ng=4   $ 2 units of pb, 10 uA; VSD >= 0.3 V at code 255, slow
+xtailb tail pbb   avdd avdd sg13_hv_pmos w=3.6u l=1u   ng=1   $ 5 uA while boosted; more would outrun the output stage
 xm1    x    inp   s1   tail sg13_hv_pmos w=40u  l=1u   ng=4   $ weak inversion for headroom at 1.7 V; 40 um^2 for offset
 xm2    d2   inn   s2   tail sg13_hv_pmos w=40u  l=1u   ng=4   $ n-well on the tail node, so no body effect
 xrs1   tail s1    avss rppd  w=1u   l=12u                       $ about 3.3 kOhm of degeneration sets GBW near 1.8 MHz
@@ -16,18 +17,20 @@ xm4    x    d2    avss avss sg13_hv_nmos w=14u  l=3u   ng=2   $ matches xm3
 * ----------------------------------------------------------- output stage --
 xm5    out  x     avss avss sg13_hv_nmos w=160u l=1u   ng=16  $ near weak inversion, so X moves little when the boost ends
 xmp    out  pb    avdd avdd sg13_hv_pmos w=216u l=1u   ng=24  $ 12 units of pb, 60 uA; off leakage about 3 nA at ff, 85 C
+xmpb   out  pbb   avdd avdd sg13_hv_pmos w=108u l=1u   ng=12  $ 12 boost fingers, 150 uA while boosted, so the slew rests on the tail
 
 * ----------------------------------------------------------- compensation --
 xcc    zc   out   cap_cmim w=58u l=58u                          $ Cc 5 pF
-xmz    zc   zg    x    avss sg13_hv_nmos w=8u   l=1u   ng=1   $ triode at VDS = 0; Rz = 3.4/gm2 at code 255, tt
+xmz    zc   zg    x    avss sg13_hv_nmos w=8u   l=1u   ng=4   $ triode at VDS = 0; Rz = 3.4/gm2 at code 255, tt; Mr1's finger
 
 * ---------------------------------------------------------- replica stack --
 * Mz's gate sits one VGS(Mr1) above a copy of V(X), so Rz follows 1/gm2
 * while the bias ramps and during the boost. Mr2 has M5's current density
 * at code 255, where the load leaves M5 the least current.
 xmrp   zg   pb    avdd avdd sg13_hv_pmos w=18u  l=1u   ng=2   $ 1 unit of pb, 5 uA
+xmrpb  zg   pbb   avdd avdd sg13_hv_pmos w=9u   l=1u   ng=1   $ 1 boost finger, 12.5 uA, so the replica follows the output stage
 xmr1   zg   zg    xr   avss sg13_hv_nmos w=2u   l=1u   ng=1   $ same L and body bias as Mz
-xmr2   xr   xr    avss avss sg13_hv_nmos w=32u  l=1u   ng=1   $ M5 / 5 at 5 uA, near M5 density at code 255
+xmr2   xr   xr    avss avss sg13_hv_nmos w=30u  l=1u   ng=3   $ 3 of M5's fingers at 5 uA, near M5's density at code 255
 
 * ------------------------------------------------------------- power-down --
 xcx    x    enb   avss avss sg13_hv_nmos w=1u   l=0.6u ng=1   $ holds M5 off, so the output floats

@@ -25,15 +25,16 @@ xshift_boost  boost  boost_a boost_a_n dvdd avdd avss  level_shifter
 xladder  code0 code1 code2 code3 code4 code5 code6 code7 vrefh vrefl vdac avdd avss  r2r_ladder
 
 * Bias
-xbias    ibias enable enable_n boost_a boost_a_n pb avdd avss  bias
+xbias    ibias enable enable_n boost_a boost_a_n pb pbb avdd avss  bias
 
 * Buffer
-xbuffer  vdac fb vout pb enable enable_n avdd avss  buffer
+xbuffer  vdac fb vout pb pbb enable enable_n avdd avss  buffer
 
 * Estimated wire loads
 * Routes between the blocks, about 0.1 fF/um on Metal2 to Metal3
 cwire_vdac      vdac     avss  30f
 cwire_pb        pb       avss  40f
+cwire_pbb       pbb      avss  40f
 cwire_fb        fb       avss  20f
 cwire_vout      vout     avss  80f
 cwire_enable    enable   avss  40f

@@ -8,7 +8,7 @@ import numpy as np
 
 from measure.data import MeasureError, figure, read_table, run_folder
 from measure.reference import LSB
-from measure.timing import crossings, first_crossing, settling_time
+from measure.timing import crossings, first_crossing, settling_time, value_at
 
 SETTLED_AFTER = 15e-6
 
@@ -30,18 +30,29 @@ def wake_time(t, vout, start):
     return settling_time(t, vout, start, start + SETTLED_AFTER, 0.5 * LSB)
 
 
+def overshoot(t, vout, start):
+    """Largest excursion above the output 15 us after start, in LSB; 0 when it never passes it."""
+    final = value_at(t, vout, start + SETTLED_AFTER)
+    after = np.asarray(t) >= start
+    return max(float(np.max(np.asarray(vout)[after])) - final, 0.0) / LSB
+
+
 def main():
     table = read_table(run_folder() / "wake.txt", ["time", "vout", "clk", "en_req", "boost", "ready"])
     t = table["time"]
     level = 0.5 * np.max(table["clk"])
     start, phase = request_phase(t, table["clk"], table["en_req"], level)
     figure("t_wake_us", wake_time(t, table["vout"], start) * 1e6, 4)
+    figure("overshoot_lsb", overshoot(t, table["vout"], start), 4)
     figure("en_req_phase_ns", phase * 1e9, 4)
+    rises = {}
     for name in ("boost", "ready"):
-        rise = first_crossing(t, table[name], level, start)
-        if rise is None:
+        rises[name] = first_crossing(t, table[name], level, start)
+        if rises[name] is None:
             raise MeasureError(f"{name} never rises")
-        figure(f"t_{name}_rise_us", (rise - start) * 1e6, 4)
+        figure(f"t_{name}_rise_us", (rises[name] - start) * 1e6, 4)
+    final = value_at(t, table["vout"], start + SETTLED_AFTER)
+    figure("ready_error_lsb", abs(value_at(t, table["vout"], rises["ready"]) - final) / LSB, 4)
     fall = first_crossing(t, table["boost"], level, start, rising=False)
     if fall is None:
         raise MeasureError("boost never falls")

@@ -34,11 +34,12 @@ vibias     ibias_node ibias       0
 * Bias block loaded by the buffer as a mid-scale follower
 * ==========================================================================
 
-xbias  ibias enable enable_n boost_a boost_a_n pb avdd 0  bias
+xbias  ibias enable enable_n boost_a boost_a_n pb pbb avdd 0  bias
 cwire_pb  pb  0  40f
+cwire_pbb pbb 0  40f
 vin    vin_src  0    0.95
 rin    vin_src  inp  25k
-xbuf   inp out out pb enable enable_n avdd_buf 0  buffer
+xbuf   inp out out pb pbb enable enable_n avdd_buf 0  buffer
 rload  out   0    50k
 cload  out   0    20p
 

@@ -22,5 +22,6 @@ rboost     boost_src  boost  1k
 xshift_en     en     enable  enable_n   dvdd avdd_ls 0  level_shifter
 xshift_boost  boost  boost_a boost_a_n  dvdd avdd_ls 0  level_shifter
 
-xbias  ibias enable enable_n boost_a boost_a_n pb avdd 0  bias
+xbias  ibias enable enable_n boost_a boost_a_n pb pbb avdd 0  bias
 cwire_pb  pb  0  40f
+cwire_pbb pbb 0  40f

@@ -9,7 +9,7 @@
 
 vin      vin_src  0    0.95
 rin      vin_src  inp  25k
-xbuf     inp fb out pb enable enable_n avdd_buf 0  buffer
+xbuf     inp fb out pb pbb enable enable_n avdd_buf 0  buffer
 vinject  fb    out  dc 0 ac 1
 iinject  0     out  dc 0 ac 0
 rload    out   0    50k
