@@ -1,6 +1,6 @@
 * Illico-DAC loop gain by double injection at the buffer's feedback pin
 
-.param code=128 bias_scale=1
+.param code=128 bias_scale=1 boost=0
 .include $ROOT/benches/fixture.inc
 .include $ROOT/cells/illico_dac.spice
 
@@ -14,7 +14,7 @@ vinject  fb    vout  dc 0 ac 1
 iinject  0     vout  dc 0 ac 0
 
 * ==========================================================================
-* Static drive: code from the parameter, enabled, boost off
+* Static drive: code from the parameter, enabled, boost from its parameter
 * ==========================================================================
 
 vbias_on  bias_on  0  1
@@ -23,7 +23,7 @@ vbias_on  bias_on  0  1
 
 ven     en_src     0  {vdd_core}
 ren     en_src     en     1k
-vboost  boost_src  0  0
+vboost  boost_src  0  {boost*vdd_core}
 rboost  boost_src  boost  1k
 
 * ==========================================================================

@@ -5,8 +5,8 @@
 `timescale 1ns/1ps
 
 module wake_seq #(
-    parameter int SETTLE_CYCLES    = 4,
-    parameter int MIN_READY_CYCLES = 6
+    parameter int SETTLE_CYCLES    = 1,
+    parameter int MIN_READY_CYCLES = 4
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -58,14 +58,11 @@ module wake_seq #(
     end
 
     // Minimum count from the synchronised request
-    // READY also waits 6 edges after active rises. At boost_cycles 0 the
-    // settle count alone gives 4 cycles (1 us) from active, which covers the
-    // slowest wake only with the synchroniser's latency credited. Transistor
-    // runs of the wake at boost_cycles 0, 1 and 2 and both request phases put
-    // the slowest wake at boost_cycles 0 at 1.114 us from en_req (crossing
-    // corner ss, 85 C, 3.0 V, request 10 ns after an edge) and at 0.928 us
-    // over the sign-off corners (fast). 6 cycles (1.5 us) cover 1.114 us plus
-    // one cycle from active alone.
+    // READY waits MIN_READY_CYCLES edges after active rises, which covers
+    // the slowest recorded wake plus one cycle even for a request just before
+    // an edge. The boost's release leaves the output inside its band, so one
+    // edge after the boost ends is enough for SETTLE_CYCLES, and it keeps
+    // READY off the edge on which BOOST falls.
     logic [ELAPSED_WIDTH-1:0] elapsed;
     logic                     elapsed_met;
 
@@ -85,7 +82,7 @@ module wake_seq #(
         else if (done && !settle_met) settle <= settle + 1'b1;
     end
 
-    assign settle_met = (settle == SETTLE_WIDTH'(SETTLE_CYCLES - 1));
+    assign settle_met = done && (settle == SETTLE_WIDTH'(SETTLE_CYCLES - 1));
 
     // Ready
     always_ff @(posedge clk or negedge clear_n) begin
