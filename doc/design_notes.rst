@@ -447,15 +447,15 @@ and counts every X or Z on en, boost and ready before the first clock edge,
 through the release, a wake, a reset in the middle of it and power-down. It
 counts none.
 
-The flow script (``measure/seq_flow.py``, ``flow/``) runs the kit's stock
-OpenROAD flow on the RTL with the slow and fast standard-cell corners, a
-4 MHz clock, 20% of the period for the input and output delays and a 5%
-derate. Synthesis gives 61 cells (13 flip-flops). The results are below
-(``signoff sim signoff/illico_dac.toml seq_flow``). The worst setup paths
-are the port paths, and the worst hold path is the synchroniser's second
-stage at the fast corner, with no hold buffer needed. The flow's own ``make
-lvs`` fails as installed and is not run, so the sequencer's layout has no
-LVS.
+The flow script (``flow/seq_flow.py``, with the set-up beside it in
+``flow/``) runs the kit's stock OpenROAD flow on the RTL with the slow and
+fast standard-cell corners, a 4 MHz clock, 20% of the period for the input
+and output delays and a 5% derate. Synthesis gives 61 cells (13
+flip-flops). The results are below (``signoff sim signoff/illico_dac.toml
+seq_flow``). The worst setup paths are the port paths, and the worst hold
+path is the synchroniser's second stage at the fast corner, with no hold
+buffer needed. The flow's own ``make lvs`` fails as installed and is not
+run, so the sequencer's layout has no LVS.
 
 .. list-table::
    :header-rows: 1
@@ -471,6 +471,15 @@ LVS.
      - 0.172 ns
 
 The detailed route ends with no violation.
+
+The script prints no figure unless the log of the final report shows how
+that session was set up. Every Liberty file read for the slow corner must
+carry the kit's corner name slow, and every file for the fast corner the
+name fast. The derates in force must be an early 0.95 and a late 1.05 on
+all delays, with no other derate. OpenSTA has no command that reports a
+derate, so ``flow/final_report.tcl`` writes the session's constraints to a
+scratch SDC and echoes its set_timing_derate lines with their count. A
+missing, cut or unparsed log fails the script.
 
 10 Model
 ========

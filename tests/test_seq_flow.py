@@ -1,13 +1,19 @@
 # ----------------------------------------------------------------------------
-# test_seq_flow.py : reading the flow's route and slack metrics
+# test_seq_flow.py : flow metrics and the set-up behind them
 # ----------------------------------------------------------------------------
 
 import json
+from pathlib import Path
 
 import pytest
 
+from flow import seq_flow
+from flow.seq_flow import check_set_up, corner_slacks, route_violations, worst
 from measure.data import MeasureError
-from measure.seq_flow import corner_slacks, route_violations, worst
+
+REPORT_LOG   = Path(__file__).parent / "cases" / "flow_report.log"
+SLOW_LIBERTY = "sg13g2_stdcell_slow_1p08V_125C.lib"
+FAST_LIBERTY = "sg13g2_stdcell_fast_1p32V_m40C.lib"
 
 
 def write_metrics(folder, name, metrics):
@@ -24,6 +30,27 @@ def report(setup_slow=149.4, setup_fast=149.7, hold_slow=0.35, hold_fast=0.14):
         "finish__timing__hold__ws__corner:slow": hold_slow,
         "finish__timing__hold__ws__corner:fast": hold_fast,
     }
+
+
+def report_log(folder, edit=None):
+    text = REPORT_LOG.read_text()
+    path = folder / "6_report.log"
+    path.write_text(edit(text) if edit else text)
+    return path
+
+
+def give_liberty(corner, library):
+    def edit(text):
+        line = next(line for line in text.splitlines() if line.startswith(f"read_liberty -corner {corner} "))
+        return text.replace(line, f"{line.rsplit('/', 1)[0]}/{library}")
+    return edit
+
+
+def drop_derate(side):
+    def edit(text):
+        lines = [line for line in text.splitlines() if not line.endswith(f"-{side} {seq_flow.DERATES[side]:.4f}")]
+        return "\n".join(lines).replace("wake_seq derates: 2", "wake_seq derates: 1") + "\n"
+    return edit
 
 
 # ------------------------------------------------------------------- routing --
@@ -95,3 +122,81 @@ def test_unconstrained_corner_fails(tmp_path):
     path = write_metrics(tmp_path, "6_report.json", report(setup_fast=1e30))
     with pytest.raises(MeasureError, match="no constrained setup path at fast"):
         corner_slacks(path)
+
+
+# ------------------------------------------------------------------- set-up --
+
+def test_recorded_set_up_passes(tmp_path):
+    check_set_up(report_log(tmp_path))
+
+
+@pytest.mark.parametrize("corner, library", [("fast", SLOW_LIBERTY), ("slow", FAST_LIBERTY),
+                                             ("slow", "sg13g2_stdcell_typ_1p20V_25C.lib")])
+def test_corner_given_other_liberty_fails(tmp_path, corner, library):
+    path = report_log(tmp_path, give_liberty(corner, library))
+    with pytest.raises(MeasureError, match=f"the {corner} corner read {library}, which is not a {corner} library"):
+        check_set_up(path)
+
+
+def test_corner_without_liberty_fails(tmp_path):
+    path = report_log(tmp_path, lambda text: text.replace("read_liberty -corner fast ", "read_liberty -corner typ "))
+    with pytest.raises(MeasureError, match="no Liberty file read for the fast corner"):
+        check_set_up(path)
+
+
+@pytest.mark.parametrize("side", ["early", "late"])
+def test_derate_removed_fails(tmp_path, side):
+    path = report_log(tmp_path, drop_derate(side))
+    with pytest.raises(MeasureError, match=f"no {side} derate in force"):
+        check_set_up(path)
+
+
+@pytest.mark.parametrize("line, match", [
+    ("set_timing_derate -late 1.1000", "late derate is 1.1, not 1.05"),
+    ("set_timing_derate -cell_delay -late 1.0500", "unparsed line"),
+    ("set_timing_derate -late high", "'high' is not a derate"),
+    ("set_timing_derate -early 0.9500", "a second early derate"),
+])
+def test_other_derate_fails(tmp_path, line, match):
+    path = report_log(tmp_path, lambda text: text.replace("set_timing_derate -late 1.0500", line))
+    with pytest.raises(MeasureError, match=match):
+        check_set_up(path)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        check_set_up(tmp_path / "6_report.log")
+
+
+@pytest.mark.parametrize("edit, match", [
+    (lambda text: text.rsplit("wake_seq derate:", 1)[0], "1 derate lines under a count of 2"),
+    (lambda text: text.replace("wake_seq derates: 2", "wake_seq derates: two"), "no single count of derates"),
+    (lambda text: text.split("read_liberty")[0], "no Liberty file read for the slow corner"),
+    (lambda text: text.replace("-corner slow ", "-corner "), "unparsed line"),
+    (lambda text: "", "no Liberty file"),
+])
+def test_garbled_log_fails(tmp_path, edit, match):
+    with pytest.raises(MeasureError, match=match):
+        check_set_up(report_log(tmp_path, edit))
+
+
+def test_log_that_is_not_text_fails(tmp_path):
+    path = tmp_path / "6_report.log"
+    path.write_bytes(REPORT_LOG.read_bytes() + b"\xff\xfe\x00")
+    with pytest.raises(MeasureError, match="not a text log"):
+        check_set_up(path)
+
+
+def test_wrong_set_up_prints_no_figure(tmp_path, monkeypatch, capsys):
+    def run_flow():
+        logs = tmp_path / "flow" / "logs" / seq_flow.PLATFORM / seq_flow.DESIGN / "base"
+        logs.mkdir(parents=True)
+        write_metrics(logs, "5_2_route.json", {"detailedroute__route__drc_errors": 0})
+        write_metrics(logs, "6_report.json", report())
+        report_log(logs, give_liberty("fast", SLOW_LIBERTY))
+
+    monkeypatch.setattr(seq_flow, "WORK", tmp_path / "flow")
+    monkeypatch.setattr(seq_flow, "run_flow", run_flow)
+    with pytest.raises(MeasureError, match="not a fast library"):
+        seq_flow.main()
+    assert capsys.readouterr() == ("", "")

@@ -5,6 +5,7 @@
 import json
 import math
 import os
+import re
 import shutil
 import signal
 import subprocess
@@ -30,6 +31,14 @@ TIME_LIMIT_S = 900
 
 # OpenSTA reports an unconstrained design as a slack of 1e30
 UNCONSTRAINED_NS = 1e20
+
+# The kit names each Liberty file after its corner
+KIT_CORNERS = ("slow", "typ", "fast")
+DERATES     = {"early": 0.95, "late": 1.05}
+
+LIBERTY      = re.compile(r"^read_liberty -corner (\S+) (\S+)$")
+DERATE_COUNT = re.compile(r"^wake_seq derates: (\d+)$")
+DERATE       = re.compile(r"^wake_seq derate: set_timing_derate -(early|late) (\S+)$")
 
 
 # ------------------------------------------------------------------- metrics --
@@ -83,6 +92,82 @@ def worst(slacks, check):
     return min(value for (kind, _), value in slacks.items() if kind == check)
 
 
+# ------------------------------------------------------------------ set-up --
+
+def read_log(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    try:
+        return path.read_bytes().decode()
+    except UnicodeDecodeError as error:
+        raise MeasureError(f"{path}: not a text log ({error})") from None
+
+
+def corner_libraries(text, path):
+    """{corner: [Liberty file]} in the order the session read them."""
+    libraries = {}
+    for line in text.splitlines():
+        if not line.startswith("read_liberty"):
+            continue
+        match = LIBERTY.match(line.rstrip())
+        if not match:
+            raise MeasureError(f"{path}: unparsed line {line!r}")
+        libraries.setdefault(match[1], []).append(match[2])
+    return libraries
+
+
+def check_libraries(text, path, corners=CORNERS):
+    libraries = corner_libraries(text, path)
+    for corner in corners:
+        if corner not in libraries:
+            raise MeasureError(f"{path}: no Liberty file read for the {corner} corner")
+        for library in libraries[corner]:
+            name = Path(library).name
+            named = set(re.split(r"[_.]", name)) & set(KIT_CORNERS)
+            if named != {corner}:
+                raise MeasureError(f"{path}: the {corner} corner read {name}, which is not a {corner} library")
+
+
+def derates(text, path):
+    """{early or late: factor} as flow/final_report.tcl echoed them."""
+    counts = [DERATE_COUNT.match(line.rstrip()) for line in text.splitlines() if line.startswith("wake_seq derates:")]
+    if len(counts) != 1 or not counts[0]:
+        raise MeasureError(f"{path}: no single count of derates from flow/final_report.tcl")
+    lines = [line.rstrip() for line in text.splitlines() if line.startswith("wake_seq derate:")]
+    if len(lines) != int(counts[0][1]):
+        raise MeasureError(f"{path}: {len(lines)} derate lines under a count of {counts[0][1]}")
+
+    found = {}
+    for line in lines:
+        match = DERATE.match(line)
+        if not match:
+            raise MeasureError(f"{path}: unparsed line {line!r}")
+        if match[1] in found:
+            raise MeasureError(f"{path}: a second {match[1]} derate")
+        try:
+            found[match[1]] = float(match[2])
+        except ValueError:
+            raise MeasureError(f"{path}: {match[2]!r} is not a derate") from None
+    return found
+
+
+def check_derates(text, path):
+    found = derates(text, path)
+    for side, factor in DERATES.items():
+        if side not in found:
+            raise MeasureError(f"{path}: no {side} derate in force at the final report")
+        if not math.isclose(found[side], factor, abs_tol=1e-6):
+            raise MeasureError(f"{path}: the {side} derate is {found[side]:g}, not {factor:g}")
+
+
+def check_set_up(path):
+    """The corners' Liberty files and the derates behind the final report."""
+    text = read_log(path)
+    check_libraries(text, path)
+    check_derates(text, path)
+
+
 # ---------------------------------------------------------------------- flow --
 
 def run_flow():
@@ -123,6 +208,7 @@ def main():
     elapsed = time.monotonic() - start
 
     logs = WORK / "logs" / PLATFORM / DESIGN / "base"
+    check_set_up(logs / "6_report.log")
     violations = route_violations(logs / "5_2_route.json")
     slacks = corner_slacks(logs / "6_report.json")
 
