@@ -67,6 +67,14 @@ SOURCES = {
     "sequencer_hold":        "ORFS flow",
 }
 
+# The flow times the sequencer at the standard cells' own corners, while
+# signoff files its figures under tt. Its worst setup is at slow and its
+# worst hold at fast, so those rows name the flow's corner instead.
+FLOW_CORNERS = {
+    "sequencer_setup": "slow",
+    "sequencer_hold":  "fast",
+}
+
 # Short forms of the rows' about texts. A row missing here shows its own.
 DESCRIPTIONS = {
     "wake":                  "EN_REQ to VOUT within 0.5 LSB, mid-scale",
@@ -403,7 +411,8 @@ def characteristics(configs, folder, allow_missing):
             for corner in row.corners:
                 where, value = worst.get(corner, (None, None))
                 figure = "not run" if value is None else f"{value:.4g} {row.unit}".strip()
-                lines.append([row.name, row.description, row.limit, corner, figure, str(where or ""),
+                shown = FLOW_CORNERS.get(row.name, corner)
+                lines.append([row.name, row.description, row.limit, shown, figure, str(where or ""),
                               row.status(value), SOURCES[row.name]])
                 if value is None:
                     not_run.append(f"{row.name} at {corner}")
