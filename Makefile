@@ -12,7 +12,7 @@ CROSSINGS        := crossings/illico_dac.toml
 CROSSING_CORNERS := slow_3v6 fast_3v0 ss_hot ff_cold sf_cold fs_cold ss_bcs ff_wcs
 CROSSING_BENCHES := function wake linearity loop
 
-.PHONY: all build layout rules wake sim crossings wake-boost records model-records datasheet test signoff check clean
+.PHONY: all build layout rules setup wake sim crossings wake-boost bias-turn-on nulling records model-records datasheet test signoff check clean
 
 all: build
 
@@ -40,8 +40,12 @@ rules: layout
 
 # ------------------------------------------------------------------ design --
 
+# Python packages that the measurements and the layout import
+setup:
+	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+
 # Main job: the wake at typical through the sequencer, with its plot
-wake: build
+wake: setup build
 	signoff sim signoff/illico_dac.toml wake --corner tt
 	$(PYTHON) -m measure.plot_wake $(WAKE) doc/plots/wake_tt.png "Wake at tt (extracted buffer, code 128)"
 
@@ -70,15 +74,18 @@ crossings: build
 # Each writes under build/records; the small tables in doc/records are
 # generated from them and committed with the run that made them.
 RECORDS        := build/records
-BOOST_SWEEP    := --at boost_cycles=0,1,2 --at t_request=0.99u,1.01u
+BOOST_SWEEP    := --at code=128,255 --at boost_cycles=0,1,2 --at t_request=0.99u,1.01u
+BIAS_TAU_SWEEP := --at bias_tau=0.1u,0.3u,1u,2u,3u
+RAMP_SWEEP     := --at bias_scale=0.05,0.1,0.2,0.3,0.5,0.75,1
 BIAS_SWEEP     := --at code=0 --at bias_scale=0.05,0.1,0.2,0.3,0.5,0.75,1
 FIXED_RZ       := -D buffer=$(RECORDS)/buffer_fixed_rz.spice
 comma          := ,
 empty          :=
 space          := $(empty) $(empty)
 
-# Wake at boost_cycles 0, 1 and 2 and both request phases, at the three
-# corners and the eight crossings; READY must follow the settled output
+# Wake at codes 128 and 255, boost_cycles 0, 1 and 2 and both request
+# phases, at the three corners and the eight crossings; READY must come at
+# least one clock period after the settled output
 wake-boost: build
 	rm -rf $(RECORDS)/wake_boost
 	mkdir -p $(RECORDS)/wake_boost doc/records
@@ -88,6 +95,31 @@ wake-boost: build
 	    --out $(RECORDS)/wake_boost/crossings > $(RECORDS)/wake_boost/crossings.log 2>&1
 	$(PYTHON) -m measure.wake_boost doc/records/wake_boost.csv \
 	    $(RECORDS)/wake_boost/corners $(RECORDS)/wake_boost/crossings
+
+# READY's output error against the turn-on time constant of the core's
+# bias source, at tt and slow
+bias-turn-on: build
+	rm -rf $(RECORDS)/bias_turn_on
+	mkdir -p doc/records
+	signoff sim signoff/illico_dac.toml wake --corner tt,slow $(BIAS_TAU_SWEEP) -j 4 \
+	    --out $(RECORDS)/bias_turn_on > $(RECORDS)/bias_turn_on.log 2>&1
+	$(PYTHON) -m measure.bias_turn_on doc/records/bias_turn_on.csv $(RECORDS)/bias_turn_on
+
+# Mz's resistance against 1/gm5 with the bias frozen along its ramp and at
+# the boost, with the replica and with a fixed rppd of Mz's settled value
+nulling: build
+	rm -rf $(RECORDS)/nulling
+	mkdir -p doc/records
+	$(PYTHON) -m measure.fixed_rz cells/buffer.spice $(RECORDS)/buffer_fixed_rz.spice
+	for variant in replica fixed; do \
+	    option=$$( [ $$variant = fixed ] && echo "$(FIXED_RZ)" ); \
+	    signoff sim records/illico_dac.toml nulling --corner tt,slow,fast $(RAMP_SWEEP) -j 3 --schematic $$option \
+	        --out $(RECORDS)/nulling/$$variant/ramp > $(RECORDS)/nulling/$$variant.log 2>&1 || exit 1; \
+	    signoff sim records/illico_dac.toml nulling --corner tt,slow,fast --at bias_scale=1 --at boost=1 -j 3 \
+	        --schematic $$option --out $(RECORDS)/nulling/$$variant/boost >> $(RECORDS)/nulling/$$variant.log 2>&1 || exit 1; \
+	done
+	$(PYTHON) -m measure.nulling doc/records/nulling.csv doc/plots/ds_nulling_track.png \
+	    $(RECORDS)/nulling/replica $(RECORDS)/nulling/fixed
 
 # Curves of the datasheet: wake, step, loop gain, linearity with its
 # samples, and the phase margin against bias with the replica-driven Mz
@@ -142,7 +174,7 @@ signoff: build
 	done
 	@echo; echo "== signoff/pending =="; cat signoff/pending
 
-check: build test rules signoff
+check: setup build test rules signoff
 
 clean:
 	rm -rf build

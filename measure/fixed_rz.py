@@ -5,10 +5,11 @@
 import sys
 from pathlib import Path
 
-# Mz's conductance at tt, code 0, full bias, on the schematic: 1/gds =
-# 7.42 kOhm (ngspice operating point, gds of xmz). rppd at w = 0.5 um
-# measures 140 Ohm + 507.8 Ohm/um at tt, so 14.33 um gives the same value.
-RESISTOR = "xrz    zc   x    avss rppd  w=0.5u l=14.33u  $ Mz's settled 7.42 kOhm at tt, code 0"
+# Mz's resistance at tt, code 0, full bias, on the schematic: 6.46 kOhm
+# (benches/nulling.sp, signoff sim records/illico_dac.toml nulling
+# --schematic --corner tt). rppd at w = 0.5 um measures 140 Ohm +
+# 507.8 Ohm/um at tt, so 12.46 um gives the same value.
+RESISTOR = "xrz    zc   x    avss rppd  w=0.5u l=12.46u  $ Mz's settled 6.46 kOhm at tt, code 0"
 
 
 def variant(text):

@@ -8,7 +8,7 @@ import pytest
 from measure.data import MeasureError
 from measure.reference import LSB
 from measure.timing import crossings, first_crossing, last_exit, settling_time
-from measure.wake import request_phase, wake_time
+from measure.wake import overshoot, request_phase, wake_time
 
 US = 1e-6
 
@@ -103,3 +103,25 @@ def test_request_phase_after_rising_edge():
     rise, phase = request_phase(t, clock, request, 0.5)
     assert rise == pytest.approx(1.01 * US, abs=1e-10)
     assert phase == pytest.approx(10e-9, abs=2e-10)
+
+
+def test_overshoot_in_lsb_above_the_settled_value():
+    t = np.linspace(0, 20 * US, 20001)
+    v = np.full_like(t, 0.95)
+    v[t < 0.3 * US] = 0.0
+    v[(t >= 0.3 * US) & (t < 0.4 * US)] = 0.95 + 7 * LSB
+    v[(t >= 0.4 * US) & (t < 0.5 * US)] = 0.95 - 12 * LSB
+    assert overshoot(t, v, 0) == pytest.approx(7, abs=1e-6)
+
+
+def test_overshoot_is_zero_for_an_approach_from_below():
+    t, v = exponential(0.1 * US, final=0.95)
+    assert overshoot(t, v, 0) == 0.0
+
+
+def test_overshoot_ignores_what_comes_before_the_request():
+    t = np.linspace(0, 20 * US, 20001)
+    v = np.full_like(t, 0.95)
+    v[t < 1 * US] = 1.5
+    assert overshoot(t, v, 1 * US) == 0.0
+    assert overshoot(t, v, 0) == pytest.approx(0.55 / LSB, rel=1e-6)

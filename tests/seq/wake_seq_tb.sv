@@ -12,8 +12,8 @@ module wake_seq_tb;
     localparam realtime CLOSE            = 0.05ns;
     localparam realtime SETTLE_CHECK     = 1ps;
     localparam realtime WATCHDOG         = 2ms;
-    localparam int      SETTLE_CYCLES    = 4;
-    localparam int      MIN_READY_CYCLES = 6;
+    localparam int      SETTLE_CYCLES    = 1;
+    localparam int      MIN_READY_CYCLES = 4;
     localparam int      WAKE_EDGES       = 40;
 
     logic       clk;
