@@ -38,7 +38,6 @@ module wake_seq_tb;
 
     dac_wake_model macro (
         .en      (en),
-        .boost   (boost),
         .settled (settled)
     );
 
