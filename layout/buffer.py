@@ -29,6 +29,9 @@ TRACK_WIDTH = 0.30
 TRACK_PITCH = 0.80
 STUB_WIDTH = 0.20
 RISER_WIDTH = 0.30
+RISER_PITCH = 0.80
+PIN_LENGTH = 1.0
+TIE_MARGIN = 0.03
 
 
 def nm(value):
@@ -71,7 +74,8 @@ class Canvas:
         return sorted(found)
 
     def label(self, name, layer, x1, y1, x2, y2):
-        self.top.shapes(self.layout.layer(*PIN[layer])).insert(db.Box(nm(x1), nm(y1), nm(x2), nm(y2)))
+        self.top.shapes(self.layout.layer(*PIN[layer])).insert(
+            db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
         self.top.shapes(self.layout.layer(*TEXT[layer])).insert(
             db.Text(name, db.Trans(nm((x1 + x2) / 2), nm((y1 + y2) / 2))))
 
@@ -115,26 +119,42 @@ class Canvas:
         self.via1(x, track["y"])
         track["xs"].append(x)
 
-    def riser(self, net, x):
-        self.risers[net] = x
+    def riser(self, net, x, edge=None):
+        """A Metal3 riser of net at x; with an edge, it runs on to that
+        side of the block and ends in the net's port."""
+        self.risers[net] = (x, edge)
 
     def land(self, net, y):
         """A riser also reaches y, where a via stack lands on it."""
         self.landings[net] = y
 
+    def side_port(self, track, x):
+        """Port at the left edge of the block: the track ends in a via to a
+        Metal3 pin."""
+        y = track["y"]
+        self.via2(x, y)
+        self.box("metal3", 0.0, y - 0.15, x + 0.15, y + 0.15)
+        self.label(track["net"], "metal3", 0.0, y - 0.15, x + 0.15, y + 0.15)
+        track["xs"].append(x)
+
     def finish_wiring(self):
         """Risers on Metal3 join every track of their net; then the tracks are drawn."""
-        for net, x in self.risers.items():
+        for net, (x, edge) in self.risers.items():
             ys = [track["y"] for track in self.tracks if track["net"] == net]
             if net in self.landings:
                 ys.append(self.landings[net])
-            if len(ys) < 2:
+            if len(ys) + (edge is not None) < 2:
                 raise ValueError(f"riser of {net} joins {len(ys)} track")
             for track in self.tracks:
                 if track["net"] == net:
                     self.via2(x, track["y"])
                     track["xs"].append(x)
-            self.box("metal3", x - RISER_WIDTH / 2, min(ys) - 0.15, x + RISER_WIDTH / 2, max(ys) + 0.15)
+            low, high = min(ys) - 0.15, max(ys) + 0.15
+            if edge is not None:
+                low, high = min(low, edge), max(high, edge)
+                inward = PIN_LENGTH if edge == low else -PIN_LENGTH
+                self.label(net, "metal3", x - RISER_WIDTH / 2, edge, x + RISER_WIDTH / 2, edge + inward)
+            self.box("metal3", x - RISER_WIDTH / 2, low, x + RISER_WIDTH / 2, high)
         for track in self.tracks:
             if not track["xs"]:
                 raise ValueError(f"track {track['net']} at y = {track['y']} carries nothing")
@@ -219,23 +239,28 @@ def stack_to_metal3(canvas, x, y):
 
 def draw():
     c = Canvas("buffer")
-    width, height = 126.0, 89.3
-    riser_x = {net: 53.0 + 0.9 * k for k, net in enumerate(
-        ["tail", "d2", "x", "s1", "s2", "zg", "xr", "avss", "pb", "avdd", "zc", "out"])}
+    width, height = 126.0, 90.9
+    bus = ["s1", "x", "tail", "d2", "s2", "zg", "xr", "avss", "enb", "pb", "pbb", "en", "avdd", "zc", "out"]
+    riser_x = {net: 53.0 + RISER_PITCH * k for k, net in enumerate(bus)}
+    edges = {"avss": 0.0, "enb": 0.0, "pb": height, "pbb": height, "en": height, "avdd": height, "out": height}
 
     # ------------------------------------------------------------ outer ring --
-    ring(c, 0.0, 0.0, width, height)
-    avss_outer = c.track("avss", 0.39)
-    c.drop(avss_outer, riser_x["avss"] + 1.5, 0.39)
+    # Inset by the ties' pSD margin, so that the outline and the ports lie on
+    # the block's edge
+    ring(c, TIE_MARGIN, TIE_MARGIN, width - TIE_MARGIN, height - TIE_MARGIN)
+    avss_outer = c.track("avss", TIE_MARGIN + 0.39)
+    c.drop(avss_outer, riser_x["avss"] + 1.5, TIE_MARGIN + 0.39)
 
     # ------------------------------------------------------ input pair, band A --
     # Two rows, ABBA over BAAB, a dummy at each row end; the lower row's gates
-    # face up and the upper row's down, onto shared gate tracks.
+    # face up and the upper row's down, onto shared gate tracks. The tracks
+    # are ordered about tail, and the upper row's mirror the lower row's with
+    # M1 and M2 exchanged, so x and d2 see the same wiring.
     base = 6.5
-    lower = {net: c.track(net, base - 1.0 - TRACK_PITCH * k) for k, net in enumerate(["tail", "d2", "x", "s2", "s1"])}
-    gates = {net: c.track(net, base + 11.2 + TRACK_PITCH * k) for k, net in enumerate(["inp", "inn", "tail"])}
+    lower = {net: c.track(net, base - 1.0 - TRACK_PITCH * k) for k, net in enumerate(["s1", "x", "tail", "d2", "s2"])}
+    gates = {net: c.track(net, base + 11.1 + TRACK_PITCH * k) for k, net in enumerate(["inp", "tail", "inn"])}
     upper_base = base + 23.8
-    upper = {net: c.track(net, upper_base + 1.0 + TRACK_PITCH * k) for k, net in enumerate(["tail", "d2", "x", "s2", "s1"])}
+    upper = {net: c.track(net, upper_base + 1.0 + TRACK_PITCH * k) for k, net in enumerate(["s2", "d2", "tail", "x", "s1"])}
     pair = {"A": (["s1", "x"], "inp"), "B": (["s2", "d2"], "inn"), "D": (["tail", "tail"], "tail")}
     for row, order, flip, tracks, offset in (
             (base, "DABBAD", False, lower, -0.3),
@@ -248,55 +273,79 @@ def draw():
         c.drop(lower["tail"], x + 0.5, base + 0.66)
     c.box("nwell", 2.4, base - 0.9, 22.9, upper_base + 0.9)
 
+    # Input ports, a mirrored pair of equal length
+    reach = max(max(gates["inp"]["xs"]), max(gates["inn"]["xs"]))
+    for net in ("inp", "inn"):
+        gates[net]["xs"].append(reach)
+        c.side_port(gates[net], 0.5)
+
     # Degeneration, each resistor as two halves in series, ABBA
     middle = {net: c.track(net, base + 7.3 + TRACK_PITCH * k) for k, net in enumerate(["mid1", "mid2"])}
     for k, (bottom, top) in enumerate((("tail", "mid1"), ("tail", "mid2"), ("s2", "mid2"), ("s1", "mid1"))):
         resistor(c, 6, 25.0 + 2.4 * k, base, lower[bottom], middle[top])
 
     # ------------------------------------------------------- NMOS, band B --
-    ring(c, 1.6, 35.5, 37.0, 69.2)
+    ring(c, 1.6, 35.5, 49.0, 70.0)
     avss_inner = c.track("avss", 35.89)
-    c.drop(avss_inner, 36.0, 35.89)
+    c.drop(avss_inner, 48.0, 35.89)
 
     low_base = 41.7
-    low = {net: c.track(net, low_base - 1.0 - TRACK_PITCH * k) for k, net in enumerate(["avss", "d2", "x", "zc", "zg", "xr"])}
-    middle_gates = {net: c.track(net, low_base + 9.2 + TRACK_PITCH * k) for k, net in enumerate(["d2", "zg", "enb", "x", "xr"])}
-    high_base = low_base + 23.4
+    high_base = low_base + 24.2
+    low = {net: c.track(net, low_base - 1.0 - TRACK_PITCH * k) for k, net in enumerate(["d2", "avss", "x", "zc", "zg", "xr"])}
+    middle_gates = {net: c.track(net, low_base + 9.2 + TRACK_PITCH * k) for k, net in enumerate(["zg", "enb", "d2", "avss", "x", "xr"])}
     high = {net: c.track(net, high_base + 1.0 + TRACK_PITCH * k) for k, net in enumerate(["out", "avss", "xr"])}
 
     # Mirror interdigitated ABBA
     for k, drain in enumerate(("d2", "x", "x", "d2")):
         mos(c, "nmosHV", 7, 3, 1, 4.0 + 4.6 * k, low_base, ["avss", drain], low, middle_gates["d2"])
 
-    # Clamps, then the replica's Mr1 with Mz beside it in the same orientation
+    # Clamps
     for k, drain in enumerate(("x", "zc", "zg")):
-        mos(c, "nmosHV", 1, 0.6, 1, 22.4 + 2.4 * k, low_base, [drain, "avss"], low, middle_gates["enb"])
-    mos(c, "nmosHV", 2, 1, 1, 30.0, low_base, ["xr", "zg"], low, middle_gates["zg"])
-    mos(c, "nmosHV", 8, 1, 1, 32.4, low_base, ["x", "zc"], low, middle_gates["zg"])
+        mos(c, "nmosHV", 1, 0.6, 1, 23.0 + 2.4 * k, low_base, [drain, "avss"], low, middle_gates["enb"])
 
-    # Second stage with Mr2 beside it
-    mos(c, "nmosHV", 32, 1, 4, 4.0, high_base, ["avss", "xr"] * 2 + ["avss"], high, middle_gates["xr"], flip=True)
-    mos(c, "nmosHV", 160, 1, 16, 11.0, high_base, ["avss", "out"] * 8 + ["avss"], high, middle_gates["x"], flip=True)
-    c.box("thickox", 3.3, low_base - 0.7, 35.0, high_base + 0.7)
+    # Mz's four fingers around Mr1's one, all of one size and orientation,
+    # between tied-off dummies
+    units = {"Z": (["x", "zc"], "zg"), "R": (["xr", "zg"], "zg"), "D": (["avss", "avss"], "avss")}
+    for k, name in enumerate("DZZRZZD"):
+        nets, gate = units[name]
+        mos(c, "nmosHV", 2, 1, 1, 30.6 + 2.4 * k, low_base, nets, low, middle_gates[gate])
+
+    # Second stage in two halves with Mr2 at its centre, on M5's finger
+    x = 4.0
+    for w, ng, nets, gate in (
+            (80, 8, ["avss", "out"] * 4 + ["avss"], "x"),
+            (30, 3, ["avss", "xr"] * 2, "xr"),
+            (80, 8, ["avss", "out"] * 4 + ["avss"], "x")):
+        active = mos(c, "nmosHV", w, 1, ng, x, high_base, nets, high, middle_gates[gate], flip=True)
+        x = active[2] + 1.2
+    c.box("thickox", 3.3, low_base - 0.7, 47.4, high_base + 0.7)
 
     # ---------------------------------------------------- AVDD PMOS, band C --
-    top_base = 73.8
+    top_base = 74.6
     sources = {net: c.track(net, top_base - 1.0 - TRACK_PITCH * k) for k, net in enumerate(["avdd", "out", "tail", "zg", "pb"])}
-    top_gates = {net: c.track(net, top_base + 10.2 + TRACK_PITCH * k) for k, net in enumerate(["pb", "en"])}
-    mos(c, "pmosHV", 216, 1, 24, 4.0, top_base, ["avdd", "out"] * 12 + ["avdd"], sources, top_gates["pb"])
-    mos(c, "pmosHV", 36, 1, 4, 39.0, top_base, ["avdd", "tail"] * 2 + ["avdd"], sources, top_gates["pb"])
-    # replica source
-    mos(c, "pmosHV", 18, 1, 2, 45.6, top_base, ["avdd", "zg", "avdd"], sources, top_gates["pb"])
-    mos(c, "pmosHV", 2, 0.5, 1, 49.6, top_base, ["avdd", "pb"], sources, top_gates["en"])
-    ntap(c, 4.0, 85.8, 51.0, 86.8)
-    avdd_tie = c.track("avdd", 86.3)
-    c.drop(avdd_tie, 50.0, 86.3)
-    c.box("nwell", 2.4, top_base - 0.9, 52.0, 87.6)
-    c.box("thickox", 2.4, top_base - 0.9, 52.0, 87.6)
+    top_gates = {net: c.track(net, top_base + 10.2 + TRACK_PITCH * k) for k, net in enumerate(["pb", "pbb", "en"])}
+    # Output PMOS and its boost fingers, the pull-up, then the tail and the
+    # replica source, each beside its boost finger
+    x = 4.0
+    for w, l, ng, nets, gate in (
+            (216, 1, 24, ["avdd", "out"] * 12 + ["avdd"], "pb"),
+            (108, 1, 12, ["avdd", "out"] * 6 + ["avdd"], "pbb"),
+            (2, 0.5, 1, ["avdd", "pb"], "en"),
+            (36, 1, 4, ["avdd", "tail"] * 2 + ["avdd"], "pb"),
+            (3.6, 1, 1, ["avdd", "tail"], "pbb"),
+            (18, 1, 2, ["avdd", "zg", "avdd"], "pb"),
+            (9, 1, 1, ["avdd", "zg"], "pbb")):
+        active = mos(c, "pmosHV", w, l, ng, x, top_base, nets, sources, top_gates[gate])
+        x = active[2] + 1.2
+    ntap(c, 4.0, top_base + 12.8, x - 1.2, top_base + 13.8)
+    avdd_tie = c.track("avdd", top_base + 13.3)
+    c.drop(avdd_tie, x - 2.2, top_base + 13.3)
+    c.box("nwell", 2.4, top_base - 0.9, x, top_base + 14.6)
+    c.box("thickox", 2.4, top_base - 0.9, x, top_base + 14.6)
 
     # -------------------------------------------------------- compensation --
     # Top plate (zc) faces the Mz side, bottom plate on VOUT
-    c.pcell("cmim", {"w": "58u", "l": "58u"}, 66.0, 15.0)
+    c.pcell("cmim", {"w": "58u", "l": "58u"}, 66.0, 10.0)
     zc_y, out_y = 60.0, 50.0
     zc_x, out_x = riser_x["zc"], riser_x["out"]
     stack_to_metal3(c, zc_x, zc_y)
@@ -308,17 +357,10 @@ def draw():
     c.land("zc", zc_y)
     c.land("out", out_y)
 
-    # -------------------------------------------------------------- wiring --
+    # ------------------------------------------------------- wiring, ports --
     for net, x in riser_x.items():
-        c.riser(net, x)
+        c.riser(net, x, edges.get(net))
     c.finish_wiring()
-
-    # Ports
-    for net, track in (("inp", gates["inp"]), ("inn", gates["inn"]), ("out", high["out"]),
-                       ("pb", top_gates["pb"]), ("en", top_gates["en"]), ("enb", middle_gates["enb"]),
-                       ("avdd", sources["avdd"]), ("avss", avss_outer)):
-        x = min(track["xs"])
-        c.label(net, "metal2", x - 0.15, track["y"] - 0.15, x + 0.15, track["y"] + 0.15)
     return c
 
 
@@ -336,7 +378,9 @@ def plot(gds, png):
 def main():
     canvas = draw()
     GDS.parent.mkdir(parents=True, exist_ok=True)
-    canvas.layout.write(str(GDS))
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    canvas.layout.write(str(GDS), options)
     print(f"wrote {GDS.relative_to(ROOT)}")
     PLOT.parent.mkdir(parents=True, exist_ok=True)
     plot(GDS, PLOT)

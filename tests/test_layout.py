@@ -16,8 +16,9 @@ from layout.rule_check import farthest, load, segments, substrate
 ROOT = Path(__file__).resolve().parents[1]
 FAULT = ROOT / "tests" / "faults" / "layout_far_substrate_tie.patch"
 
-# Second stage: 16 fingers of 10 um at 1 um, 22.38 um by 10 um of active
-SECOND_STAGE_AREA = 223.8
+# Second stage: two halves of 8 fingers of 10 um at 1 um, each 11.34 um by
+# 10 um of active, with Mr2 between them
+SECOND_STAGE_HALF_AREA = 113.4
 
 
 def drawn_copy(folder, patch=None):
@@ -35,11 +36,11 @@ def second_stage_reach(gds):
     """Largest distance from the second-stage NMOS to a substrate tie, in um."""
     layout, cell = load(gds, "buffer")
     nplus, ties = substrate(layout, cell)
-    largest = max(nplus.each(), key=lambda polygon: polygon.area())
-    area = largest.area() * layout.dbu ** 2
-    assert area == pytest.approx(SECOND_STAGE_AREA, rel=1e-3)
-    distance, _ = farthest(db.Region(largest), ties, segments(ties))
-    return distance * layout.dbu
+    halves = sorted(nplus.each(), key=lambda polygon: polygon.area())[-2:]
+    for polygon in halves:
+        assert polygon.area() * layout.dbu ** 2 == pytest.approx(SECOND_STAGE_HALF_AREA, rel=1e-3)
+    edges = segments(ties)
+    return max(farthest(db.Region(polygon), ties, edges)[0] for polygon in halves) * layout.dbu
 
 
 @pytest.fixture(scope="module")
