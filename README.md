@@ -94,15 +94,16 @@ Every device that sees them has at least the rated length.
 
 ## 3 Layout
 
-`layout/buffer.py` draws the whole buffer (126 by 89.3 um) with the kit's
+`layout/buffer.py` draws the whole buffer (126 by 90.9 um) with the kit's
 PCells: the input pair in common centroid in its own n-well, the mirror and
-the degeneration resistors interdigitated, Mz beside Mr1 and Mr2 beside the
-second stage, Cc with its top plate on zc, tie rings around the NMOS region
-and the whole block, and ties in each n-well. The kit's DRC finds no
-violation, LVS matches all 18 devices and 8 ports, and the
-capacitance-only extraction adds 345.6 fF of wiring (`signoff run
-signoff/buffer.toml`). The worst N+ point lies 13.3 um from a substrate tie
-by the own LU.b check (`make rules`).
+the degeneration resistors interdigitated, Mz's four 2 um units around
+Mr1's one between dummies, Mr2 between the two halves of M5, Cc with its
+top plate on zc, tie rings around the NMOS region and the whole block, and
+ties in each n-well. Every port ends on Metal3 at the block's edge. The
+kit's DRC finds no violation, LVS matches all 21 devices and 9 ports, and
+the capacitance-only extraction adds 405.3 fF of wiring (`signoff run
+signoff/buffer.toml`). The worst N+ point lies 13.3 um from a substrate
+tie by the own LU.b check (`make rules`).
 
 ![Layout of the buffer](doc/plots/buffer_layout.png)
 

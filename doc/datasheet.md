@@ -259,14 +259,32 @@ The following table gives the phase margin at code 0 at 5, 20 and 100 % of the n
 ## 7 Layout
 
 The buffer, with its replica stack, PMOS sources, clamps and the 5 pF
-Miller capacitor, is drawn by `layout/buffer.py` in 126 by 89.3 um. The
-input pair is placed in common centroid in an n-well of its own, the mirror
-and the degeneration resistors are interdigitated, Mz sits beside Mr1 and
-Mr2 beside the second stage, and tie rings surround the NMOS region and the
-whole block. The layout passes the kit's DRC with no violation and LVS
-against the schematic (18 devices, 8 ports), and the capacitance-only
-extraction adds 345.6 fF of wiring. Every N+ point lies within 13.3 um of a
-substrate tie.
+Miller capacitor, is drawn by `layout/buffer.py` in 126 by 90.9 um. The
+input pair is placed in common centroid in an n-well of its own, and the
+first stage's tracks are ordered symmetrically about tail. The mirror and
+the degeneration resistors are interdigitated. Mz is drawn as four 2 um
+units around Mr1's one, between tied-off dummies, and Mr2's three fingers
+sit between the two halves of M5, so that each pair shares its gate
+centroid. The boost fingers stand beside their pb devices in the AVDD
+n-well, and tie rings surround the NMOS region and the whole block. The
+layout passes the kit's DRC with no violation and LVS against the schematic
+(21 devices, 9 ports), and the capacitance-only extraction adds 405.3 fF of
+wiring. Every N+ point lies within 13.3 um of a substrate tie.
+
+Every port ends on a Metal3 pin at the block's edge, placed as the
+following table gives, with the origin at the lower left corner.
+
+| Port | Edge | Pin centre (um) |
+|---|---|---|
+| inp | left | y = 17.6 |
+| inn | left | y = 19.2 |
+| avss | bottom | x = 58.6 |
+| enb | bottom | x = 59.4 |
+| pb | top | x = 60.2 |
+| pbb | top | x = 61.0 |
+| en | top | x = 61.8 |
+| avdd | top | x = 62.6 |
+| out | top | x = 64.2 |
 
 ![Layout of the buffer](plots/buffer_layout.png)
 
