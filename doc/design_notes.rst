@@ -130,12 +130,12 @@ mid-code error to 42.5 LSB, so the own row model_midcode_error fails
 done, so it rises when BOOST falls. The sequencer's testbench counts 120
 failures on it (section 9).
 
-``fixed_nulling_gate`` ties Mz's gate to a divider at AVDD / 2, which is
-the settled gate voltage at tt (1.63 V). The patch makes the slip in the
+``fixed_nulling_gate`` ties Mz's gate to a divider at AVDD / 2, near the
+settled gate voltage at tt (1.63 V). The patch makes the slip in the
 schematic and in the layout alike (two rppd bars in place of the replica
 stack), and the faulted layout passes DRC and LVS. On the extracted buffer
 (``signoff sim signoff/illico_dac.toml loop`` on the patched copy) the margin
-at 20% bias and code 0 is 71.9 degrees at tt, 1.1 degrees at slow and 67.8
+at 20% bias and code 0 is 71.5 degrees at tt, 3.0 degrees at slow and 67.8
 degrees at fast, so phase_margin_low_bias catches it at slow. The slow
 corner needs 1.80 V on the gate, and Mz is nearly off at 1.5 V. On the first
 schematic the slow figure was 2.1 degrees. In a scratch block bench of the
@@ -149,12 +149,13 @@ above the loop's unity-gain frequency, so the nulling zero adds only 5 to 10
 degrees at full bias.
 
 ``layout_far_substrate_tie`` leaves out the tie ring of the NMOS region.
-The second stage's far end is then 32.6 um from the outer ring
-(``tests/test_layout.py``), and the own LU.b check fails. The kit's deck
-(``signoff run signoff/buffer.toml --only drc`` on the patched copy) flags
-LU.b on five small N+ shapes (the three clamps, Mr1 and Mz), which have no
-tie at all within 20 um, but not on the second stage, whose near end lies
-within reach of the outer ring.
+The far end of the second stage's right half is then 32.7 um from the outer
+ring (``tests/test_layout.py``), and the own LU.b check fails. The kit's
+deck (``signoff run signoff/buffer.toml --only drc`` on the patched copy)
+flags LU.b on eleven N+ shapes (the three clamps, the seven units of Mz's
+row and the right half of the second stage), which have no tie at all
+within 20 um, but not on the left half, whose near end lies within reach of
+the outer ring.
 
 4 Gate voltages
 ===============
@@ -172,30 +173,43 @@ least the rated length (0.6 um NMOS, 0.5 um PMOS).
 ======================
 
 ``layout/buffer.py`` draws every device of ``cells/buffer.spice`` with the
-kit's PCells and writes ``build/gds/buffer.gds`` (126 by 89.3 um). The block
-has three bands beside Cc.
+kit's PCells, each with the finger count of the schematic, and writes
+``build/gds/buffer.gds`` (126 by 90.9 um). The block has three bands beside
+Cc.
 
 - The input pair sits in an n-well of its own tied to the tail node, as two
   rows of 10 um fingers in common centroid (ABBA over BAAB) with a dummy at
-  each row end. The degeneration resistors are split into two series halves
-  each and placed ABBA beside the well.
-- The NMOS region holds the mirror (ABBA), the clamps, Mr1 with Mz beside it
-  in the same orientation, and the second stage with Mr2 beside it, inside
-  a ring of substrate ties.
-- The AVDD n-well holds the output PMOS, the tail source, the replica
-  source and the PMOS clamp, with a tie along its top.
+  each row end. The tracks under the lower row run s1, x, tail, d2, s2, and
+  those over the upper row mirror them with M1 and M2 exchanged, so x and d2
+  lie beside their own source and tail alike. The degeneration resistors
+  are split into two series halves each and placed ABBA beside the well.
+- The NMOS region holds the mirror (ABBA), the clamps, and a row of seven
+  equal 2 um units in one orientation (a dummy, Mz, Mz, Mr1, Mz, Mz, a
+  dummy), so Mz and Mr1 share their gate centroid. The second stage is
+  drawn as two halves of eight fingers with Mr2's three 10 um fingers
+  between them, which puts Mr2 at M5's centroid. A ring of substrate ties
+  surrounds the region.
+- The AVDD n-well holds the output PMOS with its boost fingers beside it,
+  the PMOS clamp, and the tail and replica sources, each beside its boost
+  finger, with a tie along its top.
 
 Cc (58 by 58 um cap_cmim) has its top plate (TopMetal1) on zc and its bottom
 plate (Metal5) on VOUT. Each device's source and drain strips drop on Metal1
 to Metal2 tracks, gates are strapped in poly, and Metal3 risers join the
-tracks of each net. A second ring of ties surrounds the whole block.
+tracks of each net. Every port ends on a Metal3 pin at the block's edge:
+inp and inn on the left as a mirrored pair of equal length, avss and enb at
+the bottom, and the rest at the top. A second ring of ties surrounds the
+whole block.
 
-The kit's DRC finds no violation and LVS matches all 18 devices and 8 ports
+The kit's DRC finds no violation and LVS matches all 21 devices and 9 ports
 (``signoff run signoff/buffer.toml``). The capacitance-only extraction adds
-345.6 fF of wiring. The table below compares the loop and wake figures of
-the schematic (``--schematic``, no wire loads) with those of the extracted
-buffer, from ``signoff sim signoff/illico_dac.toml loop`` and ``wake`` at
-each corner.
+405.3 fF of wiring, of which x carries 77.8 fF and d2 58.1 fF. Their
+first-stage wiring is equal: x couples 11.8 fF to s1 and 13.3 fF to tail,
+d2 12.0 fF to s2 and 13.3 fF to tail, and each couples 0.9 fF to the other
+side's source. The rest of x's wiring reaches the second stage, Mz and its
+clamp. The table below compares the loop and wake figures of the schematic
+(``--schematic``, no wire loads) with those of the extracted buffer, from
+``signoff sim signoff/illico_dac.toml loop`` and ``wake`` at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -206,20 +220,20 @@ each corner.
      - Extracted
    * - Phase margin, code 255 (deg)
      - tt / slow / fast
-     - 79.01 / 82.34 / 75.73
-     - 79.05 / 82.54 / 75.63
+     - 77.37 / 79.37 / 74.79
+     - 77.15 / 79.19 / 74.53
    * - Phase margin, 20% bias, code 0 (deg)
      - tt / slow / fast
-     - 90.29 / 95.32 / 86.62
-     - 90.92 / 96.38 / 86.95
+     - 87.04 / 89.94 / 84.45
+     - 86.71 / 89.62 / 84.10
    * - Wake to 0.5 LSB (us)
      - tt / slow / fast
-     - 1.414 / 1.406 / 1.428
-     - 1.416 / 1.410 / 1.428
+     - 0.250 / 0.467 / 0.360
+     - 0.257 / 0.460 / 0.368
 
 The buffer alone as a follower (``signoff/buffer.toml``, input through 25
-kOhm, 50 kOhm parallel with 20 pF) has its lowest margin at VIN = 1.7 V: 78.9
-degrees at tt, 82.5 at slow and 75.4 at fast, on the extracted netlist.
+kOhm, 50 kOhm parallel with 20 pF) has its lowest margin at VIN = 1.7 V: 77.0
+degrees at tt, 79.1 at slow and 74.4 at fast, on the extracted netlist.
 
 6 Own layout rule checks
 ========================

@@ -139,7 +139,7 @@ stands in ``signoff/pending`` until it is built.
        misses N+ up to 28 um away on a diagonal.
      - high
      - The layout fault leaves out every tie of the NMOS region, so the
-       second stage's far end is 32.6 um from the outer ring. The own
+       second stage's far end is 32.7 um from the outer ring. The own
        LU.b check measures straight-line distance.
      - ``tests/test_rule_check.py`` (19.9 and 20.1 um on an axis, 14.0 and
        14.2 um on a diagonal); ``tests/test_layout.py``; faults check of
