@@ -75,7 +75,7 @@ crossings: build
 # generated from them and committed with the run that made them.
 RECORDS        := build/records
 BOOST_SWEEP    := --at code=128,255 --at boost_cycles=0,1,2 --at t_request=0.99u,1.01u
-BIAS_TAU_SWEEP := --at bias_tau=0.1u,0.3u,1u,2u,3u
+BIAS_TAU_SWEEP := --at bias_tau=0.1u,0.3u,1u,2u,3u --at t_request=0.99u,1.01u
 RAMP_SWEEP     := --at bias_scale=0.05,0.1,0.2,0.3,0.5,0.75,1
 BIAS_SWEEP     := --at code=0 --at bias_scale=0.05,0.1,0.2,0.3,0.5,0.75,1
 FIXED_RZ       := -D buffer=$(RECORDS)/buffer_fixed_rz.spice
@@ -97,19 +97,20 @@ wake-boost: build
 	    $(RECORDS)/wake_boost/corners $(RECORDS)/wake_boost/crossings
 
 # READY's output error against the turn-on time constant of the core's
-# bias source, at tt and slow
+# bias source, at tt and slow and both request phases
 bias-turn-on: build
 	rm -rf $(RECORDS)/bias_turn_on
 	mkdir -p doc/records
 	signoff sim signoff/illico_dac.toml wake --corner tt,slow $(BIAS_TAU_SWEEP) -j 4 \
-	    --out $(RECORDS)/bias_turn_on > $(RECORDS)/bias_turn_on.log 2>&1
+	    --out $(RECORDS)/bias_turn_on > $(RECORDS)/bias_turn_on.log 2>&1 \
+	    || echo "rows missed at some turn-on times: see $(RECORDS)/bias_turn_on.log"
 	$(PYTHON) -m measure.bias_turn_on doc/records/bias_turn_on.csv $(RECORDS)/bias_turn_on
 
 # Mz's resistance against 1/gm5 with the bias frozen along its ramp and at
 # the boost, with the replica and with a fixed rppd of Mz's settled value
 nulling: build
 	rm -rf $(RECORDS)/nulling
-	mkdir -p doc/records
+	mkdir -p $(RECORDS)/nulling doc/records
 	$(PYTHON) -m measure.fixed_rz cells/buffer.spice $(RECORDS)/buffer_fixed_rz.spice
 	for variant in replica fixed; do \
 	    option=$$( [ $$variant = fixed ] && echo "$(FIXED_RZ)" ); \

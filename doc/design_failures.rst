@@ -2,9 +2,12 @@
 Illico-DAC design failures
 =============================
 
-Each failure met while the first transistor-level design was brought up is
-listed with its cause and its fix. Figures are schematic figures from the
-benches named.
+Each failure met while the design was brought up is listed with its cause
+and its fix. Figures are schematic figures from the benches named. The
+failures from 1.7 onwards belong to revision B's wake. Its circuit variants
+were run on the schematic with the wake bench at code 128, boost_cycles 2
+and EN_REQ 10 ns after a clock edge, on copies of the cells that are not
+kept in the project.
 
 1 Circuits
 ==========
@@ -42,6 +45,73 @@ benches named.
   An NMOS dummy in the series arm varied tenfold in Ron over the ladder's
   0.2 to 1.7 V range at the slow corner. The dummy is a transmission gate
   whose PMOS has its n-well at VREFH, holding Ron between 27 and 47 Ohm.
+
+1.7 Boost release knocked the settled output out of its band
+  The first version boosted every current x3.5 and released the fingers in
+  150 ns. When BOOST fell at 1.0 us the output PMOS dropped from 246 to
+  71 uA, M5 had to follow, X moved 0.13 V through Cc, and the output dipped
+  6.4 to 7.5 LSB, so the wake ended at 1.41 to 1.43 us (extracted buffer).
+  Three ways that keep the release from moving current into the output were
+  tried first, with the wake and the overshoot at tt, slow and fast:
+
+  - A matched boost finger of M5: the output PMOS's boost current sunk by an
+    NMOS on the boost fingers' gate (300/2 um), the replica unboosted, the
+    tail x1.5. The release was quiet, but the sink takes the boost back from
+    the output stage, so the output slewed on 71 uA less the load with M5
+    off and overshot: 1.095, 1.171 and 1.056 us, 39.5, 47.6 and 30.9 LSB.
+    With the tail x4.5, 0.941, 1.080 and 1.009 us, 35.8, 44.2 and 27.2 LSB.
+  - A boost that ends while the output still slews: the first version at
+    boost_cycles 0, so BOOST falls at the synchroniser's second edge. 0.914,
+    0.902 and 0.928 us, 34.3, 42.2 and 26.4 LSB.
+  - Only the tail and a new 1 uA reference leg boosted (x3.5), the output
+    PMOS and the replica not. The release was quiet, with the same slew
+    limit as the first way: 0.930, 1.058 and 0.822 us, 36.6, 44.6 and
+    28.2 LSB.
+
+  In all three the output stage, not the tail, sets the slew, so X sits at
+  AVSS while the output rises and must climb about 0.6 V through Cc once it
+  arrives, which is the overshoot. The design now does the reverse of the
+  third way: the output PMOS and the replica are boosted about x3.1 on a
+  rail of their own (pbb) and the tail only x1.5. The output stage then
+  always has current to spare, the tail sets the slew at I_tail / Cc, and M5
+  already carries most of the output current when the output arrives. The
+  wake at code 128 is 0.25, 0.47 and 0.36 us and the overshoot 0.35, 6.0 and
+  0.22 LSB on the schematic. The release still has to move M5 from its
+  boosted current to its settled one, which moves X, and the first stage can
+  supply Cc's charge for that only slowly enough within its input error
+  (see 1.8).
+
+1.8 Release steps at the boost edge
+  Releasing the boost over microseconds instead of 150 ns keeps the first
+  stage's error small while X moves (0.1 to 0.2 LSB). The first slow release
+  kept the old path, a long NMOS sink switched at its source, and left a
+  step of 0.4 to 0.7 LSB at the BOOST edge: the sink's channel charge and
+  the join switch's charge both landed on the finger gates, and 10 mV there
+  is 25% of the finger current. The sink is now always on at 6 nA (nb
+  mirror at 1/800), which is negligible against IBIAS during the boost and
+  holds the gates at AVSS afterwards, and the join switch is of minimum
+  width with a dummy of the same size on the opposite phase. The release
+  error at tt fell from 0.5 to 0.15 LSB.
+
+1.9 Join of X to the replica at the wake's start
+  With the first version, X was joined to xr through a switch for a time
+  after EN, so that M5 would conduct as soon as the output PMOS did. The
+  overshoot fell from 34.6 to 9.5 LSB for a join of 300 ns, but was 28.7
+  LSB for 200 ns and 23.4 LSB for 400 ns, and the window moves with the
+  corner. With the tail unboosted the join did nothing, because the first
+  stage sinks its whole tail current from X and the Mr2 diode can source
+  only the replica's 5 uA. The boost of the output stage above the tail
+  gives M5 its current without a switch or a timed window, so the join was
+  left out.
+
+1.10 Wake at code 255 in the hot slow crossing
+  With the tail unboosted the wake at code 255 took up to 1.17 us (ss, 85
+  C, 3.0 V), because the tail source loses headroom near 1.7 V and the
+  approach slows. READY's minimum count from the synchronised request must
+  cover the slowest wake plus one clock period, and 1.17 us needed five
+  cycles, which puts READY on the seventh edge (1.74 us). A tail boost of
+  x1.5, with the output stage's boost raised from x2.5 to x3.1 so that the
+  tail still sets the slew, brought it to 0.86 us.
 
 2 Benches and tools
 ===================

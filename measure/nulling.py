@@ -76,6 +76,7 @@ def plot(rows, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    from matplotlib.ticker import FixedLocator, NullFormatter, ScalarFormatter
 
     figure, axis = plt.subplots(figsize=(6.4, 3.8), dpi=100)
     styles = {"replica": "-o", "fixed": "--s"}
@@ -93,6 +94,10 @@ def plot(rows, path):
                     axis.plot(inverse_gm, resistance, "*", markersize=9, color=line.get_color())
     axis.set_xscale("log")
     axis.set_yscale("log")
+    for scale, ticks in ((axis.xaxis, (0.5, 1, 2, 5, 10)), (axis.yaxis, (2, 3, 5, 10, 20))):
+        scale.set_major_locator(FixedLocator(ticks))
+        scale.set_major_formatter(ScalarFormatter())
+        scale.set_minor_formatter(NullFormatter())
     axis.set_xlabel("1 / gm5 (kOhm)")
     axis.set_ylabel("nulling resistance (kOhm)")
     axis.set_title("Nulling resistance along the bias ramp (star: boosted)")

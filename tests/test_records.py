@@ -150,14 +150,14 @@ def turn_on_run(out, name, error):
 def test_turn_on_assumed_is_the_longest_settled_run(tmp_path):
     for corner, errors in (("tt", (0.1, 0.2, 0.45, 3.0)), ("slow", (0.1, 0.3, 0.6, 5.0))):
         for tau, error in zip(("0.1u", "0.3u", "1u", "3u"), errors):
-            turn_on_run(tmp_path, f"{corner}_bias_tau_{tau}", error)
+            turn_on_run(tmp_path, f"{corner}_bias_tau_{tau}_t_request_1.01u", error)
     rows = bias_turn_on.collect(tmp_path)
     assert bias_turn_on.assumed(rows) == pytest.approx(0.3)
     assert bias_turn_on.assumed(rows[::-1]) == pytest.approx(0.3)
 
 
 def test_turn_on_none_settled(tmp_path):
-    turn_on_run(tmp_path, "tt_bias_tau_100n", 0.9)
+    turn_on_run(tmp_path, "tt_bias_tau_100n_t_request_0.99u", 0.9)
     assert bias_turn_on.assumed(bias_turn_on.collect(tmp_path)) is None
 
 

@@ -13,11 +13,11 @@ module dac_wake_model (
     // Slowest wake of each corner at codes 128 and 255, boost_cycles 0, 1 and
     // 2 and EN_REQ 10 ns before and after a clock edge, extracted buffer into
     // 50 kOhm || 20 pF, in us from the en_req rise. t_wake is the last exit
-    // from the 0.5 LSB band. From make wake-boost (RUN_NAME below), which runs
+    // from the 0.5 LSB band. From RUN_NAME, whose make target runs
     //   signoff sim signoff/illico_dac.toml wake --corner tt,slow,fast
     //   signoff sim crossings/illico_dac.toml wake --corner (the crossings)
     // with --at code=128,255 --at boost_cycles=0,1,2 --at t_request=0.99u,1.01u
-    localparam string RUN_NAME = "RUN";
+    localparam string RUN_NAME = "make wake-boost at commit 6d5ca2f";
     localparam int    RUNS     = 11;
 
     string corner_of [RUNS];
@@ -30,7 +30,17 @@ module dac_wake_model (
     initial begin
         loaded = 0;
         //  corner      code  boost_cycles  ns after edge  t_wake
-        run("tt",       255,  0,  240,  0.000);
+        run("tt",       255,  0,  240,  0.7037);
+        run("slow",     255,  0,  240,  0.7313);
+        run("fast",     255,  0,  240,  0.6566);
+        run("slow_3v6", 255,  0,  240,  0.7084);
+        run("fast_3v0", 255,  0,  240,  0.6774);
+        run("ss_hot",   255,  0,  240,  0.8584);
+        run("ff_cold",  255,  0,  240,  0.5663);
+        run("sf_cold",  255,  0,  240,  0.6251);
+        run("fs_cold",  255,  0,  240,  0.6484);
+        run("ss_bcs",   255,  0,  240,  0.5941);
+        run("ff_wcs",   255,  0,  240,  0.8224);
     end
 
     function automatic void run(string corner, int code, int cycles, int phase, real wake);
@@ -43,10 +53,10 @@ module dac_wake_model (
     endfunction
 
     // -------------------------------------------------------- model constant --
-    // The slowest of the runs above, so the model errs late. The boost's
-    // release leaves the output inside its band in every run (each run with
-    // boost_cycles 2 settles before BOOST falls), so BOOST plays no part.
-    localparam realtime WAKE = 0ns;
+    // The slowest of the runs above, so the model errs late. BOOST plays no
+    // part: t_wake is the last exit up to 15 us, so no run leaves the band
+    // again while its boost is released, whatever its boost count.
+    localparam realtime WAKE = 858.4ns;
 
     // Runs that settle later than the model, each printed; 1 ps absorbs the
     // rounding of the typed figures
@@ -59,8 +69,9 @@ module dac_wake_model (
         end
         for (int index = 0; index < loaded; index++) begin
             if (wake_of[index] * 1us > WAKE + 1ps) begin
-                $display("FAIL model_covers_runs      %s code %0d boost_cycles %0d, %0d ns after edge: t_wake %.3f us, model %.3f us",
-                         corner_of[index], code_of[index], cycles_of[index], phase_of[index], wake_of[index], WAKE / 1us);
+                $display("FAIL model_covers_runs      %s code %0d boost_cycles %0d, %0d ns after edge: t_wake %.3f us, model %.3f us (%s)",
+                         corner_of[index], code_of[index], cycles_of[index], phase_of[index], wake_of[index], WAKE / 1us,
+                         RUN_NAME);
                 count++;
             end
         end
