@@ -35,9 +35,10 @@ bbias_on  bias_on  0  v = v(bias_ramp)/{vdd_core}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(clk) v(en_req) v(boost) v(ready)
+save v(vout) v(clk) v(en_req) v(boost) v(ready) i(vavdd)
 tran 2n 16.2u 0 5n
-wrdata wake.txt v(vout) v(clk) v(en_req) v(boost) v(ready)
+let i_avdd = -i(vavdd)
+wrdata wake.txt v(vout) v(clk) v(en_req) v(boost) v(ready) i_avdd
 .endc
 
 .end
