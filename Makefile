@@ -156,7 +156,7 @@ model-records: build
 # sign-off run under build/signoff (make signoff), which RUN names, e.g.
 # make datasheet RUN=".ci/run on a clean clone at commit 1234abc"
 datasheet:
-	$(PYTHON) -m measure.datasheet --values build/signoff --records $(RECORDS)/curves \
+	$(PYTHON) -m doc.datasheet --values build/signoff --records $(RECORDS)/curves \
 	    --run "$(or $(RUN),$(error give RUN, the run that made build/signoff))"
 
 # ------------------------------------------------------------------- tests --

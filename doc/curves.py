@@ -59,9 +59,9 @@ def logic_axis(axis, run, label):
 # --------------------------------------------------------------------- wake --
 
 def wake(runs, path):
-    """VOUT after EN_REQ at each corner, its error against the band, and the tt logic."""
-    figure, (voltage, error, logic) = plt.subplots(3, 1, figsize=TALL, sharex=True,
-                                                   gridspec_kw={"height_ratios": [3, 3, 1.3]})
+    """VOUT after EN_REQ at each corner, its error against the band, the AVDD current, and the tt logic."""
+    figure, (voltage, error, supply, logic) = plt.subplots(4, 1, figsize=(6.4, 5.6), sharex=True,
+                                                           gridspec_kw={"height_ratios": [3, 3, 2.2, 1.3]})
     error_axis(error)
     for corner, run in runs.items():
         micro = run.time * 1e6
@@ -69,11 +69,13 @@ def wake(runs, path):
         voltage.plot(micro, run.vout, color=colour, label=f"{corner}, t_wake {run.wake * 1e6:.2f} us")
         error.plot(micro, (run.vout - run.final) / LSB, color=colour)
         error.axvline(run.wake * 1e6, color=colour, linestyle=":", linewidth=1)
+        supply.plot(micro, run.supply * 1e6, color=colour)
 
     logic_axis(logic, runs["tt"], "tt")
     voltage.set_ylabel("VOUT (V)")
     voltage.legend(loc="lower right", fontsize=8)
     error.legend(loc="lower right", fontsize=8)
+    supply.set_ylabel("AVDD (uA)")
     logic.set_xlabel("time after EN_REQ (us)")
     logic.set_xlim(*WAKE_WINDOW)
     save(figure, path)
