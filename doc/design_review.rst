@@ -11,7 +11,12 @@ failing case. Findings R1 to R10 come from the first review. S1 and S2 come
 from a second reading of the plan and were each checked against the
 transistor-level design at the shortest bench that shows them. L1 to L5 come
 from the review of the layout, model and logic plan, made after every
-transistor row was met on the schematic.
+transistor row was met on the schematic. V1 to V15 come from the review of
+the built design, in which every locked row was met with the buffer
+extracted, and B1 to B5 from the review of the plan of revision B. A
+finding marked open belongs to a later part of revision B: the supplies,
+reference and gate stress (Illico-DAC architecture, section 11) or the
+drawing of the ladder, the bias block and the level shifters (section 12).
 
 2 Findings
 ==========
@@ -33,10 +38,11 @@ stands in ``signoff/pending`` until it is built.
      - With a 4-cycle boost, READY rises while the bias step at the boost
        release still moves the output by 3 to 14 LSB.
      - high
-     - READY 4 cycles (1 us) after the boost ends, default boost of 2
-       cycles, boost fingers released through a long device.
+     - The boost is released over about 10 us, so the output stays inside
+       its band (V1). READY rises one edge after the boost ends and never
+       before four edges after the synchronised request.
      - function bench: VOUT within 0.5 LSB at READY (``failures_ready_early``);
-       wake bench; seq_tb gap check (pending).
+       wake bench; seq_tb count check.
    * - R2
      - A short low on en_req is missed by the synchroniser, and an
        asynchronous counter clear releases on a raw edge.
@@ -148,14 +154,15 @@ stands in ``signoff/pending`` until it is built.
      - With boost_cycles 0, READY rises 1.26 to 1.49 us after en_req,
        before even the boosted wake (1.41 us) has settled.
      - high
-     - READY waits for the later of 4 cycles after the boost and a
-       minimum count that covers the unboosted wake.
-     - ``make wake-boost`` (66 transistor runs): the wake at boost_cycles
-       0 is 1.114 us at worst, so READY before the fix already followed
-       it. READY now also waits 6 edges after the synchronised request and
-       comes at least 0.376 us after the settled output (design notes,
-       section 8). Function bench with ready_settled at boost_cycles 0, 1
-       and 2; sequencer_bench at 0, 1, 2 and 15 at both phases.
+     - READY waits for the later of one edge after the boost and four
+       edges after the synchronised request, a count that covers the
+       slowest recorded wake at any boost count plus one cycle.
+     - ``make wake-boost`` (132 transistor runs at codes 128 and 255):
+       the slowest wake is 0.858 us (ss, 85 C, 3.0 V, code 255,
+       boost_cycles 0), and READY comes at least 0.404 us after the
+       settled output (design notes, section 8). Function bench with
+       ready_settled at boost_cycles 0, 1 and 2; sequencer_bench at 0, 1,
+       2 and 15 at both phases.
    * - L4
      - The model bench cannot probe devices of the extracted buffer, and
        the model is singular in power-down.
