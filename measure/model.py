@@ -10,13 +10,13 @@ import sys
 
 import numpy as np
 
-from measure import model_fit as fit
 from measure.data import MeasureError, figure, read_table, run_folder
 from measure.loop import loop_gain
 from measure.model_spice import DECKS, ROOT, compose, environment_file, printed, pwl_source, run
 from measure.reference import LSB, ideal_output
 from measure.timing import first_crossing
 from measure.wake import SETTLED_AFTER, request_phase, wake_time
+from model import fit
 
 LOAD_RESISTANCE  = 50e3
 LOAD_CAPACITANCE = 20e-12

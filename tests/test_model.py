@@ -10,13 +10,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import model_fit as fit
 from measure.data import MeasureError
 from measure.model import record_pin
 from measure.model_codes import write_record
 from measure.model_duty import STEP, write_steps
 from measure.model_spice import inline, printed, pwl_source, run, set_parameters
 from measure.reference import LSB, VREFH, VREFL, ideal_output
+from model import fit
 
 ROOT = Path(__file__).resolve().parents[1]
 PARAMETERS = ROOT / "tests" / "cases" / "model_tt.inc"

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# model_fit.py : model parameters from the block simulations
+# fit.py : model parameters from the block simulations
 # ----------------------------------------------------------------------------
 
 import math
