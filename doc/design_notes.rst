@@ -479,6 +479,11 @@ The detailed route ends with no violation.
 OpenVAF and loaded through signoff's ``[spice] osdi``. Its digital inputs
 pass a tanh threshold at DVDD / 2, and every state is written with ddt.
 
+The model's parts are listed below. s is the main bias (the pb rail's
+current over its nominal value) and b the boost (the pbb rail's current
+over its boosted value), so that a branch with the boost ratio r carries
+its unboosted current times s + (r - 1) b.
+
 .. list-table::
    :header-rows: 1
 
@@ -487,41 +492,170 @@ pass a tanh threshold at DVDD / 2, and every state is written with ddt.
    * - Ladder
      - VDAC = VREFL + (VREFH - VREFL) x sum of w_k d_k, behind R_ladder
    * - Bias
-     - the bias scale s = i_b / i_b,nom lags towards (I_pin / I_pin,nom)
-       x (1 + (r_boost - 1) BOOST), with tau_ramp rising and tau_release
-       falling
-   * - Scaling
-     - every current and transconductance is its nominal value x s^e, the
-       exponent from the nominal and boosted block runs
+     - s follows the pin current I_pin / I_pin,nom through four lags: a
+       mirror gate node, then three plain lags of tau_on
+   * - Mirror gate node
+     - rising, the gate g of a diode-connected mirror is charged by the
+       target less its own current (exp(swing g) - 1) / (exp(swing) - 1),
+       so its current waits while the gate slews and then rises fast;
+       falling, it is a plain lag
+   * - Boost
+     - b follows BOOST x I_pin / I_pin,nom through the same cascade, with
+       tau_rise rising and tau_release falling while EN is high
+   * - Branches
+     - the tail, the output stage's source (with the replica) and the
+       quiescent rest each scale by s + (r - 1) b with their own measured
+       ratio r; gm1 follows the tail current and g_out the source current
+       by power laws
    * - First stage
-     - the tail current steered by tanh(gm1 / I_tail x (VDAC - VOUT)) into
-       X, so it saturates at I_tail, with gm1 / gain1 and C_x on X
+     - the pair's current i_tail exp((V_tail - V_low - v_tail_rest) /
+       v_tail_slope) is steered by tanh(gm1 / I_tail x (VDAC - VOUT)) into
+       X, V_low being the lower gate; the tail current charges C_tail on
+       the tail node first
+   * - Node X
+     - C_x at rest, falling to C_x,off as M5 turns off, with gm1 / gain1
+       to its rest voltage
    * - Second stage
-     - an EKV-shaped NMOS on X against the PMOS source current I_source(s)
+     - an EKV-shaped NMOS on X against the PMOS source current, with the
+       output conductance taken near rest only
    * - Compensation
-     - Cc in series with gm2 / rz_ratio, gm2 taken at I_source, which the
-       replica copies without the load
+     - Cc in series with gm2 / rz_ratio, gm2 taken at the source current,
+       which the replica copies without the load
    * - Power-down
-     - 1 mS clamps on X and ZC switched by EN, 1 nS on every internal node
+     - 1 mS clamps on X, ZC and the tail node switched by EN, 1 nS on
+       every internal node
+
+The bias rails turn on after a delay of about 100 ns (pbb) and 160 ns (pb)
+and then rise within 30 to 60 ns, because each diode node slews at the pin
+current before its mirror conducts. Four plain lags cannot follow that
+shape, since their 90% time is at least 3.8 times their 10% time. Fitted to
+the block's 10%, 50% and 90% times they missed them by up to 40%. The
+mirror gate node gives the delay and the fast rise, and its swing is held
+at 20 (the 0.7 V that nb and pb swing, at about 35 mV each). The wake also
+needs the tail node and the fall of C_x as M5 turns off. While the output
+rises at about 8 V/us the pair is off until the tail node has caught up,
+and M5 is off, so X rides up with the output through Cc. With the tail
+current on X at once, or the full C_x, X lags the output and the output
+overshoots code 128 by 30 to 90 mV.
 
 The model bench (``measure/model.py``, row model_agreement) fits the model
 at the corner it is given, from block runs through signoff's header and
-netlist with the buffer extracted. The ladder's bit weights and output
-resistance come from the ladder alone. The ramp and release time constants
-and the boost ratio come from the bias block. Cc is the netlist's cap_cmim
-simulated alone. The buffer's figures are taken at its ports and at the
-nets x, zc and out, which the extraction keeps. The tail current is the
-slew rate times Cc, and gm1 the unity-gain frequency times Cc. gm2 is fitted
-from the output node's currents, which sets the output pole, and Rz from
-the current through Cc. The second stage's source current is V / R of a
-load heavier than the stage can supply, and the rest of the AVDD current is
-the quiescent part. The AVDD current alone at two loads, as planned, cannot
-separate the source from the tail and replica currents, which also follow
-the bias. The bench then runs the wake bench's deck on transistors and the
-model with EN_REQ, EN and BOOST replayed from it.
+netlist. The ladder's bit weights and output resistance come from the
+ladder alone. Cc is the netlist's cap_cmim simulated alone. The buffer's
+figures come from its ports and from the nets x, zc and tail, at a boosted
+and an unboosted operating point. The tail current is the falling slew
+rate times Cc, and gm1 the unity-gain frequency times Cc. gm2 is fitted
+from the output node's currents, and Rz from the current through Cc. The
+source current is V / R of a load heavier than the stage can supply. The
+rest of the AVDD current, less the tail, is the quiescent part. The boost
+ratios are the boosted over the unboosted values. v_tail_rest and
+v_tail_slope come from V(tail) at the two points.
 
-The figures below come from ``signoff sim signoff/illico_dac.toml model``
-at each corner. model_agreement is judged at tt only.
+The bias block runs with the buffer as a mid-scale follower, EN and BOOST
+rising together and BOOST falling 1 us later, for 40 us. A PMOS finger on
+pb and one on pbb read the two rails. The turn-on and the boost's rise are
+fitted, each as its cascade driven by the measured pin current, to the
+rails' 10%, 50% and 90% times (a simplex on the two time constants, in
+log time). The release is fitted in the same way to the pbb finger's
+current after BOOST falls. The same run gives the buffer's own wake. Until
+the pair conducts (5% by the model's tail law) the tail current, which
+follows the two rails, charges the tail node alone, which gives C_tail.
+While the pair carries most of the tail current, is fully steered and M5
+is off, X takes the current through Cc less the pair's, which gives
+C_x,off by least squares.
+
+The bench then runs the wake bench's deck on transistors in 12 cases
+(codes 0, 128 and 255, boost_cycles 0 and 2, EN_REQ 10 ns before and after
+a rising clock edge), and the model with EN_REQ, EN and BOOST replayed from
+each. wake_error_pct is the worst of the 12 errors, and every case prints
+both wake times and its error. The bench takes about 2 minutes a corner.
+
+The cases at tt are listed below (``signoff sim signoff/illico_dac.toml
+model --corner tt --schematic``). model_agreement is judged at tt only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - boost_cycles
+     - EN_REQ
+     - Transistors
+     - Model
+     - Error
+   * - 0
+     - 0
+     - before
+     - 0.6146 us
+     - 0.6206 us
+     - 0.98%
+   * - 0
+     - 0
+     - after
+     - 0.6189 us
+     - 0.6421 us
+     - 3.75%
+   * - 0
+     - 2
+     - before
+     - 0.6517 us
+     - 0.6596 us
+     - 1.20%
+   * - 0
+     - 2
+     - after
+     - 0.6519 us
+     - 0.6597 us
+     - 1.20%
+   * - 128
+     - 0
+     - before
+     - 0.2491 us
+     - 0.2560 us
+     - 2.77%
+   * - 128
+     - 0
+     - after
+     - 0.2497 us
+     - 0.2560 us
+     - 2.50%
+   * - 128
+     - 2
+     - before
+     - 0.2491 us
+     - 0.2559 us
+     - 2.74%
+   * - 128
+     - 2
+     - after
+     - 0.2497 us
+     - 0.2559 us
+     - 2.47%
+   * - 255
+     - 0
+     - before
+     - 0.7029 us
+     - 0.7336 us
+     - 4.36%
+   * - 255
+     - 0
+     - after
+     - 0.6988 us
+     - 0.7064 us
+     - 1.09%
+   * - 255
+     - 2
+     - before
+     - 0.6719 us
+     - 0.6825 us
+     - 1.58%
+   * - 255
+     - 2
+     - after
+     - 0.6718 us
+     - 0.6824 us
+     - 1.58%
+
+The fitted figures at the three corners are below.
 
 .. list-table::
    :header-rows: 1
@@ -530,34 +664,57 @@ at each corner. model_agreement is judged at tt only.
      - tt
      - slow
      - fast
-   * - wake, transistors / model
-     - 1.416 / 1.424 us
-     - 1.410 / 1.413 us
-     - 1.428 / 1.440 us
-   * - wake_error_pct
-     - 0.59
-     - 0.22
-     - 0.84
+   * - wake_error_pct, worst of 12
+     - 4.36
+     - 5.34
+     - 43.3
    * - mid-code error, model / transistors
-     - 0.053 / 0.052 LSB
-     - 0.051 / 0.051 LSB
-     - 0.060 / 0.059 LSB
-   * - tau_ramp / tau_release
-     - 163 / 45.1 ns
-     - 187 / 34.3 ns
-     - 140 / 57.9 ns
+     - 0.070 / 0.057 LSB
+     - 0.071 / 0.061 LSB
+     - 0.075 / 0.063 LSB
+   * - pb rail 10 / 50 / 90% after EN
+     - 160 / 180 / 221 ns
+     - 182 / 200 / 236 ns
+     - 137 / 161 / 205 ns
+   * - pbb rail 10 / 50 / 90% after BOOST
+     - 101 / 111 / 128 ns
+     - 113 / 121 / 136 ns
+     - 90 / 101 / 121 ns
+   * - pbb release 10 / 50 / 90%
+     - 0.52 / 3.10 / 7.83 us
+     - 0.60 / 3.55 / 8.87 us
+     - 0.48 / 2.87 / 7.32 us
+   * - tail and source boost ratios
+     - 1.50, 3.46
+     - 1.50, 3.46
+     - 1.50, 3.45
    * - tail current, gm1
-     - 11.2 uA, 57.3 uS
-     - 11.0 uA, 61.6 uS
-     - 11.5 uA, 54.2 uS
+     - 11.3 uA, 57.7 uS
+     - 11.1 uA, 62.1 uS
+     - 11.6 uA, 54.6 uS
+   * - C_tail, C_x,off, C_x
+     - 0.157, 0.074, 0.966 pF
+     - 0.153, 0.062, 1.02 pF
+     - 0.160, 0.062, 0.932 pF
    * - source current, gm2, Rz
-     - 69.6 uA, 852 uS, 6.24 kOhm
-     - 68.0 uA, 940 uS, 6.31 kOhm
-     - 71.4 uA, 779 uS, 6.34 kOhm
+     - 69.6 uA, 846 uS, 5.34 kOhm
+     - 68.0 uA, 934 uS, 4.92 kOhm
+     - 71.4 uA, 773 uS, 5.73 kOhm
    * - Cc, R_ladder
      - 5.06 pF, 25.0 kOhm
      - 5.56 pF, 27.3 kOhm
      - 4.55 pF, 22.8 kOhm
+
+The cascades meet the rails' turn-on times within 2%. The release, whose
+fast first 10% comes from the switch's charge, is met within 14%. The
+wake at code 128 is the most sensitive case, because the transistors land
+within 1.6 mV of their final value while the band is 2.9 mV wide. A
+C_x,off of 0.05 pF in place of 0.074 pF puts the model's landing outside
+the band and its error at 11%. At fast the worst cases are at code 0, where
+the transistors' output drifts by 0.6 to 0.75 LSB while the boost decays
+over 10 us. Their wake there is the last exit of that drift from the
+0.5 LSB band (0.81 and 1.04 us at boost_cycles 2), which the model, with a
+drift of 0.2 LSB, leaves at 0.59 us.
 
 With EN low the model's operating point converges without gmin or source
 stepping, draws no AVDD current and leaves VOUT to the load

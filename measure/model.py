@@ -26,6 +26,13 @@ MODEL_NAME       = "illico_dac_fit"
 BOLTZMANN_OVER_Q = 8.617333262e-5
 DRIVEN_PINS      = ("en_req", "en", "boost")
 
+# Wake cases: code, boost_cycles, and the request 10 ns before or after a
+# rising clock edge, as (t_request, phase after the last edge)
+CODES   = (0, 128, 255)
+BOOSTS  = (0, 2)
+PHASES  = {"before": (0.99e-6, 240e-9), "after": (1.01e-6, 10e-9)}
+MIDCODE = 128
+
 
 def corner_value(name):
     value = os.environ.get(name)
@@ -79,9 +86,9 @@ def compensation_capacitor(folder):
 
 
 def buffer_point(folder, boosted, cc):
-    """Currents, gains and node X of the buffer at one bias, from ports and the nets x, zc."""
+    """Currents, gains and nodes of the buffer at one bias, from ports and the nets x, zc and tail."""
     deck = compose(DECKS / "buffer.sp", folder, {"boost_on": int(boosted)})
-    names = ["v_out", "v_inp", "v_x", "i_buffer", "i_bias", "i_pin", "v_pin", "r_heavy", "v_heavy"]
+    names = ["v_out", "v_inp", "v_x", "i_buffer", "i_bias", "i_pin", "v_pin", "v_tail", "r_heavy", "v_heavy"]
     values = printed(run(deck, folder, "buffer"), names)
     columns = ["frequency"] + [f"{name}_{part}" for name in ("tv", "ti", "out", "x", "zc", "fb", "inp", "inject")
                                for part in ("re", "im")]
@@ -109,6 +116,7 @@ def buffer_point(folder, boosted, cc):
         raise MeasureError("the slew run's input never steps")
 
     source = values["v_heavy"] / values["r_heavy"]
+    tail = fit.slew_rate(slew["time"], slew["out"], step) * cc
     return {
         **values,
         "gm1":          2 * math.pi * bandwidth * cc,
@@ -117,83 +125,151 @@ def buffer_point(folder, boosted, cc):
         "gain1":        np.abs(gain[0]) * (1 / LOAD_RESISTANCE + conductance) / gm2,
         "c_x":          x_capacitance,
         "rz":           nulling,
-        "tail":         fit.slew_rate(slew["time"], slew["out"], step) * cc,
+        "tail":         tail,
         "source":       source,
         "second_stage": source - values["v_out"] / LOAD_RESISTANCE,
-        "quiet":        values["i_bias"] + values["i_buffer"] - source,
+        "quiet":        values["i_bias"] + values["i_buffer"] - source - tail,
     }
 
 
-def bias_timing(folder, nominal, boosted, level):
-    """Ramp and release time constants of the bias scale's lag, from the block's reference leg.
-
-    The ramp's time constant gives the lag the same charge as the block (the
-    area above its ramp, less that of the pin current, which the model sees
-    itself). The release's is the slope of its exponential decay, which the
-    loop's settle follows, and leaves out the block's delay before it.
-    """
+def bias_run(folder, level):
+    """The bias block's run: its turn-on at fine steps with the buffer's nets, and the whole release."""
     run(compose(DECKS / "bias.sp", folder), folder, "bias")
-    table = read_table(folder / "bias.txt", ["time", "en", "boost", "i_reference", "i_pin"])
-    t = table["time"]
-    enable = first_crossing(t, table["en"], level, t[0])
-    release = first_crossing(t, table["boost"], level, t[0], rising=False)
-    disable = first_crossing(t, table["en"], level, t[0], rising=False)
-    if None in (enable, release, disable) or not enable < release < disable:
+    turn_on = read_table(folder / "bias_on.txt", ["time", "en", "boost", "i_pin", "i_main", "i_boost",
+                                                   "inp", "out", "xbuf.x", "xbuf.zc", "xbuf.tail"])
+    whole = read_table(folder / "bias.txt", ["time", "en", "boost", "i_boost"])
+    edges = {}
+    for name, table in (("turn_on", turn_on), ("whole", whole)):
+        t = table["time"]
+        edges[name] = (first_crossing(t, table["en"], level, t[0]), first_crossing(t, table["boost"], level, t[0]),
+                       first_crossing(t, table["boost"], level, t[0], rising=False))
+    enable, boost, _ = edges["turn_on"]
+    release = edges["whole"][2]
+    if None in (enable, boost, release, edges["whole"][0]) or not enable <= boost < release \
+            or abs(edges["whole"][0] - enable) > 1e-9:
         raise MeasureError("the bias run's EN and BOOST edges are missing or out of order")
 
-    ratio = boosted["i_bias"] / nominal["i_bias"]
-    scale = table["i_reference"] / nominal["i_bias"]
-    target = table["i_pin"] / nominal["i_pin"] * (1 + (ratio - 1) * ((table["boost"] > level) & (t > enable)))
-    boosted_end = release - BIAS_SETTLED
-    tau_ramp = fit.step_deficit(t, scale, enable, boosted_end) - fit.step_deficit(t, target, enable, boosted_end)
-    if tau_ramp <= 0:
-        raise MeasureError("the bias ramps ahead of its pin current")
+    # Each rail's current at its end, over the last 100 ns of the turn-on run
+    t = turn_on["time"]
+    for name in ("i_pin", "i_main", "i_boost"):
+        settled = float(np.mean(turn_on[name][t > t[-1] - BIAS_SETTLED]))
+        if settled <= 0:
+            raise MeasureError(f"{name} is not positive at the end of the turn-on")
+        turn_on[f"{name}_scale"] = turn_on[name] / settled
+    return turn_on, whole, enable, boost, release
 
-    settled = float(np.mean(scale[(t > disable - BIAS_SETTLED) & (t < disable)]))
-    tau_release = fit.decay_time_constant(t, scale, release, float(np.interp(release, t, scale)), settled)
-    return ratio, tau_ramp, tau_release
+
+def bias_timing(turn_on, whole, enable, boost, release):
+    """Lags of the bias and the boost, fitted to the 10%, 50% and 90% times of the block's rails.
+
+    Each rail is read through a PMOS finger on pb or pbb. The turn-on and
+    the boost's rise are driven by the measured pin current, as the model's
+    lags are; the release by BOOST's fall.
+    """
+    t = turn_on["time"]
+    timing = {}
+    for name, edge, current, gated in (("on", enable, "i_main", False), ("rise", boost, "i_boost", True)):
+        block = fit.passing_times(t, turn_on[f"{current}_scale"], edge, 0.0, 1.0)
+        grid = np.arange(t[0], edge + 4 * block[-1], block[0] / 400)
+        target = np.interp(grid, t, turn_on["i_pin_scale"]) * (grid >= edge if gated else 1.0)
+        first, rest, fitted = fit.fit_cascade(grid, target, block, edge, fit.SWING)
+        timing[name] = (first, rest, block, fitted)
+
+    # The rail carries no current once released
+    t = whole["time"]
+    boosted = float(np.interp(release, t, whole["i_boost"]))
+    block = fit.passing_times(t, whole["i_boost"], release, boosted, 0.0)
+    grid = np.arange(release - block[0], t[-1], block[0] / 100)
+    first, rest, fitted = fit.fit_cascade(grid, (grid < release).astype(float), block, release, fit.SWING,
+                                          rising=False)
+    timing["release"] = (first, rest, block, fitted)
+    return timing
+
+
+def wake_capacitances(turn_on, enable, values, thermal):
+    """Capacitances of the tail node and of X with M5 off, from the buffer's own wake in the bias run.
+
+    The tail current follows the two rails. Until the pair conducts (5% by
+    the model's tail law) it charges the tail node alone. Once the pair
+    carries most of the tail current and is fully steered, and M5 is still
+    off, X takes the current through Cc less the pair's share, which is the
+    tail current less what charges the tail node.
+    """
+    t = turn_on["time"]
+    tail, out, x = turn_on["xbuf.tail"], turn_on["out"], turn_on["xbuf.x"]
+    tail_current = values["i_tail_nom"] * (turn_on["i_main_scale"]
+                                           + (values["tail_boost"] - 1) * turn_on["i_boost_scale"])
+    gap = tail - out
+    rest, slope = values["v_tail_rest"], values["v_tail_slope"]
+    conducting = np.nonzero((t > enable) & (gap >= rest + slope * math.log(0.05)))[0]
+    if conducting.size == 0:
+        raise MeasureError("the pair never conducts in the bias run")
+    c_tail = fit.charging_capacitance(t, tail_current, tail, enable, t[conducting[0]])
+
+    v_pair = 0.5 * values["i_tail_nom"] / values["gm1_nom"]
+    width = 2 * values["slope_factor"] * thermal
+    difference = turn_on["inp"] + values["vos"] - out
+    pair = (tail_current - c_tail * np.gradient(tail, t)) * np.tanh(difference / (2 * v_pair))
+    through_cc = values["cc"] * np.gradient(out - turn_on["xbuf.zc"], t)
+    inside = (t > enable) & (gap >= rest - slope) & (difference > 4 * v_pair) & (x < values["v_threshold"] - width)
+    return c_tail, fit.node_capacitance(t, x, through_cc - pair, inside)
 
 
 # ===================================================================== fitting
 
+def ratio(nominal, boosted, name):
+    """A branch's boosted over unboosted value, which the model takes as at least 1."""
+    value = boosted[name] / nominal[name]
+    if value < 1:
+        raise MeasureError(f"the boost lowers {name} ({value:.3g})")
+    return value
+
+
 def parameters(weights, ladder_resistance, cc, nominal, boosted, timing, thermal):
     """The model's parameters, by the names in model/illico_dac.va."""
-    ratio, tau_ramp, tau_release = timing
     specific, threshold, slope = fit.ekv_fit(
         (nominal["v_x"], nominal["second_stage"], nominal["gm2"]),
         (boosted["v_x"], boosted["second_stage"], boosted["gm2"]), thermal)
-
-    def exponent(name):
-        return fit.power_exponent(nominal[name], boosted[name], ratio)
+    tail_boost = ratio(nominal, boosted, "tail")
+    source_boost = ratio(nominal, boosted, "source")
+    v_pair = 0.5 * nominal["tail"] / nominal["gm1"]
+    tail_rest, tail_slope = fit.tail_node((nominal["v_tail"], nominal["v_out"]),
+                                          (boosted["v_tail"], boosted["v_out"]), tail_boost, v_pair)
 
     values = {f"weight{bit}": weight for bit, weight in enumerate(weights)}
     values.update({
-        "r_ladder":     ladder_resistance,
-        "r_pin":        nominal["v_pin"] / nominal["i_pin"],
-        "i_pin_nom":    nominal["i_pin"],
-        "boost_ratio":  ratio,
-        "tau_ramp":     tau_ramp,
-        "tau_release":  tau_release,
-        "i_quiet_nom":  nominal["quiet"],
-        "quiet_exp":    exponent("quiet"),
-        "i_tail_nom":   nominal["tail"],
-        "tail_exp":     exponent("tail"),
-        "gm1_nom":      nominal["gm1"],
-        "gm1_exp":      exponent("gm1"),
-        "gain1":        nominal["gain1"],
-        "v_x_rest":     nominal["v_x"],
-        "c_x":          nominal["c_x"],
-        "vos":          nominal["v_out"] - nominal["v_inp"],
-        "i_source_nom": nominal["source"],
-        "source_exp":   exponent("source"),
-        "i_spec":       specific,
-        "v_threshold":  threshold,
-        "slope_factor": slope,
-        "g_out_nom":    nominal["g_out"],
-        "g_out_exp":    exponent("g_out"),
-        "v_out_rest":   nominal["v_out"],
-        "cc":           cc,
-        "rz_ratio":     nominal["rz"] * fit.ekv_gm(nominal["source"], specific, slope, thermal),
+        "r_ladder":          ladder_resistance,
+        "r_pin":             nominal["v_pin"] / nominal["i_pin"],
+        "i_pin_nom":         nominal["i_pin"],
+        "swing":             fit.SWING,
+        "tau_on_first":      timing["on"][0],
+        "tau_on":            timing["on"][1],
+        "tau_rise_first":    timing["rise"][0],
+        "tau_rise":          timing["rise"][1],
+        "tau_release_first": timing["release"][0],
+        "tau_release":       timing["release"][1],
+        "tail_boost":        tail_boost,
+        "source_boost":      source_boost,
+        "quiet_boost":       ratio(nominal, boosted, "quiet"),
+        "i_quiet_nom":       nominal["quiet"],
+        "i_tail_nom":        nominal["tail"],
+        "gm1_nom":           nominal["gm1"],
+        "gm1_exp":           fit.power_exponent(nominal["gm1"], boosted["gm1"], tail_boost),
+        "gain1":             nominal["gain1"],
+        "v_tail_rest":       tail_rest,
+        "v_tail_slope":      tail_slope,
+        "v_x_rest":          nominal["v_x"],
+        "c_x":               nominal["c_x"],
+        "vos":               nominal["v_out"] - nominal["v_inp"],
+        "i_source_nom":      nominal["source"],
+        "i_spec":            specific,
+        "v_threshold":       threshold,
+        "slope_factor":      slope,
+        "g_out_nom":         nominal["g_out"],
+        "g_out_exp":         fit.power_exponent(nominal["g_out"], boosted["g_out"], source_boost),
+        "v_out_rest":        nominal["v_out"],
+        "cc":                cc,
+        "rz_ratio":          nominal["rz"] * fit.ekv_gm(nominal["source"], specific, slope, thermal),
     })
     return values
 
@@ -201,7 +277,7 @@ def parameters(weights, ladder_resistance, cc, nominal, boosted, timing, thermal
 def write_model(path, values):
     lines = [f"* Generated by measure/model.py, fitted at corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}",
              f".model {MODEL_NAME} illico_dac"]
-    lines += [f"+ {name:<13} = {value:.9g}" for name, value in values.items()]
+    lines += [f"+ {name:<17} = {value:.9g}" for name, value in values.items()]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -214,13 +290,15 @@ def fit_model(work):
     cc = compensation_capacitor(work / "cap")
     nominal = buffer_point(work / "buffer_nominal", False, cc)
     boosted = buffer_point(work / "buffer_boosted", True, cc)
-    timing = bias_timing(work / "bias", nominal, boosted, level)
+    turn_on, whole, enable, boost, release = bias_run(work / "bias", level)
+    timing = bias_timing(turn_on, whole, enable, boost, release)
 
     values = parameters(weights, ladder_resistance, cc, nominal, boosted, timing, thermal)
+    values["c_tail"], values["c_x_off"] = wake_capacitances(turn_on, enable, values, thermal)
     model = work / f"{MODEL_NAME}.inc"
     write_model(model, values)
     log(f"model parameters written to {model}")
-    return model, values, nominal
+    return model, values, nominal, timing
 
 
 # ======================================================================== wakes
@@ -234,10 +312,11 @@ def record_pin(text, signal):
     return text
 
 
-def transistor_wake(folder):
-    """The wake bench's deck as it stands, with EN recorded as well."""
+def transistor_wake(folder, code, boost_cycles, t_request):
+    """The wake bench's deck at one case, with EN recorded as well."""
     folder.mkdir(parents=True, exist_ok=True)
-    run(record_pin(compose(ROOT / "benches" / "wake.sp", folder), "en"), folder, "wake")
+    values = {"code": code, "boost_cycles": boost_cycles, "t_request": f"{t_request:.9g}"}
+    run(record_pin(compose(ROOT / "benches" / "wake.sp", folder, values), "en"), folder, "wake")
     return read_table(folder / "wake.txt", ["time", "vout", "clk", "en_req", "en", "boost", "ready"])
 
 
@@ -306,36 +385,83 @@ def provenance(script):
             f"# Project at commit {commit}{changed}"]
 
 
+# ======================================================================== cases
+
+def cases():
+    """Name, code, boost_cycles, t_request and the request's phase after its clock edge, of every case."""
+    return [(f"code{code}_boost{boost}_{side}", code, boost, *PHASES[side])
+            for code in CODES for boost in BOOSTS for side in PHASES]
+
+
+def worst(errors):
+    """The case with the largest absolute error, and that error."""
+    if not errors:
+        raise MeasureError("no case to compare")
+    name = max(errors, key=lambda case: abs(errors[case]))
+    return name, abs(errors[name])
+
+
+def compare(work, model, level, name, code, boost_cycles, t_request, phase):
+    """Transistor and model wake of one case."""
+    recorded = transistor_wake(work / f"wake_{name}", code, boost_cycles, t_request)
+    start, measured = request(recorded)
+    if abs(measured - phase) > 2e-9:
+        raise MeasureError(f"{name}: the request lies {measured * 1e9:.1f} ns after its clock edge, "
+                           f"not {phase * 1e9:.0f} ns")
+    transistors = wake_figures(recorded, start, level)
+    behaviour = wake_figures(model_wake(work / f"wake_{name}_model", model, recorded, code), start, level)
+    if abs(transistors["boost_fall"] - behaviour["boost_fall"]) > 1e-9:
+        raise MeasureError(f"{name}: the replayed BOOST falls apart from the recorded one")
+    return transistors, behaviour
+
+
 # ========================================================================= main
 
 def main():
     work = run_folder()
     level = 0.5 * corner_value("SIGNOFF_VDD_CORE")
-    model, values, nominal = fit_model(work)
+    model, values, nominal, timing = fit_model(work)
 
-    recorded = transistor_wake(work / "wake_transistor")
-    start, phase = request(recorded)
-    transistors = wake_figures(recorded, start, level)
-    behaviour = wake_figures(model_wake(work / "wake_model", model, recorded), start, level)
-    if abs(transistors["boost_fall"] - behaviour["boost_fall"]) > 1e-9:
-        raise MeasureError("the replayed BOOST falls apart from the recorded one")
+    wakes = {}
+    for name, code, boost_cycles, t_request, phase in cases():
+        wakes[name] = compare(work, model, level, name, code, boost_cycles, t_request, phase)
+        log(f"{name}: transistors {wakes[name][0]['t_wake'] * 1e6:.4f} us, model {wakes[name][1]['t_wake'] * 1e6:.4f} us")
 
-    error_pct = abs(behaviour["t_wake"] - transistors["t_wake"]) / transistors["t_wake"] * 100
-    figure("wake_error_pct", error_pct, 4)
-    figure("t_wake_transistor_us", transistors["t_wake"] * 1e6, 4)
-    figure("t_wake_model_us", behaviour["t_wake"] * 1e6, 4)
-    figure("t_boost_fall_us", transistors["boost_fall"] * 1e6, 4)
-    figure("en_req_phase_ns", phase * 1e9, 4)
-    figure("midcode_error_lsb", abs(behaviour["settled"] - ideal_output(128)) / LSB, 4)
-    figure("midcode_error_transistor_lsb", abs(transistors["settled"] - ideal_output(128)) / LSB, 4)
+    errors = {name: (behaviour["t_wake"] - transistors["t_wake"]) / transistors["t_wake"] * 100
+              for name, (transistors, behaviour) in wakes.items()}
+    _, error = worst(errors)
+    figure("wake_error_pct", error, 4)
+    for name, (transistors, behaviour) in wakes.items():
+        figure(f"t_wake_{name}_transistor_us", transistors["t_wake"] * 1e6, 4)
+        figure(f"t_wake_{name}_model_us", behaviour["t_wake"] * 1e6, 4)
+        figure(f"wake_error_{name}_pct", abs(errors[name]), 4)
+
+    midcode = [wakes[name] for name, code, *_ in cases() if code == MIDCODE]
+    figure("midcode_error_lsb", max(abs(behaviour["settled"] - ideal_output(MIDCODE)) / LSB
+                                    for _, behaviour in midcode), 4)
+    figure("midcode_error_transistor_lsb", max(abs(transistors["settled"] - ideal_output(MIDCODE)) / LSB
+                                               for transistors, _ in midcode), 4)
+
+    for name, (first, rest, block, fitted) in timing.items():
+        for share, when in zip((10, 50, 90), block):
+            figure(f"t_{name}_{share}_ns", when * 1e9, 4)
+        figure(f"{name}_fit_error_pct", float(np.max(np.abs(fitted / block - 1))) * 100, 4)
+    figure("tau_on_first_ns", values["tau_on_first"] * 1e9, 4)
+    figure("tau_on_ns", values["tau_on"] * 1e9, 4)
+    figure("tau_rise_first_ns", values["tau_rise_first"] * 1e9, 4)
+    figure("tau_rise_ns", values["tau_rise"] * 1e9, 4)
+    figure("tau_release_first_us", values["tau_release_first"] * 1e6, 4)
+    figure("tau_release_ns", values["tau_release"] * 1e9, 4)
 
     figure("msb_weight", values["weight7"], 6)
     figure("ladder_kohm", values["r_ladder"] / 1e3, 4)
     figure("cc_pf", values["cc"] * 1e12, 4)
-    figure("boost_ratio", values["boost_ratio"], 4)
-    figure("tau_ramp_ns", values["tau_ramp"] * 1e9, 4)
-    figure("tau_release_ns", values["tau_release"] * 1e9, 4)
+    figure("tail_boost", values["tail_boost"], 4)
+    figure("source_boost", values["source_boost"], 4)
     figure("tail_ua", values["i_tail_nom"] * 1e6, 4)
+    figure("c_tail_pf", values["c_tail"] * 1e12, 4)
+    figure("c_x_off_pf", values["c_x_off"] * 1e12, 4)
+    figure("c_x_pf", values["c_x"] * 1e12, 4)
     figure("gm1_us", values["gm1_nom"] * 1e6, 4)
     figure("source_ua", values["i_source_nom"] * 1e6, 4)
     figure("gm2_us", nominal["gm2"] * 1e6, 4)

@@ -25,7 +25,7 @@ def write_record(path, rows):
 def main():
     work = run_folder()
     level = 0.5 * corner_value("SIGNOFF_VDD_CORE")
-    model, _, _ = fit_model(work)
+    model, *_ = fit_model(work)
     drive = sequence(work / "sequence")
     start, phase = request(drive)
 

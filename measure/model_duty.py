@@ -64,7 +64,7 @@ def write_record(path, model_rows, transistor_rows, charge):
 def main():
     work = run_folder()
     level = 0.5 * corner_value("SIGNOFF_VDD_CORE")
-    model, _, _ = fit_model(work)
+    model, *_ = fit_model(work)
 
     # READY from a request held high, then the request dropped a hold after it
     held = sequence(work / "sequence_held")

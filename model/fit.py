@@ -9,7 +9,14 @@ import numpy as np
 from measure.data import MeasureError
 from measure.timing import first_crossing
 
-BITS = 8
+BITS   = 8
+LAGS   = 4
+SHARES = (0.1, 0.5, 0.9)
+
+# Gate swing of a bias mirror from off to its nominal current, in units of
+# n UT. The turn-on's delay and rise leave it hardly determined, so it is
+# held at the 0.7 V that the diodes of nb and pb swing (about 35 mV each).
+SWING  = 20.0
 
 
 # -------------------------------------------------------------------- ladder --
@@ -51,44 +58,203 @@ def power_exponent(nominal, boosted, ratio):
     return math.log(boosted / nominal) / math.log(ratio)
 
 
-def step_deficit(t, value, start, end):
-    """Area between a rising step's final value and its response over [start, end], over the final value.
-
-    A first-order lag of time constant tau adds exactly tau to the area of
-    its input, so the difference of two such areas is the lag's time constant.
-    """
-    t = np.asarray(t, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if not t[0] <= start < end <= t[-1]:
-        raise MeasureError(f"window {start:g} to {end:g} s lies outside the data")
-    inside = (t > start) & (t < end)
-    times = np.concatenate(([start], t[inside], [end]))
-    values = np.concatenate(([np.interp(start, t, value)], value[inside], [np.interp(end, t, value)]))
-    final = values[-1]
-    if final <= values[0]:
-        raise MeasureError("the step does not rise")
-    shortfall = 1 - values / final
-    return float(np.sum(np.diff(times) * (shortfall[1:] + shortfall[:-1]) / 2))
-
-
 def passing_time(t, value, start, before, after, share):
     """Time from start until value has moved the given share of the way from before to after."""
     crossing = first_crossing(t, value, before + share * (after - before), start, rising=after > before)
     if crossing is None:
-        raise MeasureError(f"the bias never moves {share:.0%} of its step")
+        raise MeasureError(f"the step never moves {share:.0%} of its way")
     return crossing - start
 
 
-def decay_time_constant(t, value, start, before, after):
-    """Time constant of an exponential decay, from its half-way and 90% times."""
-    half = passing_time(t, value, start, before, after, 0.5)
-    most = passing_time(t, value, start, before, after, 0.9)
-    if most <= half:
-        raise MeasureError("the decay reaches 90% before half-way")
-    return (most - half) / math.log(5)
+def passing_times(t, value, start, before, after):
+    """The 10%, 50% and 90% times of a step from before to after, from start."""
+    if after == before:
+        raise MeasureError("the step has no height")
+    times = np.array([passing_time(t, value, start, before, after, share) for share in SHARES])
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("the step's 10%, 50% and 90% times are out of order")
+    return times
+
+
+# ------------------------------------------------------------------- cascades --
+
+def mirror_lag(t, target, rising_tau, falling_tau, swing, current=0.0):
+    """Current of the model's mirror gate node under a sampled target, as in model/illico_dac.va.
+
+    Rising, 1 / (current + residual) lags towards 1 / (target + residual)
+    with the time constant (1 + residual) rising_tau / (target + residual),
+    which is the diode-connected gate of the model solved exactly for a
+    target held over each step. Falling, the gate lags towards the target's
+    gate with swing falling_tau.
+    """
+    residual = 1 / math.expm1(swing)
+    values = [float(current)]
+    for k in range(len(t) - 1):
+        step = t[k + 1] - t[k]
+        goal = max(0.5 * (target[k] + target[k + 1]), 0.0)
+        now = values[-1]
+        if goal > now:
+            level = goal + residual
+            inverse = 1 / level + (1 / (now + residual) - 1 / level) * math.exp(
+                -level * step / ((1 + residual) * rising_tau))
+            values.append(1 / inverse - residual)
+        else:
+            gate = math.log1p(now / residual) / swing
+            held = 0.5 * (goal + math.hypot(goal, residual))
+            aim = math.log1p(held / residual) / swing
+            gate = aim + (gate - aim) * math.exp(-step / (swing * falling_tau))
+            values.append(residual * math.expm1(swing * gate))
+    return np.array(values)
+
+
+def plain_lag(t, target, tau):
+    """First-order lag of a sampled target, exact for a target linear over each step."""
+    values = [float(target[0])]
+    for k in range(len(t) - 1):
+        step = t[k + 1] - t[k]
+        decay = math.exp(-step / tau)
+        slope = (target[k + 1] - target[k]) / step
+        values.append(target[k + 1] + (values[-1] - target[k]) * decay - slope * tau * (1 - decay))
+    return np.array(values)
+
+
+def cascade(t, target, first, rest, swing, start=0.0):
+    """Output of the mirror node and three plain lags, each at start at t[0].
+
+    first and rest are the time constants of the step's own direction,
+    which the cascade keeps until it settles.
+    """
+    t = np.asarray(t, dtype=float)
+    target = np.asarray(target, dtype=float)
+    if t.size < 2 or t.size != target.size or np.any(np.diff(t) <= 0):
+        raise MeasureError("the cascade's times do not increase or differ in length from its target")
+    if min(first, rest) <= 0:
+        raise MeasureError("a lag's time constant is not positive")
+    value = mirror_lag(t, target, first, first, swing, start)
+    for _ in range(LAGS - 1):
+        value = plain_lag(t, value, rest)
+    return value
+
+
+def simplex(cost, start, spread=0.5, rounds=400, tolerance=1e-6):
+    """Nelder-Mead minimum of cost over a vector, from start."""
+    points = [np.array(start, dtype=float)]
+    for axis in range(len(start)):
+        point = np.array(start, dtype=float)
+        point[axis] += spread
+        points.append(point)
+    costs = [cost(point) for point in points]
+    for _ in range(rounds):
+        order = np.argsort(costs)
+        points = [points[i] for i in order]
+        costs = [costs[i] for i in order]
+        if costs[-1] - costs[0] < tolerance * (abs(costs[0]) + tolerance):
+            break
+        centre = np.mean(points[:-1], axis=0)
+        reflected = centre + (centre - points[-1])
+        reflected_cost = cost(reflected)
+        if reflected_cost < costs[0]:
+            expanded = centre + 2 * (centre - points[-1])
+            expanded_cost = cost(expanded)
+            points[-1], costs[-1] = (expanded, expanded_cost) if expanded_cost < reflected_cost \
+                else (reflected, reflected_cost)
+        elif reflected_cost < costs[-2]:
+            points[-1], costs[-1] = reflected, reflected_cost
+        else:
+            contracted = centre + 0.5 * (points[-1] - centre)
+            contracted_cost = cost(contracted)
+            if contracted_cost < costs[-1]:
+                points[-1], costs[-1] = contracted, contracted_cost
+            else:
+                points = [points[0] + 0.5 * (point - points[0]) for point in points]
+                costs = [cost(point) for point in points]
+    best = int(np.argmin(costs))
+    return points[best], costs[best]
+
+
+def fit_cascade(t, target, times, start, swing, rising=True):
+    """first and rest time constants whose cascade passes 10%, 50% and 90% at the given times.
+
+    The target is sampled on t and the times are counted from start. The
+    cascade starts from 0 when rising and from 1 when falling, and its
+    passing times are matched in log (least squares), so each counts by
+    its relative error. Returns first, rest and the cascade's own times.
+    """
+    times = np.asarray(times, dtype=float)
+    if times.shape != (3,) or np.any(times <= 0) or np.any(np.diff(times) <= 0):
+        raise MeasureError(f"the block's 10%, 50% and 90% times are not three rising positive values: {times}")
+    before, after = (0.0, 1.0) if rising else (1.0, 0.0)
+
+    def passing(log_taus):
+        first, rest = np.exp(log_taus)
+        value = cascade(t, target, first, rest, swing, before)
+        return passing_times(t, value, start, before, after)
+
+    def cost(log_taus):
+        try:
+            return float(np.sum(np.log(passing(log_taus) / times) ** 2))
+        except MeasureError:
+            return 1e3
+
+    # Starts with the mirror or the plain lags taking most of the time,
+    # because the simplex can settle in the valley of either. Rising, the
+    # mirror's delay is about swing times its time constant.
+    if rising:
+        starts = [(times[0] / swing, (times[2] - times[0]) / (2 * LAGS)),
+                  (times[1] / swing, times[0] / (4 * LAGS)),
+                  (times[0] / (2 * swing), times[1] / LAGS)]
+    else:
+        starts = [(times[1] / math.log(2), times[0] / LAGS),
+                  (times[1] / (2 * LAGS), times[1] / (2 * LAGS)),
+                  (times[0] / LAGS, times[1] / LAGS)]
+    found, error = min((simplex(cost, np.log(guess)) for guess in starts), key=lambda result: result[1])
+    if error >= 1e3:
+        raise MeasureError("no cascade passes through the block's 10%, 50% and 90% times")
+    first, rest = np.exp(found)
+    return float(first), float(rest), passing(found)
 
 
 # -------------------------------------------------------------------- buffer --
+
+def tail_node(nominal, boosted, tail_boost, v_pair):
+    """v_tail_rest and v_tail_slope of the model's tail node from (V(tail), V(out)) unboosted and boosted.
+
+    The pair's current is i_tail exp((V(tail) - v_low - rest) / slope),
+    where v_low lies v_pair ln 2 below both gates at rest.
+    """
+    if tail_boost <= 1:
+        raise MeasureError(f"the boost raises the tail current by {tail_boost:.3g}, not more than 1")
+    rest = nominal[0] - nominal[1] + v_pair * math.log(2)
+    slope = ((boosted[0] - boosted[1]) - (nominal[0] - nominal[1])) / math.log(tail_boost)
+    if slope <= 0:
+        raise MeasureError("the tail node does not rise with the tail current")
+    return rest, slope
+
+
+def charging_capacitance(t, current, voltage, start, end):
+    """Capacitance that a current charges by the voltage's rise from start to end."""
+    t = np.asarray(t, dtype=float)
+    inside = (t >= start) & (t <= end)
+    if np.count_nonzero(inside) < 4:
+        raise MeasureError("fewer than four samples while the node charges")
+    rise = float(np.interp(end, t, voltage) - np.interp(start, t, voltage))
+    charge = float(np.trapezoid(np.asarray(current, dtype=float)[inside], t[inside]))
+    if rise <= 0 or charge <= 0:
+        raise MeasureError("the node does not charge")
+    return charge / rise
+
+
+def node_capacitance(t, voltage, current, inside):
+    """Least-squares C in C dV/dt = current over the samples inside."""
+    t = np.asarray(t, dtype=float)
+    slope = np.gradient(np.asarray(voltage, dtype=float), t)[inside]
+    if np.count_nonzero(inside) < 4 or not np.any(slope != 0):
+        raise MeasureError("fewer than four samples, or none that moves, to weigh the node's capacitance")
+    capacitance = float(np.sum(np.asarray(current, dtype=float)[inside] * slope) / np.sum(slope ** 2))
+    if capacitance <= 0:
+        raise MeasureError("the node's capacitance is not positive")
+    return capacitance
+
 
 def slew_rate(t, v, start, window=0.2):
     """Steepest mean slope of a falling step over any window of the swing, past its first 15%.

@@ -5,6 +5,16 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
+// First-order lag of an internal node towards its input
+`define lag(node, input, tau) \
+    I(node, avss) <+ c_state * (V(node, avss) - (input)) / (tau); \
+    I(node, avss) <+ c_state * ddt(V(node, avss));
+
+// Mirror gate node, the first lag of the bias and the boost
+`define mirror(node, input, rising_tau, falling_tau) \
+    I(node, avss) <+ c_state * ddt(V(node, avss)); \
+    I(node, avss) <+ -c_state * mirror_rate(input, V(node, avss), rising_tau, falling_tau, swing);
+
 module illico_dac(avdd, avss, dvdd, vrefh, vrefl, ibias,
                   d0, d1, d2, d3, d4, d5, d6, d7, en, boost, vout);
 
@@ -12,7 +22,8 @@ module illico_dac(avdd, avss, dvdd, vrefh, vrefl, ibias,
     inout d0, d1, d2, d3, d4, d5, d6, d7, en, boost, vout;
     electrical avdd, avss, dvdd, vrefh, vrefl, ibias;
     electrical d0, d1, d2, d3, d4, d5, d6, d7, en, boost, vout;
-    electrical vdac, x, zc, bias;
+    electrical vdac, tail, x, zc;
+    electrical bias_gate, bias2, bias3, bias4, boost_gate, boost2, boost3, boost4;
 
     // ==========================================================================
     // Parameters
@@ -29,29 +40,45 @@ module illico_dac(avdd, avss, dvdd, vrefh, vrefl, ibias,
     parameter real weight7       = 128.0 / 256  from (0:1);
     parameter real r_ladder      = 25e3         from (0:inf);
 
-    // Bias
+    // Bias pin
+    // c_pin stands for the enable switch's drain and the pin's wire. When
+    // EN rises its charge reaches the bias lags as part of the pin current.
     parameter real r_pin         = 140e3        from (0:inf);
-    parameter real c_pin         = 50e-15       from (0:inf);
+    parameter real c_pin         = 10e-15       from (0:inf);
     parameter real i_pin_nom     = 5.25e-6      from (0:inf);
-    parameter real boost_ratio   = 3.5          from [1:inf);
-    parameter real tau_ramp      = 160e-9       from (0:inf);
-    parameter real tau_release   = 45e-9        from (0:inf);
-    parameter real i_quiet_nom   = 23e-6        from [0:inf);
-    parameter real quiet_exp     = 1.0;
+
+    // Lags of the bias and the boost: the mirror node, then each of three
+    parameter real swing             = 20       from (0:inf);
+    parameter real tau_on_first      = 6e-9     from (0:inf);
+    parameter real tau_on            = 13e-9    from (0:inf);
+    parameter real tau_rise_first    = 4e-9     from (0:inf);
+    parameter real tau_rise          = 5e-9     from (0:inf);
+    parameter real tau_release_first = 4e-6     from (0:inf);
+    parameter real tau_release       = 30e-9    from (0:inf);
+
+    // Boosted over unboosted, at the same pin current
+    parameter real tail_boost    = 1.5          from [1:inf);
+    parameter real source_boost  = 3.5          from [1:inf);
+    parameter real quiet_boost   = 2.5          from [1:inf);
+
+    // AVDD current apart from the tail and the output stage
+    parameter real i_quiet_nom   = 12e-6        from [0:inf);
 
     // First stage
     parameter real i_tail_nom    = 11e-6        from (0:inf);
-    parameter real tail_exp      = 1.0;
     parameter real gm1_nom       = 57e-6        from (0:inf);
-    parameter real gm1_exp       = 0.4;
+    parameter real gm1_exp       = 0.5;
     parameter real gain1         = 180          from (0:inf);
+    parameter real c_tail        = 0.16e-12     from [0:inf);
+    parameter real v_tail_rest   = 0.84;
+    parameter real v_tail_slope  = 0.1          from (0:inf);
     parameter real v_x_rest      = 0.66;
     parameter real c_x           = 1.1e-12      from [0:inf);
+    parameter real c_x_off       = 0.1e-12      from [0:inf);
     parameter real vos           = 0.0;
 
     // Second stage
     parameter real i_source_nom  = 70e-6        from (0:inf);
-    parameter real source_exp    = 1.0;
     parameter real i_spec        = 27e-6        from (0:inf);
     parameter real v_threshold   = 0.59;
     parameter real slope_factor  = 1.25         from (0:inf);
@@ -82,7 +109,7 @@ module illico_dac(avdd, avss, dvdd, vrefh, vrefl, ibias,
         logic = 0.5 * (1.0 + tanh((v - 0.5 * supply) / width));
     endfunction
 
-    // Bias scale held off zero, for powers below one
+    // Scale held off zero, for powers below one
     analog function real floored;
         input s;
         real s;
@@ -102,14 +129,53 @@ module illico_dac(avdd, avss, dvdd, vrefh, vrefl, ibias,
         softplus = max(u, 0.0) + ln(1.0 + exp(-abs(u)));
     endfunction
 
+    // Current of a mirror gate node g, 0 at g = 0 and 1 at g = 1
+    analog function real mirror_current;
+        input g, swing;
+        real g, swing;
+        mirror_current = (exp(min(swing * g, 80.0)) - 1.0) / (exp(swing) - 1.0);
+    endfunction
+
+    // dg/dt of a mirror gate node towards the current target
+    // Rising, g is the gate of a diode-connected mirror, charged by the
+    // target less its own current, which grows as exp(swing g). It slews
+    // from off until its current meets the target, so the current shows a
+    // delay and then a fast rise. Falling, g lags towards the target's gate
+    // and the current falls about as a plain lag. The direction is taken
+    // relative to the current, because a fixed width would hold a node that
+    // is just leaving off on the falling branch.
+    analog function real mirror_rate;
+        input target, g, rising_tau, falling_tau, swing;
+        real target, g, rising_tau, falling_tau, swing;
+        real current, residual, rising, held;
+        begin
+            current  = mirror_current(g, swing);
+            residual = 1.0 / (exp(swing) - 1.0);
+            rising   = 0.5 * (1.0 + tanh((target - current) / (0.01 * (target + current) + residual)));
+            held     = 0.5 * (target + sqrt(target * target + residual * residual));
+            mirror_rate = rising * (target - current) / (swing * (1.0 + residual) * rising_tau)
+                        + (1.0 - rising) * (ln(1.0 + held / residual) / swing - g) / (swing * falling_tau);
+        end
+    endfunction
+
+    // Time constant of a boost lag: rise, or release while it falls with
+    // EN high. The choice is smoothed over 1% of the boost.
+    analog function real boost_tau;
+        input rising, falling, target, state, on;
+        real rising, falling, target, state, on;
+        boost_tau = rising + (falling - rising) * on * 0.5 * (1.0 + tanh((state - target) / 0.01));
+    endfunction
+
     // ==========================================================================
     // Equations
     // ==========================================================================
 
     real supply, on, boosted, code_sum, vdac_ideal;
-    real pin_current, s, target, tau;
-    real tail, gm1, source, quiet, drive, pull_up, pull_down;
-    real ut, q, sink, q_source, gm2_replica;
+    real pin_current, pin_scale, boost_target, boost_first, s, b;
+    real tail_scale, source_scale;
+    real tail_current, gm1, source, quiet, drive, pull_up, pull_down;
+    real v_pair, v_low, pair;
+    real ut, width, q, sink, q_source, gm2_replica;
 
     analog begin
         supply  = V(dvdd, avss);
@@ -130,49 +196,84 @@ module illico_dac(avdd, avss, dvdd, vrefh, vrefl, ibias,
 
         // Bias pin, the reference diode behind its enable switch
         pin_current = on * V(ibias, avss) / r_pin;
+        pin_scale   = pin_current / i_pin_nom;
         I(ibias, avss) <+ pin_current + g_pin_off * V(ibias, avss);
         I(ibias, avss) <+ c_pin * ddt(V(ibias, avss));
 
-        // Bias scale s = i_b / i_b(nominal)
-        // The lag ramps up with tau_ramp and falls with tau_release. The
-        // choice between them is smoothed over 1% of the nominal bias.
-        target = pin_current / i_pin_nom * (1.0 + (boost_ratio - 1.0) * boosted);
-        s      = V(bias, avss);
-        tau    = tau_release + (tau_ramp - tau_release) * 0.5 * (1.0 + tanh((target - s) / 0.01));
-        I(bias, avss) <+ c_state * (s - target) / tau;
-        I(bias, avss) <+ c_state * ddt(V(bias, avss));
+        // Main bias s, four lags behind the pin current
+        `mirror(bias_gate, pin_scale, tau_on_first, tau_on_first)
+        `lag(bias2, mirror_current(V(bias_gate, avss), swing), tau_on)
+        `lag(bias3, V(bias2, avss), tau_on)
+        `lag(bias4, V(bias3, avss), tau_on)
+        s = V(bias4, avss);
 
-        // Currents that follow the bias
-        tail   = scaled(i_tail_nom, s, tail_exp);
-        gm1    = scaled(gm1_nom, s, gm1_exp);
-        source = scaled(i_source_nom, s, source_exp);
-        quiet  = scaled(i_quiet_nom, s, quiet_exp);
+        // Boost b, the boost rail's current over its boosted value at the
+        // nominal pin. In power-down it falls with the rise lags, as the
+        // rail is clamped.
+        boost_target = boosted * pin_scale;
+        `mirror(boost_gate, boost_target, tau_rise_first, on * tau_release_first + (1.0 - on) * tau_rise_first)
+        boost_first = mirror_current(V(boost_gate, avss), swing);
+        `lag(boost2, boost_first, boost_tau(tau_rise, tau_release, boost_first, V(boost2, avss), on))
+        `lag(boost3, V(boost2, avss), boost_tau(tau_rise, tau_release, V(boost2, avss), V(boost3, avss), on))
+        `lag(boost4, V(boost3, avss), boost_tau(tau_rise, tau_release, V(boost3, avss), V(boost4, avss), on))
+        b = V(boost4, avss);
+
+        // Branch currents over their unboosted values
+        // The tail, the output stage with its replica and the rest each
+        // have their own boost fingers on the boost rail.
+        tail_scale   = s + (tail_boost - 1.0) * b;
+        source_scale = s + (source_boost - 1.0) * b;
+        tail_current = i_tail_nom * tail_scale;
+        gm1    = scaled(gm1_nom, tail_scale, gm1_exp);
+        source = i_source_nom * source_scale;
+        quiet  = i_quiet_nom * (s + (quiet_boost - 1.0) * b);
         I(avdd, avss) <+ quiet;
 
         // First stage
         // The pair steers the tail current by tanh, so the output saturates
         // at the tail current (slew). gm1 / tail is written without the
         // division, which would fail at zero bias.
-        drive     = tanh(gm1_nom / i_tail_nom * pow(floored(s), gm1_exp - tail_exp)
+        drive     = tanh(gm1_nom / i_tail_nom * pow(floored(tail_scale), gm1_exp - 1.0)
                          * (V(vdac, avss) + vos - V(vout, avss)));
-        pull_down = 0.5 * tail * (1.0 + drive) * tanh(V(x, avss) / v_sat);
-        pull_up   = 0.5 * tail * (1.0 - drive) * tanh(V(avdd, x) / v_sat);
+
+        // Tail node
+        // The pair conducts only once the tail node stands above the lower
+        // gate, and the tail current charges the node first.
+        v_pair = 0.5 * i_tail_nom / gm1_nom;
+        v_low  = -v_pair * ln(exp(-(V(vdac, avss) + vos) / v_pair) + exp(-V(vout, avss) / v_pair));
+        pair   = i_tail_nom * exp(min((V(tail, avss) - v_low - v_tail_rest) / v_tail_slope, 40.0));
+        I(avdd, tail) <+ tail_current * tanh(V(avdd, tail) / v_sat);
+        I(tail, avss) <+ pair + c_tail * ddt(V(tail, avss));
+        I(tail, avss) <+ (g_clamp * (1.0 - on) + g_floor) * V(tail, avss);
+
+        pull_down = 0.5 * pair * (1.0 + drive) * tanh(V(x, avss) / v_sat);
+        pull_up   = 0.5 * pair * (1.0 - drive) * tanh(V(avdd, x) / v_sat);
         I(x, avss) <+ pull_down - pull_up;
         I(x, avss) <+ gm1 / gain1 * (V(x, avss) - v_x_rest);
-        I(x, avss) <+ c_x * ddt(V(x, avss));
+
+        // Node X
+        // M5's gate capacitance comes in as M5 turns on: c_x_off below its
+        // threshold, c_x at rest. While the output rises M5 is off, and the
+        // full c_x there would hold X back and let the output overshoot.
+        ut    = $vt;
+        width = 2.0 * slope_factor * ut;
+        I(x, avss) <+ ddt(c_x_off * V(x, avss)
+                          + (c_x - c_x_off) * (1.0 + exp(-(v_x_rest - v_threshold) / width))
+                            * width * softplus((V(x, avss) - v_threshold) / width));
 
         // Second stage, the NMOS on X against the PMOS source
-        ut   = $vt;
-        q    = softplus((V(x, avss) - v_threshold) / (2.0 * slope_factor * ut));
+        q    = softplus((V(x, avss) - v_threshold) / width);
         sink = i_spec * q * q * tanh(V(vout, avss) / v_sat);
         I(vout, avss) <+ sink;
         I(avdd, vout) <+ source * tanh(V(avdd, vout) / v_sat);
-        I(vout, avss) <+ scaled(g_out_nom, s, g_out_exp) * (V(vout, avss) - v_out_rest);
+        // The output conductance holds near rest only. Far from it the
+        // small-signal value would add current that neither device gives.
+        I(vout, avss) <+ scaled(g_out_nom, source_scale, g_out_exp) * v_sat * tanh((V(vout, avss) - v_out_rest) / v_sat);
 
         // Compensation
         // The nulling MOS conducts gm2 / rz_ratio, with gm2 taken at the
         // source current, which the replica copies without the load.
-        q_source    = sqrt(i_source_nom * pow(floored(s), source_exp) / i_spec);
+        q_source    = sqrt(i_source_nom * floored(source_scale) / i_spec);
         gm2_replica = i_spec * q_source * (1.0 - exp(-q_source)) / (slope_factor * ut);
         I(x, zc)    <+ gm2_replica / rz_ratio * V(x, zc);
         I(zc, vout) <+ cc * ddt(V(zc, vout));

@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from measure.data import MeasureError
-from measure.model import record_pin
+from measure.model import cases, record_pin, worst
 from measure.model_codes import write_record
 from measure.model_duty import STEP, write_steps
 from measure.model_spice import inline, printed, pwl_source, run, set_parameters
@@ -74,13 +74,20 @@ rload   vout   held  50k
     values = node_values(output)
     assert values["vout"] == pytest.approx(1.0, abs=1e-6)
     assert values["i(vavdd)"] == pytest.approx(0.0, abs=1e-12)
-    assert values["ndut#bias"] == pytest.approx(0.0, abs=1e-9)
+    # The mirror gates rest just above off, where their current is the
+    # residual of about 1e-9
+    for state in ("bias2", "bias3", "bias4", "boost2", "boost3", "boost4"):
+        assert values[f"ndut#{state}"] == pytest.approx(0.0, abs=1e-8)
+    for gate in ("bias_gate", "boost_gate"):
+        assert 0.0 <= values[f"ndut#{gate}"] < 0.05
+    assert values["ndut#tail"] == pytest.approx(0.0, abs=1e-6)
     assert values["ndut#x"] == pytest.approx(0.0, abs=1e-6)
     assert values["ndut#zc"] == pytest.approx(0.0, abs=1e-6)
     assert values["ndut#vdac"] == pytest.approx(ideal_output(128), abs=0.1 * LSB)
 
 
 def test_wake_settles_at_mid_scale(library, tmp_path, monkeypatch):
+    # The boost is released at 2 us and has decayed by 30 us
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
     body = """ven     en     0  pwl(0 0 1u 0 1.002u 1.2)
 vboost  boost  0  pwl(0 0 1u 0 1.002u 1.2 2u 1.2 2.002u 0)
@@ -88,17 +95,17 @@ rload   vout   0  50k
 cload   vout   0  20p
 isource avdd_bias ibias pwl(0 0 1u 0 1.1u 5u)
 """
-    analysis = """tran 2n 8u 0 5n
+    analysis = """tran 2n 30u 0 20n
 meas tran v_off find v(vout) at=0.9u
-meas tran v_end find v(vout) at=8u
+meas tran v_end find v(vout) at=30u
 meas tran i_boosted find i(vavdd) at=1.9u
-meas tran i_nominal find i(vavdd) at=8u"""
+meas tran i_released find i(vavdd) at=30u"""
     output = run(deck(library, body, analysis), tmp_path, "wake", regular=True)
-    values = printed(output, ["v_off", "v_end", "i_boosted", "i_nominal"])
+    values = printed(output, ["v_off", "v_end", "i_boosted", "i_released"])
     assert values["v_off"] == pytest.approx(0.0, abs=1e-6)
     assert values["v_end"] == pytest.approx(ideal_output(128), abs=0.5 * LSB)
-    assert -values["i_nominal"] == pytest.approx(92.6e-6, rel=0.02)
-    assert values["i_boosted"] / values["i_nominal"] == pytest.approx(3.46, rel=0.02)
+    assert -values["i_released"] == pytest.approx(92.6e-6, rel=0.02)
+    assert values["i_boosted"] / values["i_released"] == pytest.approx(3.22, rel=0.02)
 
 
 # ===================================================================== ladder
@@ -146,33 +153,126 @@ def test_power_exponent_in_both_orders():
         fit.power_exponent(0.0, 2.0, 4.0)
 
 
-@pytest.mark.parametrize("tau", [50e-9, 100e-9])
-def test_step_deficit_of_a_lag_is_its_time_constant(tau):
-    t = np.linspace(0, 3e-6, 30001)
-    rise = np.where(t > 1e-7, 1 - np.exp(-(t - 1e-7) / tau), 0.0)
-    assert fit.step_deficit(t, rise, 1e-7, 2.9e-6) == pytest.approx(tau, rel=1e-3)
+def synthetic_cascade(first, rest, rising=True, stop=0.8e-6, step=0.5e-9, edge=0.1e-6):
+    """A cascade's response to a step at edge, and its 10%, 50% and 90% times."""
+    t = np.arange(0, stop, step)
+    target = (t >= edge) if rising else (t < edge)
+    value = fit.cascade(t, target.astype(float), first, rest, fit.SWING, 0.0 if rising else 1.0)
+    before, after = (0.0, 1.0) if rising else (1.0, 0.0)
+    return t, target.astype(float), fit.passing_times(t, value, edge, before, after)
 
 
-def test_step_deficit_of_a_delayed_step_is_its_delay():
-    t = np.linspace(0, 1e-6, 10001)
-    step = np.where(t >= 3e-7, 2.0, 0.0)
-    assert fit.step_deficit(t, step, 1e-7, 9e-7) == pytest.approx(2e-7, rel=1e-3)
+def test_plain_lags_pass_their_erlang_times():
+    # Four equal lags from a step: 10%, 50% and 90% at 1.745, 3.672 and 6.681 tau
+    t = np.arange(0, 2e-6, 0.1e-9)
+    value = np.where(t >= 0.1e-6, 1.0, 0.0)
+    for _ in range(4):
+        value = fit.plain_lag(t, value, 50e-9)
+    times = fit.passing_times(t, value, 0.1e-6, 0.0, 1.0)
+    assert times == pytest.approx(np.array([1.745, 3.672, 6.681]) * 50e-9, rel=2e-3)
+
+
+def test_mirror_delays_then_rises_fast():
+    # Rising, the mirror's gate slews by swing - ln 10 before its current
+    # passes 10% of a step
+    t, _, times = synthetic_cascade(5e-9, 1e-12)
+    assert times[0] == pytest.approx((fit.SWING - math.log(10)) * 5e-9, rel=0.02)
+    assert (times[2] - times[0]) / times[1] < 0.5
+
+
+@pytest.mark.parametrize("first, rest", [(6e-9, 13e-9), (4e-9, 4.5e-9), (12e-9, 26e-9)])
+def test_rising_cascade_is_fitted_back(first, rest):
+    t, target, times = synthetic_cascade(first, rest)
+    found_first, found_rest, fitted = fit.fit_cascade(t, target, times, 0.1e-6, fit.SWING)
+    assert found_first == pytest.approx(first, rel=0.03)
+    assert found_rest == pytest.approx(rest, rel=0.03)
+    assert fitted == pytest.approx(times, rel=0.01)
+
+
+def test_falling_cascade_is_fitted_back():
+    t, target, times = synthetic_cascade(3.5e-6, 50e-9, rising=False, stop=30e-6, step=10e-9)
+    first, rest, _ = fit.fit_cascade(t, target, times, 0.1e-6, fit.SWING, rising=False)
+    assert first == pytest.approx(3.5e-6, rel=0.03)
+    assert rest == pytest.approx(50e-9, rel=0.1)
+
+
+def test_rise_and_release_are_told_apart():
+    # The same lags give other times rising and falling, so a swapped edge
+    # cannot fit back to the same constants
+    _, _, rising = synthetic_cascade(6e-9, 13e-9)
+    _, _, falling = synthetic_cascade(6e-9, 13e-9, rising=False)
+    assert not np.allclose(rising, falling, rtol=0.1)
+
+
+@pytest.mark.parametrize("times", [[1e-7, 2e-7], [2e-7, 1e-7, 3e-7], [0.0, 1e-7, 2e-7], [1e-7, 1e-7, 2e-7]])
+def test_garbled_block_times_fail(times):
+    t, target, _ = synthetic_cascade(6e-9, 13e-9)
     with pytest.raises(MeasureError):
-        fit.step_deficit(t, 2.0 - step, 1e-7, 9e-7)
+        fit.fit_cascade(t, target, times, 0.1e-6, fit.SWING)
 
 
-@pytest.mark.parametrize("tau, delay", [(45e-9, 27e-9), (90e-9, 0.0)])
-def test_decay_time_constant_leaves_out_the_delay(tau, delay):
-    t = np.linspace(0, 2e-6, 20001)
-    start = 1e-7
-    decay = 1 + 2.5 * np.where(t > start + delay, np.exp(-(t - start - delay) / tau), 1.0)
-    assert fit.decay_time_constant(t, decay, start, 3.5, 1.0) == pytest.approx(tau, rel=2e-3)
+def test_times_beyond_the_data_fail():
+    t, target, times = synthetic_cascade(6e-9, 13e-9, stop=0.4e-6)
+    with pytest.raises(MeasureError):
+        fit.fit_cascade(t, target, times * 10, 0.1e-6, fit.SWING)
 
 
-def test_decay_that_never_ends_fails():
+def test_step_that_never_arrives_fails():
     t = np.linspace(0, 1e-6, 1001)
     with pytest.raises(MeasureError):
-        fit.decay_time_constant(t, np.full_like(t, 3.5), 1e-7, 3.5, 1.0)
+        fit.passing_times(t, np.full_like(t, 0.2), 1e-7, 0.0, 1.0)
+    with pytest.raises(MeasureError):
+        fit.passing_times(t, t, 1e-7, 1.0, 1.0)
+
+
+def test_charging_capacitance():
+    t = np.linspace(0, 100e-9, 1001)
+    current = np.full_like(t, 5e-6)
+    voltage = 0.2 + 5e-6 / 0.16e-12 * t
+    assert fit.charging_capacitance(t, current, voltage, 10e-9, 60e-9) == pytest.approx(0.16e-12, rel=1e-6)
+    with pytest.raises(MeasureError):
+        fit.charging_capacitance(t, current, voltage[::-1], 10e-9, 60e-9)
+
+
+def test_node_capacitance():
+    t = np.linspace(0, 100e-9, 1001)
+    voltage = 0.5 * np.sin(2 * np.pi * t / 80e-9)
+    current = 0.07e-12 * np.gradient(voltage, t)
+    inside = t < 50e-9
+    assert fit.node_capacitance(t, voltage, current, inside) == pytest.approx(0.07e-12, rel=1e-6)
+    with pytest.raises(MeasureError):
+        fit.node_capacitance(t, voltage, -current, inside)
+    with pytest.raises(MeasureError):
+        fit.node_capacitance(t, voltage, current, t < 0.2e-9)
+
+
+def test_tail_node_law():
+    rest, slope = fit.tail_node((1.676, 0.9496), (1.719, 0.9500), 1.5, 0.098)
+    assert rest == pytest.approx(1.676 - 0.9496 + 0.098 * math.log(2))
+    assert slope == pytest.approx((1.719 - 0.95 - 1.676 + 0.9496) / math.log(1.5))
+    with pytest.raises(MeasureError):
+        fit.tail_node((1.719, 0.95), (1.676, 0.95), 1.5, 0.098)
+    with pytest.raises(MeasureError):
+        fit.tail_node((1.676, 0.95), (1.719, 0.95), 1.0, 0.098)
+
+
+# ====================================================================== cases
+
+def test_twelve_named_cases():
+    names = [case[0] for case in cases()]
+    assert len(names) == len(set(names)) == 12
+    assert "code255_boost0_before" in names and "code0_boost2_after" in names
+    assert all(re.fullmatch(r"[A-Za-z_]\w*", f"wake_error_{name}_pct") for name in names)
+
+
+def test_worst_case_in_both_orders():
+    errors = {"code0_boost0_before": 1.5, "code128_boost2_after": -4.25, "code255_boost0_after": 3.0}
+    assert worst(errors) == ("code128_boost2_after", 4.25)
+    assert worst(dict(reversed(list(errors.items())))) == ("code128_boost2_after", 4.25)
+    assert worst({"a": 2.0, "b": -1.0}) == ("a", 2.0)
+    assert worst({"b": -1.0, "a": 2.0}) == ("a", 2.0)
+    with pytest.raises(MeasureError):
+        worst({})
 
 
 # ===================================================================== buffer

@@ -1,8 +1,7 @@
-* Illico-DAC model bench: bias ramp on EN and BOOST, release of the boost
+* Illico-DAC model bench: bias and boost turn-on on EN and BOOST, boost release
 
 * ==========================================================================
-* Supplies apart, so that the bias block's AVDD current is its PMOS
-* reference leg alone
+* Supplies apart, so that each rail's sense copy draws from its own
 * ==========================================================================
 
 vavdd      avdd       0  {vdd}
@@ -10,19 +9,22 @@ vbuffer    avdd_buf   0  {vdd}
 vshift     avdd_ls    0  {vdd}
 vdvdd      dvdd       0  {vdd_core}
 vbias_sup  avdd_bias  0  {vdd}
+vsense     avdd_sense 0  {vdd}
 
 * ==========================================================================
-* EN and BOOST rise together at 0.1 us, BOOST falls at 1.1 us, EN at 2.1 us
+* EN and BOOST rise together at 0.1 us, as from the sequencer, and BOOST
+* falls at 1.1 us. The run lasts 40 us past the fall, so that the slow
+* release passes 90% inside it.
 * ==========================================================================
 
-ven_src    en_src     0  pwl(0 0 100n 0 102n {vdd_core} 2.1u {vdd_core} 2.102u 0)
+ven_src    en_src     0  pwl(0 0 100n 0 102n {vdd_core})
 ren        en_src     en     1k
 vboost_src boost_src  0  pwl(0 0 100.4n 0 102.4n {vdd_core} 1.1u {vdd_core} 1.102u 0)
 rboost     boost_src  boost  1k
 xshift_en     en     enable  enable_n   dvdd avdd_ls 0  level_shifter
 xshift_boost  boost  boost_a boost_a_n  dvdd avdd_ls 0  level_shifter
 
-* The core's bias source follows EN over about 100 ns, as in the fixture
+* The core's bias source follows EN with 25 ns, as in the wake bench
 rbias_on   en_src     bias_ramp  25k
 cbias_on   bias_ramp  0          1p
 bbias_on   bias_on    0  v = v(bias_ramp)/{vdd_core}
@@ -43,13 +45,29 @@ xbuf   inp out out pb pbb enable enable_n avdd_buf 0  buffer
 rload  out   0    50k
 cload  out   0    20p
 
+* One PMOS finger on each rail, as the buffer's mirrors have, into a fixed
+* drain. Their currents are what the buffer's branches see of each rail.
+xsense_pb   sense_pb   pb   avdd_sense avdd_sense sg13_hv_pmos w=9u l=1u ng=1
+xsense_pbb  sense_pbb  pbb  avdd_sense avdd_sense sg13_hv_pmos w=9u l=1u ng=1
+vsense_pb   sense_pb   0    1.5
+vsense_pbb  sense_pbb  0    1.5
+
+* ==========================================================================
+* Turn-on in steps of 0.25 ns, for the rails and the buffer's nets, then
+* the whole run for the release
+* ==========================================================================
+
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 3u 0 2n
-let i_reference = -i(vavdd)
+tran 0.25n 1.1u 0 0.25n
 let i_pin = i(vibias)
-wrdata bias.txt v(en) v(boost) i_reference i_pin
+let i_main = i(vsense_pb)
+let i_boost = i(vsense_pbb)
+wrdata bias_on.txt v(en) v(boost) i_pin i_main i_boost v(inp) v(out) v(xbuf.x) v(xbuf.zc) v(xbuf.tail)
+tran 1n 41.1u 0 5n
+let i_boost = i(vsense_pbb)
+wrdata bias.txt v(en) v(boost) i_boost
 .endc
 
 .end

@@ -30,7 +30,8 @@ let i_buffer = -i(vbuffer)
 let i_bias = -i(vavdd)
 let i_pin = i(vibias)
 let v_pin = v(ibias)
-print v_out v_inp v_x i_buffer i_bias i_pin v_pin
+let v_tail = v(xbuf.tail)
+print v_out v_inp v_x i_buffer i_bias i_pin v_pin v_tail
 * A load that would take the buffer's whole current at 1.2 V, more than
 * the PMOS source gives, so the output sits near 1 V with the source
 * saturated
