@@ -33,6 +33,27 @@ BOOSTS  = (0, 2)
 PHASES  = {"before": (0.99e-6, 240e-9), "after": (1.01e-6, 10e-9)}
 MIDCODE = 128
 
+# Fitted parameters that the bench prints: figure, parameter, scale
+FITTED = (
+    ("tau_on_first_ns",      "tau_on_first",      1e9),
+    ("tau_on_ns",            "tau_on",            1e9),
+    ("tau_rise_first_ns",    "tau_rise_first",    1e9),
+    ("tau_rise_ns",          "tau_rise",          1e9),
+    ("tau_release_first_us", "tau_release_first", 1e6),
+    ("tau_release_ns",       "tau_release",       1e9),
+    ("msb_weight",           "weight7",           1),
+    ("ladder_kohm",          "r_ladder",          1e-3),
+    ("cc_pf",                "cc",                1e12),
+    ("tail_boost",           "tail_boost",        1),
+    ("source_boost",         "source_boost",      1),
+    ("tail_ua",              "i_tail_nom",        1e6),
+    ("c_tail_pf",            "c_tail",            1e12),
+    ("c_x_off_pf",           "c_x_off",           1e12),
+    ("c_x_pf",               "c_x",               1e12),
+    ("gm1_us",               "gm1_nom",           1e6),
+    ("source_ua",            "i_source_nom",      1e6),
+)
+
 
 def corner_value(name):
     value = os.environ.get(name)
@@ -442,28 +463,12 @@ def main():
     figure("midcode_error_transistor_lsb", max(abs(transistors["settled"] - ideal_output(MIDCODE)) / LSB
                                                for transistors, _ in midcode), 4)
 
-    for name, (first, rest, block, fitted) in timing.items():
+    for name, (_, _, block, fitted) in timing.items():
         for share, when in zip((10, 50, 90), block):
             figure(f"t_{name}_{share}_ns", when * 1e9, 4)
         figure(f"{name}_fit_error_pct", float(np.max(np.abs(fitted / block - 1))) * 100, 4)
-    figure("tau_on_first_ns", values["tau_on_first"] * 1e9, 4)
-    figure("tau_on_ns", values["tau_on"] * 1e9, 4)
-    figure("tau_rise_first_ns", values["tau_rise_first"] * 1e9, 4)
-    figure("tau_rise_ns", values["tau_rise"] * 1e9, 4)
-    figure("tau_release_first_us", values["tau_release_first"] * 1e6, 4)
-    figure("tau_release_ns", values["tau_release"] * 1e9, 4)
-
-    figure("msb_weight", values["weight7"], 6)
-    figure("ladder_kohm", values["r_ladder"] / 1e3, 4)
-    figure("cc_pf", values["cc"] * 1e12, 4)
-    figure("tail_boost", values["tail_boost"], 4)
-    figure("source_boost", values["source_boost"], 4)
-    figure("tail_ua", values["i_tail_nom"] * 1e6, 4)
-    figure("c_tail_pf", values["c_tail"] * 1e12, 4)
-    figure("c_x_off_pf", values["c_x_off"] * 1e12, 4)
-    figure("c_x_pf", values["c_x"] * 1e12, 4)
-    figure("gm1_us", values["gm1_nom"] * 1e6, 4)
-    figure("source_ua", values["i_source_nom"] * 1e6, 4)
+    for name, parameter, scale in FITTED:
+        figure(name, values[parameter] * scale, 6 if parameter.startswith("weight") else 4)
     figure("gm2_us", nominal["gm2"] * 1e6, 4)
     figure("rz_kohm", nominal["rz"] / 1e3, 4)
 
