@@ -22,59 +22,56 @@ the fast corner (ff, 3.6 V, 85 C, ``signoff run``).
    * - Pin
      - Current
    * - AVDD
-     - 1.92 nA
+     - 2.62 nA
    * - DVDD
      - below 1 fA
    * - IBIAS
      - 4.1 pA
    * - Total (limit 100 nA)
-     - 1.93 nA
+     - 2.63 nA
 
-The first schematic, with estimated junction areas in the buffer, gave
-3.84 nA. The difference lies in the buffer, whose extraction carries the
-drawn source and drain areas.
+The built design without the boost rail gave 1.93 nA. The 12 boost fingers
+of the output PMOS, the replica's boost finger and the tail's add off width
+on AVDD.
 
-The off devices that carry the most channel current are listed below, from
-``signoff sim signoff/illico_dac.toml leakage --corner fast`` (power-down
-operating point, code 128), with the fingers of each extracted buffer device
-added up. Their channel currents add up to 0.98 nA. The rest of the 1.92 nA
-from AVDD is drain and well junction leakage.
+The off devices are grouped below by size, from ``signoff sim
+signoff/illico_dac.toml leakage --corner fast`` (power-down operating
+point, code 128), with the fingers of the extracted buffer counted apart.
+Their channel currents add up to 1.26 nA. The rest of the 2.60 nA from AVDD
+is drain and well junction leakage.
 
 .. list-table::
    :header-rows: 1
 
-   * - Device
+   * - Devices
      - W / L (um)
      - VDS (V)
      - Channel current (pA)
-   * - buffer output PMOS source (xmp)
-     - 216 / 1
+   * - buffer PMOS fingers on PB and PBB: output PMOS (24), its boost
+       fingers (12), replica (2) and its boost finger (1)
+     - 39 x 9 / 1
      - 3.60
-     - 467
-   * - buffer mirror diode (xm3)
-     - 14 / 3
+     - 759
+   * - buffer mirror fingers (xm3, xm4)
+     - 2 x 7 / 3
      - 0.11
-     - 187
-   * - buffer tail source (xtail)
-     - 36 / 1
-     - 3.48
-     - 78
-   * - replica source (xmrp)
-     - 18 / 1
+     - 206
+   * - level shifters' off pull-downs (xn2)
+     - 9 x 6 / 1
      - 3.60
-     - 39
+     - 93
+   * - buffer tail source fingers and its boost finger
+     - 4 x 9 / 1, 3.6 / 1
+     - 3.48
+     - 86
    * - bias boost fingers (xnb)
      - 25 / 2
      - 3.60
      - 39
-   * - bias mirror into PB (xn1)
-     - 10 / 2
+   * - level shifters' output inverters
+     - 10 x 1 / 1, 10 x 0.5 / 1
      - 3.60
-     - 15
-   * - each level shifter's off pull-down (xn2), ten in all
-     - 6 / 1
-     - 3.60
-     - 10
+     - 39
 
 The DVDD side carries only the gates of the shifters' source-driven
 pull-downs, so it stays far below its 10 nA share. The hv devices on every
@@ -110,9 +107,9 @@ at each corner. The budget is 0.1 LSB.
 
 The step at code 1 comes from the buffer, whose second stage
 has the least overdrive with the output near 0.2 V. With mismatch, the
-largest DNL over the 20 fixed-seed samples of ``signoff run`` is 0.188 LSB
-at tt, 0.196 LSB at slow and 0.182 LSB at fast, and the largest mid-code
-error is 0.51, 0.50 and 0.52 LSB. Every level shifter output sits on its
+largest DNL over the 20 fixed-seed samples of ``signoff run`` is 0.188
+LSB at tt, 0.196 LSB at slow and 0.182 LSB at fast, and the largest
+mid-code error is 0.42, 0.42 and 0.41 LSB. Every level shifter output sits on its
 rail at every code of every sample (shifters_on_rail).
 
 3 Planted faults
@@ -120,15 +117,16 @@ rail at every code of every sample (shifters_on_rail).
 
 ``ladder_msb_single_unit`` draws the MSB leg's 2R as one unit. In a ladder
 sweep it moves codes 127 and 129 by about 42 LSB, and in ``signoff run`` the
-function_typical row counts 5 failures at tt. The same patch, entered a
+function_typical row counts 7 failures at tt. The same patch, entered a
 second time as ``ladder_msb_single_unit_model``, moves the model's MSB
 weight, which the model bench takes from the ladder's block run, and its
 mid-code error to 42.5 LSB, so the own row model_midcode_error fails
 (section 10).
 
 ``sequencer_early_ready`` takes READY straight from the boost counter's
-done, so it rises when BOOST falls. The sequencer's testbench counts 120
-failures on it (section 9).
+done, so it rises on the edge where BOOST falls instead of one edge later,
+and ignores the minimum count. The sequencer's testbench counts 83 failures
+on it in ``signoff run`` (section 9).
 
 ``fixed_nulling_gate`` ties Mz's gate to a divider at AVDD / 2, near the
 settled gate voltage at tt (1.63 V). The patch makes the slip in the
@@ -141,12 +139,10 @@ corner needs 1.80 V on the gate, and Mz is nearly off at 1.5 V. On the first
 schematic the slow figure was 2.1 degrees. In a scratch block bench of the
 buffer, not kept in the project, a gate held at each corner's own settled
 value by an ideal source gave 71 to 75 degrees at 20% bias, against 87 to 95
-degrees with the replica, and no change in the wake time. The replica's
-tracking therefore shows on these benches across process and temperature,
-but not yet during the bias ramp of the wake. The reason is that the second
-stage runs near weak inversion (160/1 um), which puts the output pole well
-above the loop's unity-gain frequency, so the nulling zero adds only 5 to 10
-degrees at full bias.
+degrees with the replica, and no change in the wake time at that time.
+The nulling record of section 8 shows where the replica acts: along the
+bias ramp Mz's resistance follows 1/gm5 within a factor of about 3, against
+a factor of about 24 for a fixed resistor.
 
 ``layout_far_substrate_tie`` leaves out the tie ring of the NMOS region.
 The far end of the second stage's right half is then 32.7 um from the outer
@@ -160,14 +156,17 @@ the outer ring.
 4 Gate voltages
 ===============
 
-The kit rates sg13_hv gates to 3.3 V. The supply bench prints the largest
+The kit's process specification (sections 2.4 and 2.5) gives VGS of 3.3 V
+at most for sg13_hv devices. The supply bench prints the largest
 gate-source and gate-drain voltages over its whole transient. At the fast
-corner (3.6 V, ``signoff run``) both are 3.64 V, 10% above the rating, at
-two PMOS fingers of the extracted buffer (extraction renumbers them, so the
-bench names them only as x35 and x2). On the first schematic they were
-3.61 V at the boost release device in the bias block and 3.64 V at the
-replica's PMOS source. Every device that sees the full supply across its gate has at
-least the rated length (0.6 um NMOS, 0.5 um PMOS).
+corner (3.6 V, ``signoff run``) they are 3.68 V and 3.69 V, 12% above that
+maximum, at two of the replica's PMOS fingers in the extracted buffer (a
+finger of xmrp on pb and the boost finger xmrpb on pbb, whose drain zg is
+clamped to AVSS in power-down). Before the boost rail they were 3.64 V.
+Every device that sees the full supply across its gate has at least the
+rated length (0.6 um NMOS, 0.5 um PMOS), which is the rating's condition
+and not an allowance above it. Limiting the gate drive belongs to the next
+part of revision B (architecture, section 11).
 
 5 Layout of the buffer
 ======================
@@ -299,10 +298,10 @@ the ladder. The buffer is its extraction and the other blocks are
 schematics.
 
 The table below gives the worst figure of each crossing from one run of
-``make crossings`` (7.6 minutes on 8 cores), made with the function bench's
-wakes at boost_cycles 0, 1 and 2 and the sequencer's minimum READY count
-(section 8). Every figure meets its limit, ready_settled counts no failure,
-and the worst phase margin of every crossing is at code 255.
+``make crossings`` (about 13 minutes on 8 cores beside other runs), with
+the function bench's wakes at boost_cycles 0, 1 and 2 and READY's present
+counts (section 8). Every figure meets its limit, ready_settled counts no
+failure, and the worst phase margin of every crossing is at code 255.
 
 .. list-table::
    :header-rows: 1
@@ -315,114 +314,143 @@ and the worst phase margin of every crossing is at code 255.
      - DNL (LSB)
      - Mid-code error (LSB)
    * - ss, -40 C, 3.6 V, wcs, DVDD 1.08 V
-     - 83.4
-     - 97.1
+     - 80.0
+     - 90.3
      - 0
-     - 1.39
+     - 0.454
      - 0.032
      - 0.073
    * - ff, 85 C, 3.0 V, bcs, DVDD 1.32 V
-     - 74.7
-     - 86.2
+     - 73.6
+     - 83.4
      - 0
-     - 1.46
+     - 0.384
      - 0.066
      - 0.033
    * - ss, 85 C, 3.0 V, wcs, DVDD 1.08 V
-     - 79.6
-     - 90.6
+     - 78.5
+     - 87.7
      - 0
-     - 1.62
+     - 0.317
      - 0.068
      - 0.034
    * - ff, -40 C, 3.6 V, bcs, DVDD 1.32 V
-     - 78.5
-     - 92.0
+     - 75.2
+     - 85.5
      - 0
-     - 1.28
+     - 0.327
      - 0.040
      - 0.069
    * - sf, -40 C, 3.6 V, DVDD 1.08 V
-     - 81.2
-     - 95.0
+     - 77.8
+     - 88.3
      - 0
-     - 1.34
+     - 0.424
      - 0.041
      - 0.063
    * - fs, -40 C, 3.6 V, DVDD 1.08 V
-     - 81.2
-     - 94.6
+     - 78.0
+     - 87.9
      - 0
-     - 1.33
+     - 0.237
      - 0.035
      - 0.079
    * - ss MOS, bcs passives, -40 C, 3.0 V
-     - 77.7
-     - 91.9
+     - 74.4
+     - 85.4
      - 0
-     - 1.32
+     - 0.422
      - 0.046
      - 0.046
    * - ff MOS, wcs passives, 85 C, 3.6 V
-     - 80.3
-     - 90.9
+     - 79.2
+     - 87.9
      - 0
-     - 1.54
+     - 0.479
      - 0.059
      - 0.066
 
-The slowest wake is at ss, 85 C and 3.0 V (1.62 us against 1.41 us at the
-locked slow corner), because the output takes longer there to return within
-0.5 LSB after the boost is released. The sequencer's minimum READY count is
-therefore set from the crossings as well as the locked corners (section 8). In a one-shifter deck, not kept
-in the project, the level shifter flipped both ways at sf and ss, -40 C and
-3.6 V down to DVDD 0.9 V, 0.18 V below the corner.
+The lowest margin of the crossings, 73.6 degrees, is at ff, 85 C and 3.0 V,
+below the 74.5 degrees of the locked fast corner. The slowest wake at code
+128 is at ff MOS with wcs passives (0.48 us). In a one-shifter deck, not
+kept in the project, the level shifter flipped both ways at sf and ss,
+-40 C and 3.6 V down to DVDD 0.9 V, 0.18 V below the corner.
 
-8 Wake against boost length
-===========================
+8 Wake against code, boost length and request phase
+=====================================================
 
-The wake was run on transistors at boost_cycles 0, 1 and 2, with EN_REQ
-10 ns after and 10 ns before a rising clock edge, at the three corners and
-the eight crossings (``make wake-boost``, 66 runs, extracted buffer, code
-128). Its table is ``doc/records/wake_boost.csv``, and the datasheet,
-section 4, prints it.
+The wake was run on transistors at codes 128 and 255, boost_cycles 0, 1 and
+2, with EN_REQ 10 ns after and 10 ns before a rising clock edge, at the
+three corners and the eight crossings (``make wake-boost`` at commit
+6d5ca2f, 132 runs, extracted buffer). Its table is
+``doc/records/wake_boost.csv``, and the datasheet, section 4, prints it by
+corner and code.
 
-The wake is set by the release of the boost, not by the slew. The output
-settles within 0.5 LSB between 0.24 and 0.62 us after BOOST falls, so a
-shorter boost gives a shorter wake. The slowest wake at boost_cycles 0 is
-1.114 us (ss, 85 C, 3.0 V, request 10 ns after an edge), and 1.039 us over
-the locked corners and the other crossings. A boost released during the
-slew is therefore no slower than the default one on these runs.
+The tail sets the slew at about I_tail / Cc, while the boosted output stage
+has current to spare, so the output approaches its code without
+overshooting much and M5 already carries most of the output current when it
+arrives. At code 128 the wake takes 0.24 to 0.53 us over all runs, and at
+code 255 at most 0.858 us (ss, 85 C, 3.0 V, boost_cycles 0, request 10 ns
+before an edge). The largest overshoot is 6.0 LSB at the locked corners
+(slow, code 128) and 9.5 LSB at the crossings (ss MOS with bcs passives).
+The boost is released over about 10 us, and no run leaves the band again
+after its wake, so the boost count moves the wake by at most 0.06 us.
 
-READY rises on the later of the fourth edge after the boost counter's done
-and the sixth edge after the synchronised request. Six cycles (1.5 us)
-cover the slowest wake at boost_cycles 0 plus one cycle without counting the
-synchroniser's own latency. With boost_cycles 0 to 2 READY rises 1.76 or
-1.99 us after EN_REQ, depending on the phase, and leads nothing: in all 66
-runs it comes at least 0.376 us after the output has settled (ss, 85 C,
-3.0 V, boost_cycles 2, request 10 ns after an edge). The earlier rule, 4
-cycles after done alone, gave 1.26 to 1.49 us at boost_cycles 0, which was
-also later than every wake measured, so the minimum count is a margin for
-slower conditions than these runs rather than a repair.
+READY rises on the later of the edge after the boost counter's done and
+the fourth edge after the synchronised request. Four cycles from the
+synchronised request cover the slowest wake plus one cycle even for a
+request just before an edge, where READY comes 1.262 us after EN_REQ. With
+boost_cycles 0 to 2 READY rises 1.262 or 1.492 us after EN_REQ, depending
+on the phase, and in all 132 runs it comes at least 0.404 us after the
+output has settled (ss, 85 C, 3.0 V, code 255, boost_cycles 0). The largest
+output error at READY is 0.19 LSB.
 
-The function bench now wakes at boost_cycles 0, 1 and 2, each to codes 128
-and 255 at both phases, and the own row ready_settled counts a READY with
-the output more than 0.5 LSB off its final value. At tt
-(``signoff sim signoff/illico_dac.toml function --corner tt``) the largest
-error at READY is 0.0014 LSB.
+Lower codes, outside the record, behave differently in two ways
+(``signoff sim signoff/illico_dac.toml wake --corner tt,slow,fast --at
+code=0,1,2 --at t_request=0.99u,1.01u``). First, Cc starts discharged from
+power-down, while at code 0 it must hold about 0.6 V with X above VOUT, so
+the output runs above its code until the first stage has charged it: the
+overshoot is 80, 94 and 68 LSB at tt, slow and fast at code 0. The first
+version showed 70, 80 and 59 LSB on the schematic. Second, at fast the
+output at codes 0 to 2 sits 0.6 to 0.75 LSB from its final value while the
+boost decays, because the first stage's offset moves with X, so the wake
+there ends at 0.81 us or 1.03 us, depending on the phase. READY still finds
+the output within 0.29 LSB of its final value at every one of these runs.
+
+The core's bias source was assumed to turn on within about 100 ns. A sweep
+of its time constant (``make bias-turn-on``, tt and slow, both phases, code
+128) gives READY's output error below 0.5 LSB up to 2 us, and 0.58 LSB at
+slow and 0.50 LSB at tt for 3 us with the request just before an edge. The
+datasheet states 2 us as the turn-on that READY assumes. The first version
+found the output 13.7 to 16.6 LSB away at 3 us.
+
+The nulling record (``make nulling`` at commit 6d5ca2f, schematic, code 0)
+freezes the bias at 5 to 100% of nominal and at the boost and gives Mz's
+resistance against 1/gm5, with the replica and with a fixed rppd of Mz's
+settled value at tt (6.46 kOhm). Rz times gm5 spans 2.0 to 6.8 with the
+replica and 0.56 to 17.5 with the fixed resistor over all three corners,
+so the replica holds it within a factor of 3.0 to 3.4 at each corner
+against 22 to 25. The replica does not hold Rz at a constant multiple of
+1/gm5 below about 20% bias, where Mz's resistance levels off near 20 kOhm.
+
+The function bench wakes at boost_cycles 0, 1 and 2, each to codes 128 and
+255 at both phases, and the own row ready_settled counts a READY with the
+output more than 0.5 LSB off its final value. It counts none at any corner
+in ``signoff run``.
 
 9 Sequencer logic
 =================
 
 The sequencer's testbench (``tests/seq/wake_seq_tb.sv``, in Icarus, row
 sequencer_bench) drives ``rtl/wake_seq.sv`` together with a behavioural
-model of the macro's wake. The model settles 0.624 us after BOOST falls and
-not before 0.842 us after EN rises, the slowest of the 24 transistor runs at
-tt, slow, fast and ss at 85 C typed into it, and it leaves the settled state
-on any change of EN or BOOST. The bench checks every wake for the edge
-counts of BOOST and READY, for READY never before the model has settled,
-never during BOOST and never while cleared, and for EN following EN_REQ. Its
-cases are listed below. All 50 wakes reach READY with no failure.
+model of the macro's wake. The model settles 0.858 us after EN rises, the
+slowest of the 11 per-corner worst runs of ``make wake-boost`` typed into
+it, and leaves the settled state when EN falls. BOOST plays no part in it,
+because no recorded run leaves the band again while the boost is released.
+The bench checks every wake for the edge counts of BOOST and READY, for
+READY never before the model has settled, never during BOOST and never
+while cleared, and for EN following EN_REQ. Its
+cases are listed below. All 57 wakes reach READY with no failure.
 
 .. list-table::
    :header-rows: 1
@@ -450,10 +478,11 @@ Icarus has no metastability, so an EN_REQ edge near a clock edge always
 resolves the same way. The bench accepts either outcome of the synchroniser
 as long as BOOST and READY follow from the same one, but only one of them
 occurs. Run against deliberately broken copies of the RTL, not kept in the
-project, the bench found 16 failures with the old READY rule (4 cycles after
-done alone), 14 with a minimum of 5 cycles, 4 with a settle count of 3, 173
-without the clear from EN_REQ and 2 with boost_cycles read live. The planted
-fault ``sequencer_early_ready`` (READY taken straight from done) gives 120.
+project, the bench found 53 failures with a minimum of 3 cycles from the
+synchronised request, 4 with a settle count of 2 edges after the boost, 46
+with the former minimum of 6 cycles and 174 without the clear from EN_REQ.
+The planted fault ``sequencer_early_ready`` (READY taken straight from
+done) gives 83.
 
 The reset test (``tests/seq/wake_seq_reset.sv``, row sequencer_reset) holds
 rst_n low from power-up with EN_REQ low in one instance and high in another,
@@ -464,7 +493,7 @@ counts none.
 The flow script (``flow/seq_flow.py``, with the set-up beside it in
 ``flow/``) runs the kit's stock OpenROAD flow on the RTL with the slow and
 fast standard-cell corners, a 4 MHz clock, 20% of the period for the input
-and output delays and a 5% derate. Synthesis gives 61 cells (13
+and output delays and a 5% derate. Synthesis gives 49 cells (11
 flip-flops). The results are below (``signoff sim signoff/illico_dac.toml
 seq_flow``). The worst setup paths are the port paths, and the worst hold
 path is the synchroniser's second stage at the fast corner, with no hold
@@ -478,11 +507,11 @@ run, so the sequencer's layout has no LVS.
      - Setup slack
      - Hold slack
    * - slow (1.08 V, 125 C)
-     - 149.36 ns
-     - 0.431 ns
+     - 149.35 ns
+     - 0.425 ns
    * - fast (1.32 V, -40 C)
      - 149.74 ns
-     - 0.172 ns
+     - 0.176 ns
 
 The detailed route ends with no violation.
 

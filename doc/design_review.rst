@@ -181,3 +181,152 @@ stands in ``signoff/pending`` until it is built.
        its rail at every code.
      - linearity bench (``shifter_off_rail``); design failures, section
        2.3; the time of the whole ``.ci/run``.
+   * - V1
+     - Releasing the boost drops the output PMOS from 246 to 71 uA in
+       150 ns and knocks the settled output 6.4 to 7.5 LSB out of its
+       band, so the wake ends at 1.41 to 1.43 us.
+     - high
+     - The output stage and the replica are boosted on a rail of their
+       own and released over about 10 us, slowly enough for the first
+       stage to move X within 0.2 LSB. The ways tried first, with their
+       figures, are in the design failures, section 1.7.
+     - Own rows wake_target (0.8 us) and ready_time (1.5 us) on the wake
+       bench; ``make wake-boost``.
+   * - V2
+     - M5 stays off while the boosted output PMOS charges the load, so the
+       output overshoots 26 to 43 LSB.
+     - medium
+     - The output stage is boosted about x3.1 and the tail x1.5, so the
+       tail sets the slew and M5 carries the output current while the
+       output rises (B2).
+     - Own row wake_overshoot (10 LSB) at code 128; ``make wake-boost``
+       at codes 128 and 255. Code 0 still overshoots (design notes,
+       section 8).
+   * - V3
+     - With DVDD at 0 and AVDD on, each level shifter floats and AVDD
+       draws 151 to 229 uA.
+     - high
+     - Open: a DVDD-present detector and a default state in the AVDD
+       domain (section 11).
+     - open
+   * - V4
+     - In power-down the code stays on the ladder, and VREFH sources
+       16.46 uA at code 128 at fast.
+     - medium
+     - Open: the code gated to 0 in the AVDD domain while EN is low
+       (section 11).
+     - open
+   * - V5
+     - READY is a count that assumes the bias current is already on. With
+       a 3 us turn-on it found the output 13.7 to 16.6 LSB away.
+     - medium
+     - The datasheet states the turn-on that READY assumes.
+     - ``make bias-turn-on`` at tt and slow, both request phases: within
+       0.5 LSB at READY up to 2 us, 0.58 LSB at 3 us.
+   * - V6
+     - VOUT's behaviour in power-down is not stated.
+     - medium
+     - Open: the valid window and VOUT's decay in the datasheet, with a
+       plot (section 11).
+     - open
+   * - V7
+     - The model's bias turn-on is one lag of equal area, so it is 46% up
+       100 ns after EN while the block is still at -4%.
+     - high
+     - The bias, the boost's rise and its release are each a cascade of
+       lags fitted to the block's 10, 50 and 90% times.
+     - MODEL_V7
+   * - V8
+     - model_agreement judged one case, set mostly by the replayed BOOST.
+     - high
+     - The figure is the worst error over codes 0, 128 and 255, boost
+       counts 0 and 2 and both request phases at tt.
+     - MODEL_V8
+   * - V9
+     - The flow's slow and fast Liberty swapped, or the derate removed,
+       still passes seq_flow.
+     - low
+     - The flow script fails unless the flow's log shows each corner's
+       own Liberty files and both derates.
+     - ``tests/test_seq_flow.py``, one test for each omission on a copy.
+   * - V10
+     - Gates hold more than the kit's 3.3 V at 3.6 V: the clamps and the
+       replica PMOS through all of power-down, 3.64 V in the wake.
+     - high
+     - Open: limited gate drive (section 11).
+     - open
+   * - V11
+     - Mz and Mr1 are 3.8 um apart without dummies, and Mr2 sits 15.3 um
+       from M5's centre on other fingers.
+     - medium
+     - Mz and Mr1 are equal 2 um units interleaved between dummies, and
+       Mr2's three 10 um fingers sit between M5's two halves.
+     - Gate centroids computed from the GDS, 0.000 um for both pairs
+       (design notes, section 5); finger counts read against the
+       schematic.
+   * - V12
+     - No no-fill marker over the matched devices; antenna and density
+       were not run, and the documents did not say so.
+     - medium
+     - Open: markers, the kit's antenna deck as an own check (section 12).
+       The documents' part comes with section 11.
+     - open
+   * - V13
+     - inp and inn are tracks 9 um inside the block, out 12.6 um and enb
+       23 um in.
+     - medium
+     - Every port ends on a Metal3 pin at the block's edge, inp and inn
+       mirrored, 16.94 um each.
+     - ``signoff run signoff/buffer.toml`` (LVS of 9 ports); datasheet,
+       section 7.
+   * - V14
+     - x carries 74.0 fF of wiring against 56.0 fF on d2, and couples
+       8.5 fF to s2 against 0.9 fF from d2 to s1.
+     - low
+     - The first stage's tracks are ordered symmetrically about tail.
+     - Extraction: 11.8 and 12.0 fF to the own source, 13.3 fF each to
+       tail, 0.87 and 0.85 fF across (design notes, section 5).
+   * - V15
+     - The replica's benefit during the ramp was claimed without a kept
+       run.
+     - medium
+     - A record of Mz's resistance against 1/gm5 along the bias ramp and at
+       the boost, with the replica and with a fixed rppd; the documents
+       claim only what it shows.
+     - ``make nulling``: Rz times gm5 spans x3.0 to x3.4 with the replica
+       against x22 to x25 with the fixed resistor, from 5% bias to the
+       boost.
+   * - B1
+     - A READY target of 1.25 us contradicts the READY rule.
+     - high
+     - READY at the sixth edge at the default boost count (1.26 or
+       1.49 us), with both counts set from the slowest recorded wake plus
+       one period.
+     - Own row ready_time; ``make wake-boost``; sequencer_bench.
+   * - B2
+     - Holding X at V(xr) in power-down holds it at AVSS, because the
+       replica carries no current then.
+     - high
+     - M5 is given its current by the boost of the output stage above the
+       tail, without a switch. Joining X to xr was tried (design failures,
+       section 1.9).
+     - Own row wake_overshoot.
+   * - B3
+     - Gate-drive rails one threshold inside the supplies break the ladder
+       at slow and the power-down row.
+     - high
+     - Open: only the high level is pulled in (section 11).
+     - open
+   * - B4
+     - A weak always-on pull-down in every shifter breaks the power-down
+       row and misses DVDD collapsing.
+     - high
+     - Open: a pull-down enabled only while DVDD is absent (section 11).
+     - open
+   * - B5
+     - Boosting the replica without M5 removes the nulling zero during the
+       boost.
+     - medium
+     - The replica has one boost finger for the output stage's twelve, so
+       it follows the output stage. The tail is boosted only x1.5.
+     - Own row phase_margin_boosted at codes 0 and 255.

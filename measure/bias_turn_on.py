@@ -6,8 +6,8 @@ import re
 import sys
 from pathlib import Path
 
-from measure.data import MeasureError
-from measure.wake_boost import commit, read_run
+from measure.data import MeasureError, commit
+from measure.wake_boost import read_run
 
 RUN_NAME = re.compile(r"^(?P<corner>\w+?)_bias_tau_(?P<tau>[\d.]+)(?P<unit>[nu])_t_request_[\d.]+u$")
 READY_BAND_LSB = 0.5

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import os
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -43,6 +44,15 @@ def read_table(path, columns):
             raise MeasureError(f"{path}: no column {name}")
         table[name] = values[:, header.index(name)]
     return table
+
+
+def commit():
+    """The project's short commit, for the provenance line of a record."""
+    root = Path(__file__).resolve().parents[1]
+    done = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise MeasureError(f"git rev-parse failed: {done.stderr.strip()}")
+    return done.stdout.strip()
 
 
 def figure(name, value, digits=6):

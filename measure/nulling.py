@@ -3,13 +3,11 @@
 # ----------------------------------------------------------------------------
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from measure.data import MeasureError
+from measure.data import MeasureError, commit
 
-ROOT = Path(__file__).resolve().parents[1]
 RUN_NAME = re.compile(r"^(?P<corner>[a-z]\w*?)_bias_scale_(?P<scale>[\d.]+)(?:_boost_(?P<boost>[\d.]+))?$")
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 FIGURES = ("gm5_us", "id5_ua", "rz_kohm", "rz_gm5")
@@ -105,13 +103,6 @@ def plot(rows, path):
     axis.legend(fontsize=7, ncol=2)
     figure.tight_layout()
     figure.savefig(path)
-
-
-def commit():
-    done = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    if done.returncode != 0:
-        raise MeasureError(f"git rev-parse failed: {done.stderr.strip()}")
-    return done.stdout.strip()
 
 
 def main():

@@ -3,13 +3,11 @@
 # ----------------------------------------------------------------------------
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from measure.data import MeasureError
+from measure.data import MeasureError, commit
 
-ROOT = Path(__file__).resolve().parents[1]
 RUN_NAME = re.compile(r"^(?P<corner>\w+?)_boost_cycles_(?P<boost>[\d.]+)_code_(?P<code>[\d.]+)"
                       r"_t_request_(?P<request>[\d.]+u)$")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -47,13 +45,6 @@ def collect(out_folders):
                 raise MeasureError(f"{run}: not a code, boost and phase sweep")
             rows.append((match["corner"], int(float(match["code"])), int(float(match["boost"])), read_run(run)))
     return rows
-
-
-def commit():
-    done = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    if done.returncode != 0:
-        raise MeasureError(f"git rev-parse failed: {done.stderr.strip()}")
-    return done.stdout.strip()
 
 
 def write_table(rows, path, run):

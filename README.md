@@ -5,12 +5,17 @@ microcontroller on IHP SG13G2 (sg13_hv MOS, AVDD 3.0 to 3.6 V, -40 to
 85 C). An R-2R ladder of rppd units sets the code's voltage between the
 references (0.2 V and 1.7 V, so 1 LSB is 5.86 mV), and a two-stage Miller
 buffer drives it into 50 kOhm parallel with 20 pF. The buffer wakes from
-power-down to within 0.5 LSB in under 4 us, so firmware can duty-cycle it
-between samples. Its nulling resistor is a triode NMOS in series with a
-cap_cmim, and the NMOS's gate comes from a replica of the second stage, so
-the zero follows the second stage's gm while the bias ramps and while the
-wake boost is on. The buffer, with its replica and compensation, is drawn
-and signed off on its extracted netlist; the other blocks are schematics.
+power-down to within 0.5 LSB of mid-scale in 0.26 to 0.46 us, well inside
+the specification's 4 us, so firmware can duty-cycle it between samples.
+Its nulling resistor is a triode NMOS in series with a cap_cmim, and the
+NMOS's gate comes from a replica of the second stage, so the zero follows
+the second stage's gm while the bias ramps and while the wake boost is on.
+The boost raises the output stage and the replica about x3.1 and the tail
+only x1.5, so the first stage sets the slew while M5 carries the output
+current, and it is released over about 10 us, so the release leaves the
+settled output inside its band. The buffer, with its replica and
+compensation, is drawn and signed off on its extracted netlist; the other
+blocks are schematics.
 
 ## 1 Block diagram
 
@@ -23,7 +28,7 @@ and signed off on its extracted netlist; the other blocks are schematics.
                      |  +-- READY   |        |  |  |             |
  D[7:0] ----------------------------+--[LS x8]-----[ r2r_ladder ]---+ VDAC
                                     |        |  |                   |
- IBIAS 5 uA --------------------------------[ bias ]------ PB       |
+ IBIAS 5 uA --------------------------------[ bias ]-- PB, PBB     |
                                     |                     |         v
                                     |                   [ buffer + compensation ]--- VOUT
                                     |                      Cc (cap_cmim) + Mz (triode NMOS, replica gate)
@@ -32,55 +37,70 @@ and signed off on its extracted netlist; the other blocks are schematics.
 | Block | File | Contents |
 |---|---|---|
 | `r2r_ladder` | `cells/r2r_ladder.spice` | 8 legs of 2R, 25 kOhm rppd units, PMOS switches to VREFH and NMOS switches to VREFL, dummies in every series arm and the termination |
-| `bias` | `cells/bias.spice` | IBIAS diode behind an enable switch, PMOS rail PB, boost fingers (x3.5) with a slow release |
-| `buffer` | `cells/buffer.spice`, `layout/buffer.py` | PMOS-input two-stage Miller amplifier, Cc 5 pF in series with Mz, replica stack for Mz's gate; drawn |
+| `bias` | `cells/bias.spice` | IBIAS diode behind an enable switch, PMOS rail PB, boost-only rail PBB whose fingers are released over about 10 us |
+| `buffer` | `cells/buffer.spice`, `layout/buffer.py` | PMOS-input two-stage Miller amplifier, Cc 5 pF in series with Mz, replica stack for Mz's gate, boost fingers on PBB for the output PMOS, the replica and the tail; drawn |
 | `level_shifter` | `cells/level_shifter.spice` | DVDD to AVDD, source-driven input, no static path from DVDD |
 | `illico_dac` | `cells/illico_dac.spice` | top level with ten shifters and estimated wire loads |
 | model | `model/illico_dac.va` | Verilog-A model of the macro, fitted to the transistors at each corner |
-| `wake_seq` | `rtl/wake_seq.sv` | synchroniser, boost counter, and READY at the later of 4 cycles after the boost and 6 after the synchronised request |
+| `wake_seq` | `rtl/wake_seq.sv` | synchroniser, boost counter, and READY at the later of 1 cycle after the boost and 4 after the synchronised request |
 
 ## 2 Results
 
 The table gives each row of the specification with its worst figure over
 the corners (tt 3.3 V 27 C, slow ss 3.0 V -40 C, fast ff 3.6 V 85 C) and
 the fixed-seed mismatch run. The figures come from `signoff run` on both
-configurations inside `.ci/run` on a clean clone at commit 3ce597e, in
-which both end in `SIGNOFF PASS`. The datasheet (`doc/datasheet.md`) gives
-each row at each corner. In every row the buffer
-is its extracted layout, while the ladder, the bias block and the level
-shifters are schematics, with estimated wire loads between the blocks.
+configurations at commit @@RUN@@, in which both end in `SIGNOFF PASS`. The
+datasheet (`doc/datasheet.md`) gives each row at each corner. In every row
+the buffer is its extracted layout, while the ladder, the bias block and
+the level shifters are schematics, with estimated wire loads between the
+blocks.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| Wake to 0.5 LSB, mid-scale | 4 us | 1.43 us | fast | extracted buffer in the DAC | met |
-| Full-scale step settling | 5 us | 1.29 us | slow | extracted buffer in the DAC | met |
-| Phase margin, codes 0, 128, 255 | 55 deg | 75.6 deg | fast, code 255 | extracted buffer in the DAC | met |
-| Phase margin, 20% bias, code 0 | 55 deg | 87.0 deg | fast | extracted buffer in the DAC | met |
-| Phase margin of the buffer alone, VIN 0.2, 0.95, 1.7 V | 55 deg | 75.4 deg | fast, 1.7 V | extracted buffer | met |
+| Wake to 0.5 LSB, mid-scale | 4 us | 0.460 us | slow | extracted buffer in the DAC | met |
+| Full-scale step settling | 5 us | 1.28 us | slow | extracted buffer in the DAC | met |
+| Phase margin, codes 0, 128, 255 | 55 deg | 74.5 deg | fast, code 255 | extracted buffer in the DAC | met |
+| Phase margin, 20% bias, code 0 | 55 deg | 84.1 deg | fast | extracted buffer in the DAC | met |
+| Phase margin of the buffer alone, VIN 0.2, 0.95, 1.7 V | 55 deg | 74.4 deg | fast, 1.7 V | extracted buffer | met |
 | DNL, 20 samples | 0.75 LSB | 0.196 LSB | slow, sample 1 | extracted buffer in the DAC | met |
-| Mid-code error, 20 samples | 3 LSB | 0.52 LSB | fast, sample 9 | extracted buffer in the DAC | met |
-| Active supply current | 150 uA | 97.9 uA | tt, code 128 | extracted buffer in the DAC | met |
-| Power-down supply current | 100 nA | 1.93 nA | fast | extracted buffer in the DAC | met |
+| Mid-code error, 20 samples | 3 LSB | 0.42 LSB | slow, sample 20 | extracted buffer in the DAC | met |
+| Active supply current | 150 uA | 98.0 uA | tt, code 128 | extracted buffer in the DAC | met |
+| Power-down supply current | 100 nA | 2.63 nA | fast | extracted buffer in the DAC | met |
 | Function at typical | 0 failures | 0 | tt | extracted buffer in the DAC | met |
 | Function at every corner, AVDD 3.0 and 3.6 V | 0 failures | 0 | all | extracted buffer in the DAC | met |
-| Wake within 2 us (stretch) | 2 us | 1.43 us | fast | extracted buffer in the DAC | met |
-| PSRR at 100 kHz (stretch) | 40 dB | 43.9 dB | slow | extracted buffer in the DAC | met |
-| Model wake against transistors | 10% | 0.59% | tt | model against extracted buffer in the DAC | met |
+| Wake within 2 us (stretch) | 2 us | 0.460 us | slow | extracted buffer in the DAC | met |
+| PSRR at 100 kHz (stretch) | 40 dB | 43.8 dB | slow | extracted buffer in the DAC | met |
+| Model wake against transistors, 12 cases | 10% | @@MODEL@@ | tt | model against extracted buffer in the DAC | met |
 | Sequencer testbench | 0 failures | 0 | | logic (Icarus) | met |
 | Sequencer reset test | 0 unknown outputs | 0 | | logic (Icarus) | met |
 | Sequencer route | 0 violations | 0 | | ORFS flow | met |
-| Sequencer setup slack, 5% derate | 0 ns | 149.36 ns | slow | ORFS flow | met |
-| Sequencer hold slack, 5% derate | 0 ns | 0.172 ns | fast | ORFS flow | met |
+| Sequencer setup slack, 5% derate | 0 ns | 149.35 ns | slow | ORFS flow | met |
+| Sequencer hold slack, 5% derate | 0 ns | 0.176 ns | fast | ORFS flow | met |
 
-The project adds two rows of its own: the output is within 0.5 LSB when
-READY rises (ready_settled, 0 failures at every corner) and every level
-shifter output sits on its rail at every code of the linearity sweep
-(shifters_on_rail, 0 in all 60 samples). The drawn buffer passes the kit's
-DRC and LVS, and the planted faults are caught (`doc/design_notes.rst`,
-section 3). Extraction moves the phase margin by at most 1.1 degrees and
-the wake by at most 4 ns against the schematic (section 5 of the same
-notes). Each block's shortest bench also meets every limit at the eight
-crossings of the specification's ranges (section 7).
+The project's own targets for the wake stand beside these rows, from the
+same run.
+
+| Own row | Target | Worst figure | Where | Status |
+|---|---|---|---|---|
+| Wake to 0.5 LSB at code 128, boost_cycles 2 | 0.8 us | 0.460 us | slow | met |
+| EN_REQ to READY at boost_cycles 2 | 1.5 us | 1.492 us | every corner (sixth edge) | met |
+| Overshoot in the wake, code 128 | 10 LSB | 5.9 LSB | slow | met |
+| Phase margin with BOOST held, codes 0 and 255 | 55 deg | 86.2 deg | fast, code 255 | met |
+| Every locked phase-margin row | 70 deg | 74.4 deg | fast | met |
+| Active supply current at tt | 100 uA | 98.0 uA | tt | met |
+
+Three more own rows hold at every corner: the output is within 0.5 LSB
+when READY rises (ready_settled, 0 failures), every level shifter output
+sits on its rail at every code of the linearity sweep (shifters_on_rail, 0
+in all 60 samples), and the model's mid-code error stays within 3 LSB
+(model_midcode_error, @@MIDCODE@@ LSB). The drawn buffer passes the kit's DRC
+and LVS, and the planted faults are caught (`doc/design_notes.rst`, section
+3). Extraction moves the phase margin by at most 0.4 degrees and the wake
+by at most 8 ns against the schematic (section 5 of the same notes). Each
+block's shortest bench also meets every limit at the eight crossings of the
+specification's ranges (section 7), and the wake record over codes 128 and
+255, boost_cycles 0, 1 and 2 and both request phases at the corners and
+crossings has its slowest wake at 0.858 us (section 8).
 
 The wake through the sequencer at tt is plotted below by `make wake`
 (extracted buffer, code 128, EN_REQ 10 ns after a rising clock edge, boost
@@ -88,9 +108,13 @@ of two cycles).
 
 ![Wake at tt](doc/plots/wake_tt.png)
 
-The largest gate voltages at the fast corner are 3.64 V (gate to source
-and gate to drain), 10% above the kit's 3.3 V rating for sg13_hv gates.
-Every device that sees them has at least the rated length.
+The largest gate voltages at the fast corner are 3.68 V gate to source and
+3.69 V gate to drain, 12% above the kit's 3.3 V maximum for sg13_hv gates
+(process specification, sections 2.4 and 2.5). Limiting the gate drive is
+the next part of revision B, and until then the excess stands as stated.
+At code 0 the output overshoots by up to 94 LSB during the wake, because
+Cc starts discharged while M5 must turn on before the output stops (design
+notes, section 8); the rows and targets above are at mid-scale.
 
 ## 3 Layout
 
@@ -113,8 +137,8 @@ Two commands do all the set-up on a fresh clone.
 
 | Command | What it does |
 |---|---|
-| `make wake` | the main job: builds the sequencer and the buffer's layout, runs the wake through the sequencer at tt and plots VOUT, EN, BOOST and READY to `doc/plots/wake_tt.png` |
-| `make check` | the tests, as CI runs them (`.ci/run` installs the packages first): builds the sequencer and the layout, runs pytest, the own rule checks on the drawn buffer, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make wake` | the main job: installs the Python packages of `requirements.txt`, builds the sequencer, the model and the buffer's layout, runs the wake through the sequencer at tt and plots VOUT, EN, BOOST and READY to `doc/plots/wake_tt.png` |
+| `make check` | the tests, as CI runs them: installs the packages, builds, runs pytest, the own rule checks on the drawn buffer, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
 While designing, `make sim BENCH=loop CORNER=slow` runs one bench at one
 corner. `make layout` draws the buffer to `build/gds/buffer.gds` and its
@@ -124,7 +148,9 @@ targets below run outside CI and record what the documents quote.
 | Command | What it runs |
 |---|---|
 | `make crossings` | each block's shortest bench at the eight crossings of the specification's ranges (about 8 minutes), table in `build/crossings/table.rst` |
-| `make wake-boost` | the wake at boost_cycles 0, 1 and 2 and both request phases at the corners and crossings (about 6 minutes), table in `doc/records/wake_boost.csv` |
+| `make wake-boost` | the wake at codes 128 and 255, boost_cycles 0, 1 and 2 and both request phases at the corners and crossings (about 15 minutes), table in `doc/records/wake_boost.csv` |
+| `make bias-turn-on` | READY's output error against the turn-on time constant of the core's bias source, at tt and slow (about 3 minutes), table in `doc/records/bias_turn_on.csv` |
+| `make nulling` | Mz's resistance against 1/gm5 with the bias frozen along its ramp and at the boost, with the replica and with a fixed rppd (about 5 minutes), table in `doc/records/nulling.csv` and plot |
 | `make records` | the datasheet's transistor curves, and the phase margin against bias with the replica-driven Mz and with a fixed resistor (about 10 minutes) |
 | `make model-records` | the model's wake at every code and the average current against sample rate, with transistor runs at three rates (about 3 minutes), tables in `doc/records` |
 | `make datasheet RUN="..."` | the datasheet's plots and tables from the records and the last `make signoff`, which RUN names |

@@ -9,15 +9,20 @@ Illico-DAC is an 8-bit voltage DAC macro for a low-power microcontroller.
 An R-2R ladder of rppd units sets the code's voltage between the references
 VREFH (1.7 V) and VREFL (0.2 V), so 1 LSB is 5.86 mV, and a two-stage Miller
 buffer drives it into 50 kOhm parallel with 20 pF. The buffer wakes from
-power-down to within 0.5 LSB in well under 4 us, so firmware can turn the
-DAC on for each sample and off between samples.
+power-down to within 0.5 LSB of mid-scale in under 0.5 us, well inside the
+specification's 4 us, so firmware can turn the DAC on for each sample and
+off between samples.
 
 The buffer's nulling resistor is a triode NMOS (Mz) in series with the
 Miller capacitor. Its gate comes from a replica of the second stage, so the
 zero follows the second stage's transconductance while the bias ramps after
 enable and while the wake boost is on. A small sequencer in the 1.2 V core
 domain turns the macro on, boosts its bias for a count set on pins, and
-asserts READY once the output has settled.
+asserts READY once the output has settled. The boost raises the output
+stage and the replica about x3.1 and the first stage only x1.5, so the
+first stage sets the slew while the output stage has current to spare, and
+it is released over about 10 us, slowly enough that the settled output
+stays inside its band.
 
 ```
  DVDD 1.2 V domain                  |  AVDD 3.3 V domain (sg13_hv)
@@ -28,7 +33,7 @@ asserts READY once the output has settled.
                      |  +-- READY   |        |  |  |             |
  D[7:0] ----------------------------+--[LS x8]-----[ r2r_ladder ]---+ VDAC
                                     |        |  |                   |
- IBIAS 5 uA --------------------------------[ bias ]------ PB       |
+ IBIAS 5 uA --------------------------------[ bias ]-- PB, PBB     |
                                     |                     |         v
                                     |                   [ buffer + compensation ]--- VOUT
                                     |                      Cc (cap_cmim) + Mz (triode NMOS, replica gate)
@@ -132,35 +137,43 @@ The following table gives the worst value of every sign-off row at each corner, 
 
 <!-- end generated: characteristics -->
 
-The largest gate voltages at the fast corner are 3.64 V, gate to source
-and gate to drain, at PMOS devices of the buffer (supply bench of the same
-run). The kit rates sg13_hv gates to 3.3 V, so the specification's 3.6 V
-supply exceeds the rating by 10%. Every device that sees the full supply
-has at least the rated gate length (0.6 um NMOS, 0.5 um PMOS).
+The largest gate voltages at the fast corner are 3.68 V gate to source and
+3.69 V gate to drain, at the replica's PMOS fingers in the buffer (supply
+bench of the same run). The kit's process specification (sections 2.4 and
+2.5) gives 3.3 V at most, so the specification's 3.6 V supply exceeds it by
+12%. Every device that sees the full supply has at least the rated gate
+length (0.6 um NMOS, 0.5 um PMOS), which is the rating's condition, not an
+allowance above it. Limiting the gate drive is not yet built.
 
 ## 4 Wake and sequencer timing
 
 EN_REQ rises at t = 0. EN follows it within gate delays, the bias source
-ramps in about 100 ns, and BOOST raises every bias current 3.5-fold until
-boost_cycles synchronised clock edges have passed. BOOST is released
-slowly, over about 150 ns, so that the loop can follow the step in bias,
-and the output settles within 0.5 LSB 0.24 to 0.62 us after the release,
-over the corners and the crossings of the supply, temperature and process
-ranges. The wake time is measured from the EN_REQ rise to the last time
-VOUT leaves the 0.5 LSB band around its value 15 us later.
+ramps in about 100 ns, and BOOST raises the output stage's current about
+x3.1 and the first stage's x1.5 until boost_cycles synchronised clock edges
+have passed. The first stage then sets the slew at about 2 to 3 V/us, the
+output approaches its code with little overshoot, and the wake at
+mid-scale ends 0.26 to 0.46 us after EN_REQ at the three corners. The
+boost is released over about 10 us, so that the first stage can follow the
+change in the output stage's current, and the output stays within 0.5 LSB
+of its final value while it is released. The wake time is measured from the
+EN_REQ rise to the last time VOUT leaves the 0.5 LSB band around its value
+15 us later.
 
 READY rises on the later of two clock edges:
 
-- the fourth edge after BOOST falls (the boost counter's done), and
-- the sixth edge after the synchronised request.
+- the edge after BOOST falls (the boost counter's done), and
+- the fourth edge after the synchronised request.
 
-The minimum count of six edges (1.5 us) covers the slowest wake measured
-with boost_cycles 0 plus one clock cycle. A low EN_REQ clears the
-synchroniser, both counters and READY at once, so even a pulse shorter than
-a clock period restarts the whole wake with a fresh boost. With
-boost_cycles 0 to 2, READY therefore rises 1.76 us after EN_REQ for a
-request just before a clock edge and 1.99 us for one just after, and with
-boost_cycles above 2 it rises 4 cycles after the boost ends.
+The count of four edges covers the slowest wake recorded over codes 128 and
+255, boost_cycles 0, 1 and 2, both request phases, the corners and the
+crossings (0.858 us) plus one clock cycle, even for a request just before a
+clock edge. A low EN_REQ clears the synchroniser, both counters and READY
+at once, so even a pulse shorter than a clock period restarts the whole
+wake with a fresh boost. With boost_cycles 0 to 2, READY therefore rises
+1.26 us after EN_REQ for a request just before a clock edge and 1.49 us
+for one just after, the sixth edge, and with boost_cycles above 2 it rises
+one cycle after the boost ends. The output is valid from READY until
+EN_REQ falls.
 
 <!-- begin generated: wake_boost -->
 <!-- Generated by doc/datasheet.py; do not edit by hand. -->
@@ -196,6 +209,12 @@ The slowest wake is 1.62 us, at ss_hot with boost_cycles 2 and EN_REQ 10 ns afte
 
 <!-- end generated: wake_boost -->
 
+READY assumes that the core's bias source (IBIAS) turns on together with
+EN_REQ. The table below is generated from `make bias-turn-on`.
+
+<!-- begin generated: bias_turn_on -->
+<!-- end generated: bias_turn_on -->
+
 ## 5 Typical curves
 
 Every curve is simulated on transistors, with the buffer as its extracted
@@ -208,7 +227,8 @@ datasheet` (`doc/datasheet.py`).
 ![Wake at the three corners](plots/ds_wake.png)
 
 *Wake through the sequencer at code 128, boost_cycles 2, EN_REQ 10 ns after
-a clock edge.*
+a clock edge, with the AVDD current, which shows the boost and its slow
+release.*
 
 ![Full-scale step](plots/ds_step.png)
 
@@ -226,20 +246,36 @@ a clock edge.*
 
 *Wake time from power-down at every code, from the Verilog-A model fitted at
 tt on the extracted buffer (`make model-records`). Transistor runs give
-1.452 us at code 0, 1.416 us at code 128 and 1.396 us at code 255.*
+@@CODES@@.*
+
+At low codes the output runs above its code during the wake, by up to
+94 LSB at code 0 (slow), because the Miller capacitor starts discharged
+from power-down while M5 must turn on before the output stops. The wake
+there still ends by 1.03 us at every corner (design notes, section 8).
 
 ## 6 Compensation against bias
 
 The nulling resistor is the design's premise: Mz's gate follows a replica
 of the second stage, so the zero tracks the second stage's
-transconductance. The curve compares the phase margin at code 0, with the
-bias current scaled from 5% to 100% of nominal, for the replica-driven Mz
-and for a fixed rppd resistor of Mz's settled value at tt (7.42 kOhm). Both
-variants are simulated with the buffer as its schematic, so that the
+transconductance. The first curve gives Mz's resistance against 1/gm5 with
+the bias frozen at 5 to 100% of nominal and at the boost (`make nulling`,
+schematic, code 0), for the replica-driven Mz and for a fixed rppd resistor
+of Mz's settled value at tt (6.46 kOhm). From 20% bias to the boost the
+replica keeps Rz close to a fixed multiple of 1/gm5. Over the whole range,
+Rz times gm5 spans a factor of 3.0 to 3.4 at each corner with the replica
+and 22 to 25 with the fixed resistor. Below about 20% bias Mz's resistance
+levels off near 20 kOhm.
+
+![Nulling resistance against 1/gm5](plots/ds_nulling_track.png)
+
+The next curves compare the phase margin at code 0, with the bias current
+scaled from 5% to 100% of nominal, and the wake at slow, for the same two
+variants. Both are simulated with the buffer as its schematic, so that the
 nulling resistor is the only difference. That schematic carries no wiring
 capacitance, because the drawn buffer's wiring lives in its extraction.
-Extraction moves the product's margin by at most 1.1 degrees against the
-schematic (design notes, section 5).
+Extraction moves the product's margin by at most 0.4 degrees against the
+schematic (design notes, section 5). The fixed resistor still meets 55
+degrees at every bias, so the margin alone does not need the replica.
 
 ![Phase margin against bias](plots/ds_pm_bias.png)
 
@@ -300,11 +336,12 @@ D[7:0] can be set before EN_REQ rises, because the ladder settles during
 the wake.
 
 The average supply current is then the charge of one wake and sample times
-the sample rate, plus the power-down current. With READY 1.99 us after
-EN_REQ and a 1 us hold after it, the charge per sample is 482 pC at tt, so
-the DAC draws about 0.48 uA for each kS/s. At 100 kS/s that is 48 uA,
-half the current of a DAC left on, and the power-down current (below 2 nA
-even at the fast corner) matters only below about 4 S/s.
+the sample rate, plus the power-down current. With READY 1.49 us after
+EN_REQ and a 1 us hold after it, the charge per sample is @@CHARGE@@ pC at tt,
+so the DAC draws about @@PERKS@@ uA for each kS/s. The boost's slow release
+adds to that charge, because it still runs when EN_REQ falls, and power-down
+ends it at once. The power-down current (below 3 nA even at the fast
+corner) matters only below about @@FLOOR@@ S/s.
 
 ![Average supply current against sample rate](plots/ds_current_rate.png)
 
@@ -313,10 +350,13 @@ woken for each sample at code 128, boost_cycles 2, from the model fitted at
 tt, with transistor runs of one whole period at 1, 10 and 100 kS/s
 (0.480, 4.80 and 48.0 uA).*
 
-Keep boost_cycles at 2 or below. A longer boost lengthens the wake, because
-the output settles only after the boost is released, and READY then rises
-4 cycles after the release. A request shorter than a clock period is never
-lost: EN follows EN_REQ at once, and a low EN_REQ restarts the whole wake.
+The usual boost_cycles is 2. A longer boost does not lengthen the wake,
+because the output settles during the boost and stays settled while it is
+released, but READY then rises one cycle after the boost ends. A request
+shorter than a clock period is never lost: EN follows EN_REQ at once, and a
+low EN_REQ restarts the whole wake. VOUT is high impedance in power-down and
+decays into the load, so the output is valid only from READY until EN_REQ
+falls.
 
 ## 9 Verification
 
@@ -338,12 +378,21 @@ row in the same run.
 The runs outside sign-off are the Makefile's record targets. `make
 crossings` runs each block's shortest bench at eight crossings of the
 supply, temperature, process and passive ranges, and meets every limit.
-`make wake-boost` runs the wake at boost_cycles 0, 1 and 2 at both request
-phases at the corners and crossings (section 4). `make records` and `make
-model-records` run the curves of sections 5, 6 and 8.
+`make wake-boost` runs the wake at codes 128 and 255, boost_cycles 0, 1 and
+2 and both request phases at the corners and crossings, and `make
+bias-turn-on` sweeps the bias source's turn-on (section 4). `make nulling`,
+`make records` and `make model-records` run the curves of sections 5, 6
+and 8. The project's own targets for the wake (0.8 us at mid-scale, READY
+by 1.5 us, 10 LSB of overshoot at mid-scale, 55 degrees with BOOST held,
+70 degrees on every locked phase-margin row and 100 uA active) are rows of
+the same sign-off run and appear in the table of section 3.
 
 What stays open is listed here. The ladder, the bias block and the level
 shifters are not drawn, so their rows rest on schematics with estimated
-wire loads. The sequencer's layout has no LVS, because the stock flow's own
-`make lvs` fails as installed. The gate voltages at 3.6 V exceed the kit's
-rating, as section 3 states.
+wire loads, and the ladder's own locked row (ladder_dnl) waits for its
+layout in `signoff/pending`. The sequencer's layout has no LVS, because the
+stock flow's own `make lvs` fails as installed. The gate voltages at 3.6 V
+exceed the kit's maximum, as section 3 states. The macro's behaviour with
+DVDD absent and the reference current in power-down are not yet defined.
+signoff's DRC runs the kit's main deck only, with no antenna rules and no
+density rules on the block, which are left to the chip's fill.
