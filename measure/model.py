@@ -12,6 +12,7 @@ import numpy as np
 
 from measure.data import MeasureError, figure, read_table, run_folder
 from measure.loop import loop_gain
+from measure.model_nets import buffer_devices, diode_devices, joined, mirror_law, mirror_net, net_capacitance
 from measure.model_spice import DECKS, ROOT, compose, environment_file, printed, pwl_source, run
 from measure.reference import LSB, ideal_output
 from measure.timing import first_crossing
@@ -49,7 +50,12 @@ FITTED = (
     ("tail_ua",              "i_tail_nom",        1e6),
     ("c_tail_pf",            "c_tail",            1e12),
     ("c_x_off_pf",           "c_x_off",           1e12),
+    ("c_x_out_pf",           "c_x_out",           1e12),
+    ("c_x_tail_pf",          "c_x_tail",          1e12),
     ("c_x_pf",               "c_x",               1e12),
+    ("c_mirror_pf",          "c_mirror",          1e12),
+    ("c_mirror_tail_pf",     "c_mirror_tail",     1e12),
+    ("v_threshold_mirror_v", "v_threshold_mirror", 1),
     ("gm1_us",               "gm1_nom",           1e6),
     ("source_ua",            "i_source_nom",      1e6),
 )
@@ -109,10 +115,11 @@ def compensation_capacitor(folder):
 def buffer_point(folder, boosted, cc):
     """Currents, gains and nodes of the buffer at one bias, from ports and the nets x, zc and tail."""
     deck = compose(DECKS / "buffer.sp", folder, {"boost_on": int(boosted)})
-    names = ["v_out", "v_inp", "v_x", "i_buffer", "i_bias", "i_pin", "v_pin", "v_tail", "r_heavy", "v_heavy"]
+    names = ["v_out", "v_inp", "v_x", "i_buffer", "i_bias", "i_pin", "v_pin", "v_tail", "v_zc", "v_zg", "v_pb",
+             "v_pbb", "r_heavy", "v_heavy"]
     values = printed(run(deck, folder, "buffer"), names)
-    columns = ["frequency"] + [f"{name}_{part}" for name in ("tv", "ti", "out", "x", "zc", "fb", "inp", "inject")
-                               for part in ("re", "im")]
+    nodes = ("tv", "ti", "out", "x", "zc", "tail", "fb", "inp", "inject")
+    columns = ["frequency"] + [f"{name}_{part}" for name in nodes for part in ("re", "im")]
     table = read_table(folder / "buffer_ac.txt", columns)
 
     def phasor(name):
@@ -124,8 +131,6 @@ def buffer_point(folder, boosted, cc):
     band = (bandwidth / 50, 2 * bandwidth)
     gm2, conductance = fit.output_stage(frequency, phasor("out"), phasor("x"), phasor("zc"), phasor("inject"),
                                         cc, 1 / LOAD_RESISTANCE, LOAD_CAPACITANCE, band)
-    _, x_capacitance = fit.first_stage_node(frequency, phasor("inp") - phasor("fb"), phasor("x"), phasor("zc"),
-                                            phasor("out"), cc, band)
     nulling = fit.nulling_resistance(frequency, phasor("x"), phasor("zc"), phasor("out"), cc, bandwidth / 10)
 
     slew_folder = folder.parent / f"{folder.name}_slew"
@@ -144,7 +149,8 @@ def buffer_point(folder, boosted, cc):
         "gm2":          gm2,
         "g_out":        conductance,
         "gain1":        np.abs(gain[0]) * (1 / LOAD_RESISTANCE + conductance) / gm2,
-        "c_x":          x_capacitance,
+        "node_x":       (frequency, phasor("inp") - phasor("fb"), phasor("x"), phasor("zc"), phasor("out"),
+                         phasor("tail"), band),
         "rz":           nulling,
         "tail":         tail,
         "source":       source,
@@ -154,10 +160,10 @@ def buffer_point(folder, boosted, cc):
 
 
 def bias_run(folder, level):
-    """The bias block's run: its turn-on at fine steps with the buffer's nets, and the whole release."""
+    """The bias block's run: its turn-on at fine steps with the buffer's output and tail, then the release."""
     run(compose(DECKS / "bias.sp", folder), folder, "bias")
-    turn_on = read_table(folder / "bias_on.txt", ["time", "en", "boost", "i_pin", "i_main", "i_boost",
-                                                   "inp", "out", "xbuf.x", "xbuf.zc", "xbuf.tail"])
+    turn_on = read_table(folder / "bias_on.txt", ["time", "en", "boost", "i_pin", "i_main", "i_boost", "out",
+                                                   "xbuf.tail"])
     whole = read_table(folder / "bias.txt", ["time", "en", "boost", "i_boost"])
     edges = {}
     for name, table in (("turn_on", turn_on), ("whole", whole)):
@@ -207,33 +213,55 @@ def bias_timing(turn_on, whole, enable, boost, release):
     return timing
 
 
-def wake_capacitances(turn_on, enable, values, thermal):
-    """Capacitances of the tail node and of X with M5 off, from the buffer's own wake in the bias run.
+def tail_capacitance(turn_on, enable, values):
+    """Capacitance that the tail current charges before the pair conducts, from the bias run.
 
     The tail current follows the two rails. Until the pair conducts (5% by
-    the model's tail law) it charges the tail node alone. Once the pair
-    carries most of the tail current and is fully steered, and M5 is still
-    off, X takes the current through Cc less the pair's share, which is the
-    tail current less what charges the tail node.
+    the model's tail law) it charges the tail node alone.
     """
     t = turn_on["time"]
-    tail, out, x = turn_on["xbuf.tail"], turn_on["out"], turn_on["xbuf.x"]
     tail_current = values["i_tail_nom"] * (turn_on["i_main_scale"]
                                            + (values["tail_boost"] - 1) * turn_on["i_boost_scale"])
-    gap = tail - out
-    rest, slope = values["v_tail_rest"], values["v_tail_slope"]
-    conducting = np.nonzero((t > enable) & (gap >= rest + slope * math.log(0.05)))[0]
+    gap = turn_on["xbuf.tail"] - turn_on["out"]
+    threshold = values["v_tail_rest"] + values["v_tail_slope"] * math.log(0.05)
+    conducting = np.nonzero((t > enable) & (gap >= threshold))[0]
     if conducting.size == 0:
         raise MeasureError("the pair never conducts in the bias run")
-    c_tail = fit.charging_capacitance(t, tail_current, tail, enable, t[conducting[0]])
+    return fit.charging_capacitance(t, tail_current, turn_on["xbuf.tail"], enable, t[conducting[0]])
 
-    v_pair = 0.5 * values["i_tail_nom"] / values["gm1_nom"]
-    width = 2 * values["slope_factor"] * thermal
-    difference = turn_on["inp"] + values["vos"] - out
-    pair = (tail_current - c_tail * np.gradient(tail, t)) * np.tanh(difference / (2 * v_pair))
-    through_cc = values["cc"] * np.gradient(out - turn_on["xbuf.zc"], t)
-    inside = (t > enable) & (gap >= rest - slope) & (difference > 4 * v_pair) & (x < values["v_threshold"] - width)
-    return c_tail, fit.node_capacitance(t, x, through_cc - pair, inside)
+
+def node_capacitances(work, nominal, values, thermal):
+    """The mirror's law, and the capacitances of X and of the mirror's gate, from their devices alone.
+
+    Every other net sits at its level in the nominal operating point. X is
+    swept from 0 to M5's threshold with the output, zc and the tail keeping
+    their distance to it, because they rise with X in the wake. The mirror's
+    gate is swept from 0 to its rest voltage.
+    """
+    devices = buffer_devices(environment_file("SIGNOFF_NETLIST").read_text())
+    gate = mirror_net(devices)
+    half = 0.5 * values["i_tail_nom"]
+    specific, threshold, slope, rest_gate = mirror_law(work / "mirror", diode_devices(devices, gate), gate,
+                                                       (half, half * values["tail_boost"]), thermal)
+
+    tail_group = joined(devices, "tail")
+    vdd = corner_value("SIGNOFF_VDD")
+    rest = {"avss": 0.0, "avdd": vdd, "en": vdd, "enb": 0.0, "inp": nominal["v_inp"], "inn": nominal["v_out"],
+            "out": nominal["v_out"], "x": nominal["v_x"], "zc": nominal["v_zc"], "zg": nominal["v_zg"],
+            "pb": nominal["v_pb"], "pbb": nominal["v_pbb"], "tail": nominal["v_tail"], gate: rest_gate}
+    riding = {"out", "inn", "zc"} | tail_group
+    x = net_capacitance(work / "node_x", devices, "x", rest, riding, tail_group, values["v_threshold"])
+    mirror = net_capacitance(work / "node_mirror", devices, gate, rest, set(), tail_group, rest_gate)
+    return {
+        "i_spec_mirror":       specific,
+        "v_threshold_mirror":  threshold,
+        "slope_factor_mirror": slope,
+        "c_x_off":             x["c_ground"],
+        "c_x_out":             x["c_out"],
+        "c_x_tail":            x["c_tail"],
+        "c_mirror":            mirror["c_ground"] + mirror["c_out"] + mirror["c_own"],
+        "c_mirror_tail":       mirror["c_tail"],
+    }
 
 
 # ===================================================================== fitting
@@ -280,7 +308,6 @@ def parameters(weights, ladder_resistance, cc, nominal, boosted, timing, thermal
         "v_tail_rest":       tail_rest,
         "v_tail_slope":      tail_slope,
         "v_x_rest":          nominal["v_x"],
-        "c_x":               nominal["c_x"],
         "vos":               nominal["v_out"] - nominal["v_inp"],
         "i_source_nom":      nominal["source"],
         "i_spec":            specific,
@@ -315,7 +342,16 @@ def fit_model(work):
     timing = bias_timing(turn_on, whole, enable, boost, release)
 
     values = parameters(weights, ladder_resistance, cc, nominal, boosted, timing, thermal)
-    values["c_tail"], values["c_x_off"] = wake_capacitances(turn_on, enable, values, thermal)
+    values.update(node_capacitances(work, nominal, values, thermal))
+
+    # The couplings of X and the mirror to the tail are held apart in the
+    # model, so the tail node keeps what the tail current charged less them
+    values["c_tail"] = tail_capacitance(turn_on, enable, values) - values["c_x_tail"] - values["c_mirror_tail"]
+    if values["c_tail"] <= 0:
+        raise MeasureError("the tail node's capacitance less its couplings to X and the mirror is not positive")
+    frequency, v_diff, v_x, v_zc, v_out, v_tail, band = nominal["node_x"]
+    _, values["c_x"] = fit.first_stage_node(frequency, v_diff, v_x, v_zc, v_out, cc, band,
+                                            ((values["c_x_out"], v_out), (values["c_x_tail"], v_tail)))
     model = work / f"{MODEL_NAME}.inc"
     write_model(model, values)
     log(f"model parameters written to {model}")

@@ -244,18 +244,6 @@ def charging_capacitance(t, current, voltage, start, end):
     return charge / rise
 
 
-def node_capacitance(t, voltage, current, inside):
-    """Least-squares C in C dV/dt = current over the samples inside."""
-    t = np.asarray(t, dtype=float)
-    slope = np.gradient(np.asarray(voltage, dtype=float), t)[inside]
-    if np.count_nonzero(inside) < 4 or not np.any(slope != 0):
-        raise MeasureError("fewer than four samples, or none that moves, to weigh the node's capacitance")
-    capacitance = float(np.sum(np.asarray(current, dtype=float)[inside] * slope) / np.sum(slope ** 2))
-    if capacitance <= 0:
-        raise MeasureError("the node's capacitance is not positive")
-    return capacitance
-
-
 def slew_rate(t, v, start, window=0.2):
     """Steepest mean slope of a falling step over any window of the swing, past its first 15%.
 
@@ -323,16 +311,22 @@ def output_stage(frequency, v_out, v_x, v_zc, i_inject, cc, load_conductance, lo
     return gm2, conductance
 
 
-def first_stage_node(frequency, v_diff, v_x, v_zc, v_out, cc, band):
-    """Output conductance and capacitance of node X, from its currents over a band."""
+def first_stage_node(frequency, v_diff, v_x, v_zc, v_out, cc, band, couplings=()):
+    """Output conductance and capacitance to ground of node X, from its currents over a band.
+
+    couplings are (capacitance, phasor) of X's known capacitances to other
+    nodes, whose currents are taken out before the fit.
+    """
     w = 2 * np.pi * np.asarray(frequency, dtype=float)
     inside = (frequency >= band[0]) & (frequency <= band[1])
     if np.count_nonzero(inside) < 4:
         raise MeasureError("fewer than four frequencies in the node X band")
     v_diff, v_x, v_zc, v_out = (np.asarray(a, dtype=complex)[inside] for a in (v_diff, v_x, v_zc, v_out))
     w = w[inside]
-    compensation = 1j * w * cc * (v_zc - v_out)
-    _, conductance, capacitance = node_fit([v_diff, v_x, 1j * w * v_x], -compensation)
+    known = 1j * w * cc * (v_zc - v_out)
+    for capacitance, far in couplings:
+        known = known + 1j * w * capacitance * (v_x - np.asarray(far, dtype=complex)[inside])
+    _, conductance, capacitance = node_fit([v_diff, v_x, 1j * w * v_x], -known)
     if capacitance < 0:
         raise MeasureError("node X has a negative capacitance")
     return conductance, capacitance
@@ -370,7 +364,7 @@ def ekv_fit(nominal, boosted, thermal, slopes=np.linspace(1.0, 3.0, 201)):
     """
     (v1, i1, g1), (v2, i2, g2) = nominal, boosted
     if not (v2 > v1 and i2 > i1 > 0 and g1 > 0 and g2 > 0):
-        raise MeasureError("the second stage's gate voltage and current do not both rise with the bias")
+        raise MeasureError("the gate voltage and the current do not both rise from the first point to the second")
     ratio = math.sqrt(i2 / i1)
 
     def q_nominal(slope):

@@ -22,7 +22,7 @@ module illico_dac(avdd, avss, dvdd, vrefh, vrefl, ibias,
     inout d0, d1, d2, d3, d4, d5, d6, d7, en, boost, vout;
     electrical avdd, avss, dvdd, vrefh, vrefl, ibias;
     electrical d0, d1, d2, d3, d4, d5, d6, d7, en, boost, vout;
-    electrical vdac, tail, x, zc;
+    electrical vdac, tail, mirror, x, zc;
     electrical bias_gate, bias2, bias3, bias4, boost_gate, boost2, boost3, boost4;
 
     // ==========================================================================
@@ -74,8 +74,17 @@ module illico_dac(avdd, avss, dvdd, vrefh, vrefl, ibias,
     parameter real v_tail_slope  = 0.1          from (0:inf);
     parameter real v_x_rest      = 0.66;
     parameter real c_x           = 1.1e-12      from [0:inf);
-    parameter real c_x_off       = 0.1e-12      from [0:inf);
+    parameter real c_x_off       = 0.28e-12     from [0:inf);
+    parameter real c_x_out       = 0.04e-12     from [0:inf);
+    parameter real c_x_tail      = 0.04e-12     from [0:inf);
     parameter real vos           = 0.0;
+
+    // Current mirror under the pair (M3 and M4)
+    parameter real c_mirror      = 0.2e-12      from [0:inf);
+    parameter real c_mirror_tail = 0.04e-12     from [0:inf);
+    parameter real i_spec_mirror = 1.3e-6       from (0:inf);
+    parameter real v_threshold_mirror  = 0.57;
+    parameter real slope_factor_mirror = 1.6   from (0:inf);
 
     // Second stage
     parameter real i_source_nom  = 70e-6        from (0:inf);
@@ -174,10 +183,11 @@ module illico_dac(avdd, avss, dvdd, vrefh, vrefl, ibias,
     real pin_current, pin_scale, boost_target, boost_first, s, b;
     real tail_scale, source_scale;
     real tail_current, gm1, source, quiet, drive, pull_up, pull_down;
-    real v_pair, v_low, pair;
+    real v_pair, v_low, pair, q_mirror, mirrored;
     real ut, width, q, sink, q_source, gm2_replica;
 
     analog begin
+        ut      = $vt;
         supply  = V(dvdd, avss);
         on      = logic(V(en, avss), supply, v_logic);
         boosted = logic(V(boost, avss), supply, v_logic);
@@ -246,20 +256,32 @@ module illico_dac(avdd, avss, dvdd, vrefh, vrefl, ibias,
         I(tail, avss) <+ pair + c_tail * ddt(V(tail, avss));
         I(tail, avss) <+ (g_clamp * (1.0 - on) + g_floor) * V(tail, avss);
 
-        pull_down = 0.5 * pair * (1.0 + drive) * tanh(V(x, avss) / v_sat);
+        // Mirror
+        // M2's share of the pair charges the mirror's gate, which must
+        // reach the threshold of M3 and M4 before M4 pulls X down. Until
+        // then X rides up with the output through Cc.
+        q_mirror = softplus((V(mirror, avss) - v_threshold_mirror) / (2.0 * slope_factor_mirror * ut));
+        mirrored = i_spec_mirror * q_mirror * q_mirror;
+        I(mirror, avss) <+ mirrored - 0.5 * pair * (1.0 + drive);
+        I(mirror, avss) <+ c_mirror * ddt(V(mirror, avss));
+        I(mirror, tail) <+ c_mirror_tail * ddt(V(mirror, tail));
+
+        pull_down = mirrored * tanh(V(x, avss) / v_sat);
         pull_up   = 0.5 * pair * (1.0 - drive) * tanh(V(avdd, x) / v_sat);
         I(x, avss) <+ pull_down - pull_up;
         I(x, avss) <+ gm1 / gain1 * (V(x, avss) - v_x_rest);
 
         // Node X
         // M5's gate capacitance comes in as M5 turns on: c_x_off below its
-        // threshold, c_x at rest. While the output rises M5 is off, and the
-        // full c_x there would hold X back and let the output overshoot.
-        ut    = $vt;
+        // threshold, c_x at rest. The couplings to the output (M5's drain)
+        // and to the tail (M1's well and the wiring) are held apart, because
+        // both nodes move faster than X while the output rises.
         width = 2.0 * slope_factor * ut;
         I(x, avss) <+ ddt(c_x_off * V(x, avss)
                           + (c_x - c_x_off) * (1.0 + exp(-(v_x_rest - v_threshold) / width))
                             * width * softplus((V(x, avss) - v_threshold) / width));
+        I(x, vout) <+ c_x_out * ddt(V(x, vout));
+        I(x, tail) <+ c_x_tail * ddt(V(x, tail));
 
         // Second stage, the NMOS on X against the PMOS source
         q    = softplus((V(x, avss) - v_threshold) / width);
@@ -281,6 +303,7 @@ module illico_dac(avdd, avss, dvdd, vrefh, vrefl, ibias,
         // Power-down clamps, and a floor on every internal node
         I(x, avss)    <+ (g_clamp * (1.0 - on) + g_floor) * V(x, avss);
         I(zc, avss)   <+ (g_clamp * (1.0 - on) + g_floor) * V(zc, avss);
+        I(mirror, avss) <+ (g_clamp * (1.0 - on) + g_floor) * V(mirror, avss);
         I(vdac, avss) <+ g_floor * V(vdac, avss);
     end
 

@@ -31,7 +31,11 @@ let i_bias = -i(vavdd)
 let i_pin = i(vibias)
 let v_pin = v(ibias)
 let v_tail = v(xbuf.tail)
-print v_out v_inp v_x i_buffer i_bias i_pin v_pin v_tail
+let v_zc = v(xbuf.zc)
+let v_zg = v(xbuf.zg)
+let v_pb = v(pb)
+let v_pbb = v(pbb)
+print v_out v_inp v_x i_buffer i_bias i_pin v_pin v_tail v_zc v_zg v_pb v_pbb
 * A load that would take the buffer's whole current at 1.2 V, more than
 * the PMOS source gives, so the output sits near 1 V with the source
 * saturated
@@ -62,9 +66,11 @@ let fb_re = real(v(fb))
 let fb_im = imag(v(fb))
 let inp_re = real(v(inp))
 let inp_im = imag(v(inp))
+let tail_re = real(v(xbuf.tail))
+let tail_im = imag(v(xbuf.tail))
 let inject_re = real(i(vinject))
 let inject_im = imag(i(vinject))
-wrdata buffer_ac.txt tv_re tv_im ti_re ti_im out_re out_im x_re x_im zc_re zc_im fb_re fb_im inp_re inp_im inject_re inject_im
+wrdata buffer_ac.txt tv_re tv_im ti_re ti_im out_re out_im x_re x_im zc_re zc_im tail_re tail_im fb_re fb_im inp_re inp_im inject_re inject_im
 * With the input at the top the NMOS is off, so the source's whole current
 * flows into the heavy load
 alter rload = $&op1.r_heavy
