@@ -532,12 +532,17 @@ its unboosted current times s + (r - 1) b.
        by power laws
    * - First stage
      - the pair's current i_tail exp((V_tail - V_low - v_tail_rest) /
-       v_tail_slope) is steered by tanh(gm1 / I_tail x (VDAC - VOUT)) into
-       X, V_low being the lower gate; the tail current charges C_tail on
-       the tail node first
+       v_tail_slope) is steered by tanh(gm1 / I_tail x (VDAC - VOUT)),
+       V_low being the lower gate; M1's share flows into X and M2's into
+       the mirror; the tail current charges C_tail on the tail node first
+   * - Mirror
+     - the gate of M3 and M4 carries C_mirror to ground and C_mirror,tail
+       to the tail; M3 is an EKV diode on it, and M4 pulls X down with the
+       diode's current
    * - Node X
-     - C_x at rest, falling to C_x,off as M5 turns off, with gm1 / gain1
-       to its rest voltage
+     - C_x to ground at rest, falling to C_x,off as M5 turns off, C_x,out
+       to the output and C_x,tail to the tail, with gm1 / gain1 to its
+       rest voltage
    * - Second stage
      - an EKV-shaped NMOS on X against the PMOS source current, with the
        output conductance taken near rest only
@@ -548,53 +553,100 @@ its unboosted current times s + (r - 1) b.
      - 1 mS clamps on X, ZC and the tail node switched by EN, 1 nS on
        every internal node
 
-The bias rails turn on after a delay of about 100 ns (pbb) and 160 ns (pb)
-and then rise within 30 to 60 ns, because each diode node slews at the pin
+The bias rails turn on after a delay of about 100 ns (pbb) and 150 ns (pb)
+and then rise within 25 to 50 ns, because each diode node slews at the pin
 current before its mirror conducts. Four plain lags cannot follow that
 shape, since their 90% time is at least 3.8 times their 10% time. Fitted to
 the block's 10%, 50% and 90% times they missed them by up to 40%. The
 mirror gate node gives the delay and the fast rise, and its swing is held
-at 20 (the 0.7 V that nb and pb swing, at about 35 mV each). The wake also
-needs the tail node and the fall of C_x as M5 turns off. While the output
-rises at about 8 V/us the pair is off until the tail node has caught up,
-and M5 is off, so X rides up with the output through Cc. With the tail
-current on X at once, or the full C_x, X lags the output and the output
-overshoots code 128 by 30 to 90 mV.
+at 20 (the 0.7 V that nb and pb swing, at about 35 mV each).
+
+The wake also needs the tail node, the mirror under the pair and the
+couplings of X. While the output rises at about 8.7 V/us, M5 is off and the
+pair is off until the tail node has caught up. The mirror's gate then has
+to charge from about 0.1 V to the threshold of M3 and M4 before M4 pulls X
+down, so X first rides up with the output through Cc, and the tail, which
+rises faster than X, lifts it through M1's well and the wiring. How far X
+has come when M5 turns on sets how the output lands. A model in which M4
+pulls X down at once needed a C_x,off of about 0.07 pF to land, a quarter
+of what M5's gate alone gives, and that value could not be measured on the
+extracted buffer.
 
 The model bench (``measure/model.py``, row model_agreement) fits the model
 at the corner it is given, from block runs through signoff's header and
 netlist. The ladder's bit weights and output resistance come from the
 ladder alone. Cc is the netlist's cap_cmim simulated alone. The buffer's
-figures come from its ports and from the nets x, zc and tail, at a boosted
-and an unboosted operating point. The tail current is the falling slew
-rate times Cc, and gm1 the unity-gain frequency times Cc. gm2 is fitted
-from the output node's currents, and Rz from the current through Cc. The
-source current is V / R of a load heavier than the stage can supply. The
-rest of the AVDD current, less the tail, is the quiescent part. The boost
-ratios are the boosted over the unboosted values. v_tail_rest and
+figures come from its ports and from the nets x, zc, tail, zg, pb and pbb,
+at a boosted and an unboosted operating point. The tail current is the
+falling slew rate times Cc, and gm1 the unity-gain frequency times Cc. gm2
+is fitted from the output node's currents, and Rz from the current through
+Cc. The source current is V / R of a load heavier than the stage can
+supply. The rest of the AVDD current, less the tail, is the quiescent part.
+The boost ratios are the boosted over the unboosted values. v_tail_rest and
 v_tail_slope come from V(tail) at the two points.
 
-The bias block runs with the buffer as a mid-scale follower, EN and BOOST
-rising together and BOOST falling 1 us later, for 40 us. A PMOS finger on
-pb and one on pbb read the two rails. The turn-on and the boost's rise are
-fitted, each as its cascade driven by the measured pin current, to the
-rails' 10%, 50% and 90% times (a simplex on the two time constants, in
-log time). The release is fitted in the same way to the pbb finger's
-current after BOOST falls. The same run gives the buffer's own wake. Until
-the pair conducts (5% by the model's tail law) the tail current, which
-follows the two rails, charges the tail node alone, which gives C_tail.
-While the pair carries most of the tail current, is fully steered and M5
-is off, X takes the current through Cc less the pair's, which gives
-C_x,off by least squares.
+The mirror and the capacitances of X come from the netlist's devices
+simulated alone (``measure/model_nets.py``), because extraction renumbers
+the devices and renames the mirror's gate. The mirror's gate is found by
+connectivity, as the gate of the NMOS from x to AVSS that also gates a
+diode-connected NMOS. A DC sweep of the diode alone gives its EKV law
+through the points at half the unboosted and half the boosted tail
+current. The devices and wiring capacitors on x, and then those on the
+mirror's gate, are simulated alone in AC at 1 MHz, with every other net
+held by a source at its level in the unboosted operating point. Each
+capacitance is the mean over seven levels of the swept net. X is swept
+from 0 to M5's threshold, and the output, zc and the tail keep their rest
+distance to it, because they rise with X in the wake. The mirror's gate is
+swept from 0 to its rest voltage. The currents of the other nets are
+summed in four groups, which must account for the net's own current
+within 1%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Nets
+     - Parameter from x
+     - Parameter from the mirror
+   * - Output
+     - out, inn (tied to out in the macro)
+     - C_x,out
+     - part of C_mirror
+   * - Tail
+     - tail and the nets a resistor joins to it (s1, s2)
+     - C_x,tail
+     - C_mirror,tail
+   * - Follower
+     - zc, which follows x through Mz
+     - left out
+     - part of C_mirror
+   * - Ground
+     - every other net
+     - C_x,off
+     - part of C_mirror
+
+C_x at rest is fitted from X's currents in the loop-gain run, with Cc,
+C_x,out and C_x,tail taken out. The bias block runs with the buffer as a
+mid-scale follower, EN and BOOST rising together and BOOST falling 1 us
+later, for 40 us. A PMOS finger on pb and one on pbb read the two rails.
+The turn-on and the boost's rise are fitted, each as its cascade driven by
+the measured pin current, to the rails' 10%, 50% and 90% times (a simplex
+on the two time constants, in log time). The release is fitted in the same
+way to the pbb finger's current after BOOST falls. In the same run, until
+the pair conducts (5% by the model's tail law), the tail current, which
+follows the two rails, charges the tail node alone. C_tail is that charge
+over the tail's rise, less C_x,tail and C_mirror,tail, which the model
+holds apart.
 
 The bench then runs the wake bench's deck on transistors in 12 cases
 (codes 0, 128 and 255, boost_cycles 0 and 2, EN_REQ 10 ns before and after
 a rising clock edge), and the model with EN_REQ, EN and BOOST replayed from
 each. wake_error_pct is the worst of the 12 errors, and every case prints
-both wake times and its error. The bench takes about 2 minutes a corner.
+both wake times and its error. The bench takes about 3.3 minutes a corner.
 
 The cases at tt are listed below (``signoff sim signoff/illico_dac.toml
-model --corner tt --schematic``). model_agreement is judged at tt only.
+model --corner tt``, extracted buffer). model_agreement is judged at tt
+only. A negative error means the model wakes first.
 
 .. list-table::
    :header-rows: 1
@@ -608,77 +660,78 @@ model --corner tt --schematic``). model_agreement is judged at tt only.
    * - 0
      - 0
      - before
-     - 0.6146 us
-     - 0.6206 us
-     - 0.98%
+     - 0.6081 us
+     - 0.6136 us
+     - 0.90%
    * - 0
      - 0
      - after
-     - 0.6189 us
-     - 0.6421 us
-     - 3.75%
+     - 0.6130 us
+     - 0.6361 us
+     - 3.78%
    * - 0
      - 2
      - before
-     - 0.6517 us
-     - 0.6596 us
-     - 1.20%
+     - 0.6459 us
+     - 0.6529 us
+     - 1.08%
    * - 0
      - 2
      - after
-     - 0.6519 us
-     - 0.6597 us
-     - 1.20%
+     - 0.6461 us
+     - 0.6531 us
+     - 1.08%
    * - 128
      - 0
      - before
-     - 0.2491 us
      - 0.2560 us
-     - 2.77%
+     - 0.2370 us
+     - -7.43%
    * - 128
      - 0
      - after
-     - 0.2497 us
+     - 0.2572 us
+     - 0.2369 us
+     - -7.88%
+   * - 128
+     - 2
+     - before
      - 0.2560 us
-     - 2.50%
-   * - 128
-     - 2
-     - before
-     - 0.2491 us
-     - 0.2559 us
-     - 2.74%
+     - 0.2370 us
+     - -7.42%
    * - 128
      - 2
      - after
-     - 0.2497 us
-     - 0.2559 us
-     - 2.47%
+     - 0.2571 us
+     - 0.2369 us
+     - -7.87%
    * - 255
      - 0
      - before
-     - 0.7029 us
-     - 0.7336 us
-     - 4.36%
+     - 0.7037 us
+     - 0.7318 us
+     - 3.99%
    * - 255
      - 0
      - after
-     - 0.6988 us
-     - 0.7064 us
-     - 1.09%
+     - 0.6996 us
+     - 0.7039 us
+     - 0.62%
    * - 255
      - 2
      - before
-     - 0.6719 us
-     - 0.6825 us
-     - 1.58%
+     - 0.6720 us
+     - 0.6801 us
+     - 1.21%
    * - 255
      - 2
      - after
      - 0.6718 us
-     - 0.6824 us
-     - 1.58%
+     - 0.6799 us
+     - 1.20%
 
-The fitted figures at the three corners are below.
+The fitted figures at the three corners are below, from ``signoff sim
+signoff/illico_dac.toml model`` at each corner on the extracted buffer.
 
 .. list-table::
    :header-rows: 1
@@ -688,71 +741,122 @@ The fitted figures at the three corners are below.
      - slow
      - fast
    * - wake_error_pct, worst of 12
-     - 4.36
-     - 5.34
-     - 43.3
+     - 7.88
+     - 5.45
+     - 43.9
    * - mid-code error, model / transistors
-     - 0.070 / 0.057 LSB
-     - 0.071 / 0.061 LSB
-     - 0.075 / 0.063 LSB
+     - 0.073 / 0.058 LSB
+     - 0.074 / 0.061 LSB
+     - 0.078 / 0.063 LSB
    * - pb rail 10 / 50 / 90% after EN
-     - 160 / 180 / 221 ns
-     - 182 / 200 / 236 ns
-     - 137 / 161 / 205 ns
+     - 151 / 169 / 201 ns
+     - 172 / 188 / 216 ns
+     - 130 / 150 / 186 ns
    * - pbb rail 10 / 50 / 90% after BOOST
-     - 101 / 111 / 128 ns
-     - 113 / 121 / 136 ns
-     - 90 / 101 / 121 ns
+     - 100 / 109 / 125 ns
+     - 112 / 119 / 133 ns
+     - 89 / 99 / 118 ns
    * - pbb release 10 / 50 / 90%
      - 0.52 / 3.10 / 7.83 us
      - 0.60 / 3.55 / 8.87 us
-     - 0.48 / 2.87 / 7.32 us
+     - 0.47 / 2.87 / 7.32 us
    * - tail and source boost ratios
      - 1.50, 3.46
      - 1.50, 3.46
      - 1.50, 3.45
    * - tail current, gm1
-     - 11.3 uA, 57.7 uS
-     - 11.1 uA, 62.1 uS
-     - 11.6 uA, 54.6 uS
-   * - C_tail, C_x,off, C_x
-     - 0.157, 0.074, 0.966 pF
-     - 0.153, 0.062, 1.02 pF
-     - 0.160, 0.062, 0.932 pF
+     - 11.2 uA, 57.3 uS
+     - 11.0 uA, 61.6 uS
+     - 11.5 uA, 54.2 uS
+   * - C_tail, C_x, C_x,off
+     - 0.133, 1.076, 0.304 pF
+     - 0.126, 1.140, 0.291 pF
+     - 0.136, 1.036, 0.319 pF
+   * - C_x,out, C_x,tail
+     - 45.8, 36.7 fF
+     - 44.8, 37.3 fF
+     - 47.4, 36.1 fF
+   * - C_mirror, C_mirror,tail
+     - 167, 36.5 fF
+     - 161, 37.0 fF
+     - 176, 35.9 fF
+   * - mirror threshold
+     - 0.572 V
+     - 0.674 V
+     - 0.469 V
    * - source current, gm2, Rz
-     - 69.6 uA, 846 uS, 5.34 kOhm
-     - 68.0 uA, 934 uS, 4.92 kOhm
-     - 71.4 uA, 773 uS, 5.73 kOhm
+     - 69.6 uA, 851 uS, 5.35 kOhm
+     - 68.0 uA, 939 uS, 4.92 kOhm
+     - 71.4 uA, 779 uS, 5.74 kOhm
    * - Cc, R_ladder
      - 5.06 pF, 25.0 kOhm
      - 5.56 pF, 27.3 kOhm
      - 4.55 pF, 22.8 kOhm
 
 The cascades meet the rails' turn-on times within 2%. The release, whose
-fast first 10% comes from the switch's charge, is met within 14%. The
-wake at code 128 is the most sensitive case, because the transistors land
-within 1.6 mV of their final value while the band is 2.9 mV wide. A
-C_x,off of 0.05 pF in place of 0.074 pF puts the model's landing outside
-the band and its error at 11%. At fast the worst cases are at code 0, where
-the transistors' output drifts by 0.6 to 0.75 LSB while the boost decays
-over 10 us. Their wake there is the last exit of that drift from the
-0.5 LSB band (0.81 and 1.04 us at boost_cycles 2), which the model, with a
-drift of 0.2 LSB, leaves at 0.59 us.
+fast first 10% comes from the switch's charge, is met within 14%. At tt the
+worst cases are at code 128, where the model wakes 19 to 20 ns first. Its
+output starts to rise 3 ns early, slews 1% faster and lands in about 14 ns
+from 0.93 V where the transistors take 20 ns, so it enters the 0.5 LSB band
+(2.9 mV) sooner. The transistors land within 1.6 mV of their final value,
+so the code 128 wake stays sensitive to every capacitance on X. The table
+below gives the error of the case at code 128, boost_cycles 0, request
+before the edge, and the worst of the 12, with one fitted value moved by
+20% and the rest as fitted at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Value moved
+     - Down 20%, code 128 / worst
+     - Up 20%, code 128 / worst
+   * - C_x,off
+     - 2.59 / 4.28%
+     - 8.94 / 9.21%
+   * - C_x,tail
+     - -8.89 / 9.33%
+     - -5.13 / 5.56%
+   * - C_mirror
+     - -0.15 / 4.16%
+     - -0.94 / 4.06%
+   * - C_tail
+     - 18.1 / 18.5%
+     - 9.00 / 9.00%
+   * - C_x
+     - 16.2 / 16.2%
+     - 26.1 / 27.4%
+
+The error is not monotonic in any of them. A small change decides whether
+the model's output enters the band on its rise or overshoots, leaves the
+band and comes back, which moves its wake by 20 to 60 ns. At slow the
+worst case is code 0, boost_cycles 0, request after the edge (5.45%), and
+every code 128 case lies within 3.3%. At fast the worst cases are at code
+0, where the transistors' output drifts 0.6 to 0.76 LSB above its final
+value while the boost decays. Their wake there is the last exit of that
+drift from the 0.5 LSB band (0.81 and 1.03 us at boost_cycles 2), which
+the model, with a drift of at most 0.2 LSB, leaves at 0.58 us (28% and
+44%). The other fast cases lie within 6.4%.
 
 With EN low the model's operating point converges without gmin or source
 stepping, draws no AVDD current and leaves VOUT to the load
 (``tests/test_model.py``). The ladder fault ``ladder_msb_single_unit``
 moves the model's MSB weight from 0.50006 to 0.666, and its mid-code error
-to 42.5 LSB at tt (transistors 42.5 LSB), so the own row
-model_midcode_error (3 LSB, the specification's limit for the transistors)
-catches it as the fault ``ladder_msb_single_unit_model``.
+to 42.5 LSB at tt on the extracted buffer (transistors 42.5 LSB, with the
+patch applied to a copy of the project and the model bench run there), so
+the own row model_midcode_error (3 LSB, the specification's limit for the
+transistors) catches it as the fault ``ladder_msb_single_unit_model``.
 
-Two records use the model, fitted at tt (``make model-records``). The wake
-at every code from 0 to 255 lies between 1.409 us (code 255) and 1.445 us
-(code 0), smooth over the codes (``doc/records/model_wake_codes.csv``).
-Spot runs of the transistors' wake gave 1.452 us at code 0 and 1.396 us at
-code 255. The second record is the average supply current when firmware
-wakes the DAC for each sample, holds it 1 us after READY and powers it down
-until the next sample (``doc/records/model_duty.csv``). The model's charge
-per sample is 482 pC, so the current is 0.482 uA per kS/s. Transistor runs
-of one whole period gave 0.480, 4.80 and 48.0 uA at 1, 10 and 100 kS/s.
+Two records use the model, fitted at tt on the extracted buffer (``make
+model-records``). The wake at every code from 0 to 255 is longest at the
+ends of the range, 0.653 us at code 0 and 0.680 us at code 255, and
+shortest at mid-scale, 0.231 us at code 127 and 0.237 us at code 128
+(``doc/records/model_wake_codes.csv``). Near mid-scale the output lands
+inside the 0.5 LSB band from its slew, while further out it lands outside
+and settles into the band, so the wake changes by up to 77 ns from one
+code to the next around code 127. The second record is the average supply
+current when firmware wakes the DAC for each sample, holds it 1 us after
+READY and powers it down until the next sample
+(``doc/records/model_duty.csv``). The model's charge per sample is 677 pC,
+so the current is 0.677 uA per kS/s. Transistor runs of one whole period
+in the same record gave 0.679, 6.79 and 67.9 uA at 1, 10 and 100 kS/s,
+against 0.677, 6.77 and 67.7 uA from the model.
