@@ -80,11 +80,11 @@ module illico_dac(avdd, avss, dvdd, vrefh, vrefl, ibias,
     parameter real vos           = 0.0;
 
     // Current mirror under the pair (M3 and M4)
-    parameter real c_mirror      = 0.2e-12      from [0:inf);
-    parameter real c_mirror_tail = 0.04e-12     from [0:inf);
-    parameter real i_spec_mirror = 1.3e-6       from (0:inf);
+    parameter real c_mirror            = 0.2e-12    from [0:inf);
+    parameter real c_mirror_tail       = 0.04e-12   from [0:inf);
+    parameter real i_spec_mirror       = 1.3e-6     from (0:inf);
     parameter real v_threshold_mirror  = 0.57;
-    parameter real slope_factor_mirror = 1.6   from (0:inf);
+    parameter real slope_factor_mirror = 1.6        from (0:inf);
 
     // Second stage
     parameter real i_source_nom  = 70e-6        from (0:inf);
@@ -301,10 +301,13 @@ module illico_dac(avdd, avss, dvdd, vrefh, vrefl, ibias,
         I(zc, vout) <+ cc * ddt(V(zc, vout));
 
         // Power-down clamps, and a floor on every internal node
-        I(x, avss)    <+ (g_clamp * (1.0 - on) + g_floor) * V(x, avss);
-        I(zc, avss)   <+ (g_clamp * (1.0 - on) + g_floor) * V(zc, avss);
+        // The mirror's clamp has no device behind it. Without it the pair
+        // law's residual current would charge the gate to about 0.4 V in
+        // power-down, where the transistors' diode holds it near 0.06 V.
+        I(x, avss)      <+ (g_clamp * (1.0 - on) + g_floor) * V(x, avss);
+        I(zc, avss)     <+ (g_clamp * (1.0 - on) + g_floor) * V(zc, avss);
         I(mirror, avss) <+ (g_clamp * (1.0 - on) + g_floor) * V(mirror, avss);
-        I(vdac, avss) <+ g_floor * V(vdac, avss);
+        I(vdac, avss)   <+ g_floor * V(vdac, avss);
     end
 
 endmodule
