@@ -568,9 +568,9 @@ to charge from about 0.1 V to the threshold of M3 and M4 before M4 pulls X
 down, so X first rides up with the output through Cc, and the tail, which
 rises faster than X, lifts it through M1's well and the wiring. How far X
 has come when M5 turns on sets how the output lands. A model in which M4
-pulls X down at once needed a C_x,off of about 0.07 pF to land, a quarter
-of what M5's gate alone gives, and that value could not be measured on the
-extracted buffer.
+pulls X down at once needed a C_x,off of about 0.07 pF to land on the
+schematic, a quarter of what M5's gate alone gives, and its fit from the
+bias run failed on the extracted buffer.
 
 The model bench (``measure/model.py``, row model_agreement) fits the model
 at the corner it is given, from block runs through signoff's header and
@@ -599,7 +599,7 @@ from 0 to M5's threshold, and the output, zc and the tail keep their rest
 distance to it, because they rise with X in the wake. The mirror's gate is
 swept from 0 to its rest voltage. The currents of the other nets are
 summed in four groups, which must account for the net's own current
-within 1%.
+within 1%. The groups and the parameters they give are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -642,7 +642,7 @@ The bench then runs the wake bench's deck on transistors in 12 cases
 (codes 0, 128 and 255, boost_cycles 0 and 2, EN_REQ 10 ns before and after
 a rising clock edge), and the model with EN_REQ, EN and BOOST replayed from
 each. wake_error_pct is the worst of the 12 errors, and every case prints
-both wake times and its error. The bench takes about 3.3 minutes a corner.
+both wake times and its error. The bench takes about 3.2 minutes at tt.
 
 The cases at tt are listed below (``signoff sim signoff/illico_dac.toml
 model --corner tt``, extracted buffer). model_agreement is judged at tt
