@@ -169,9 +169,9 @@ stands in ``signoff/pending`` until it is built.
      - medium
      - Parameters from ports and kept net names; power-down clamps and a
        small conductance on every internal node of the model.
-     - Model bench at tt on the extracted netlist, with no fallback:
-       0.59% against 1.416 us (design notes, section 10). Operating-point
-       test of the model with EN low in ``tests/test_model.py``.
+     - Model bench at tt on the extracted netlist, with no fallback, over
+       12 wake cases (design notes, section 10). Operating-point test of
+       the model with EN low in ``tests/test_model.py``.
    * - L5
      - Solving each code of the linearity sweep as its own operating point
        could cost ten times the CI budget of that bench.
@@ -235,13 +235,20 @@ stands in ``signoff/pending`` until it is built.
      - high
      - The bias, the boost's rise and its release are each a cascade of
        lags fitted to the block's 10, 50 and 90% times.
-     - MODEL_V7
+     - Model bench at tt: the rails' 10, 50 and 90% times are met within
+       1.2% (turn-on), 1.6% (boost rise) and 13.9% (release), because the
+       release starts with the join switch's charge, which no lag follows
+       (design notes, section 10).
    * - V8
      - model_agreement judged one case, set mostly by the replayed BOOST.
      - high
      - The figure is the worst error over codes 0, 128 and 255, boost
        counts 0 and 2 and both request phases at tt.
-     - MODEL_V8
+     - model_agreement at tt over the 12 cases: 7.88% at worst (code 128,
+       boost_cycles 0, request after an edge), with every code-128 case
+       between 7.4 and 7.9%. The code-128 wake lasts only 0.26 us, so
+       20% on one of X's capacitances moves it by up to 16% (design
+       notes, section 10).
    * - V9
      - The flow's slow and fast Liberty swapped, or the derate removed,
        still passes seq_flow.

@@ -70,7 +70,7 @@ blocks.
 | Function at every corner, AVDD 3.0 and 3.6 V | 0 failures | 0 | all | extracted buffer in the DAC | met |
 | Wake within 2 us (stretch) | 2 us | 0.460 us | slow | extracted buffer in the DAC | met |
 | PSRR at 100 kHz (stretch) | 40 dB | 43.8 dB | slow | extracted buffer in the DAC | met |
-| Model wake against transistors, 12 cases | 10% | @@MODEL@@ | tt | model against extracted buffer in the DAC | met |
+| Model wake against transistors, 12 cases | 10% | 7.88% | tt | model against extracted buffer in the DAC | met |
 | Sequencer testbench | 0 failures | 0 | | logic (Icarus) | met |
 | Sequencer reset test | 0 unknown outputs | 0 | | logic (Icarus) | met |
 | Sequencer route | 0 violations | 0 | | ORFS flow | met |
@@ -93,7 +93,7 @@ Three more own rows hold at every corner: the output is within 0.5 LSB
 when READY rises (ready_settled, 0 failures), every level shifter output
 sits on its rail at every code of the linearity sweep (shifters_on_rail, 0
 in all 60 samples), and the model's mid-code error stays within 3 LSB
-(model_midcode_error, @@MIDCODE@@ LSB). The drawn buffer passes the kit's DRC
+(model_midcode_error, 0.073 LSB). The drawn buffer passes the kit's DRC
 and LVS, and the planted faults are caught (`doc/design_notes.rst`, section
 3). Extraction moves the phase margin by at most 0.4 degrees and the wake
 by at most 8 ns against the schematic (section 5 of the same notes). Each

@@ -246,7 +246,7 @@ release.*
 
 *Wake time from power-down at every code, from the Verilog-A model fitted at
 tt on the extracted buffer (`make model-records`). Transistor runs give
-@@CODES@@.*
+0.646 us at code 0, 0.257 us at code 128 and 0.672 us at code 255 (boost_cycles 2, request 10 ns after an edge, model bench at tt).*
 
 At low codes the output runs above its code during the wake, by up to
 94 LSB at code 0 (slow), because the Miller capacitor starts discharged
@@ -337,18 +337,18 @@ the wake.
 
 The average supply current is then the charge of one wake and sample times
 the sample rate, plus the power-down current. With READY 1.49 us after
-EN_REQ and a 1 us hold after it, the charge per sample is @@CHARGE@@ pC at tt,
-so the DAC draws about @@PERKS@@ uA for each kS/s. The boost's slow release
+EN_REQ and a 1 us hold after it, the charge per sample is 677 pC at tt,
+so the DAC draws about 0.68 uA for each kS/s. The boost's slow release
 adds to that charge, because it still runs when EN_REQ falls, and power-down
 ends it at once. The power-down current (below 3 nA even at the fast
-corner) matters only below about @@FLOOR@@ S/s.
+corner) matters only below about 4 S/s.
 
 ![Average supply current against sample rate](plots/ds_current_rate.png)
 
 *Average supply current (AVDD, DVDD and IBIAS, references excluded) of a DAC
 woken for each sample at code 128, boost_cycles 2, from the model fitted at
 tt, with transistor runs of one whole period at 1, 10 and 100 kS/s
-(0.480, 4.80 and 48.0 uA).*
+(0.679, 6.79 and 67.9 uA).*
 
 The usual boost_cycles is 2. A longer boost does not lengthen the wake,
 because the output settles during the boost and stays settled while it is
