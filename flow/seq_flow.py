@@ -182,7 +182,11 @@ def run_flow():
 
     # Yosys's abc hangs where TMPDIR is long. The flow runs inside WORK, because
     # OpenRCX leaves a scratch file in the current folder.
-    environment = dict(os.environ, TMPDIR="/tmp")
+    # A make that runs this script passes its command-line variables on
+    # through MAKEFLAGS, and the flow's own make would take them as its own.
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
+    environment["TMPDIR"] = "/tmp"
     with open(LOG, "w") as log:
         log.write(" ".join(command) + "\n")
         log.flush()
