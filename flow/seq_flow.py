@@ -180,12 +180,13 @@ def run_flow():
     command = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={CONFIG}",
                f"WORK_HOME={WORK}", f"NUM_CORES={CORES}", "finish"]
 
-    # Yosys's abc hangs where TMPDIR is long. The flow runs inside WORK, because
-    # OpenRCX leaves a scratch file in the current folder.
     # A make that runs this script passes its command-line variables on
     # through MAKEFLAGS, and the flow's own make would take them as its own.
     environment = {name: value for name, value in os.environ.items()
                    if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
+
+    # Yosys's abc hangs where TMPDIR is long. The flow runs inside WORK, because
+    # OpenRCX leaves a scratch file in the current folder.
     environment["TMPDIR"] = "/tmp"
     with open(LOG, "w") as log:
         log.write(" ".join(command) + "\n")

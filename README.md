@@ -49,7 +49,7 @@ blocks are schematics.
 The table gives each row of the specification with its worst figure over
 the corners (tt 3.3 V 27 C, slow ss 3.0 V -40 C, fast ff 3.6 V 85 C) and
 the fixed-seed mismatch run. The figures come from `signoff run` on both
-configurations at commit @@RUN@@, in which both end in `SIGNOFF PASS`. The
+configurations at commit d370da4, in which both end in `SIGNOFF PASS`. The
 datasheet (`doc/datasheet.md`) gives each row at each corner. In every row
 the buffer is its extracted layout, while the ladder, the bias block and
 the level shifters are schematics, with estimated wire loads between the
