@@ -25,8 +25,9 @@ xcb    nbb   avss  cap_cmim w=10u l=10u                          $ 0.15 pF with 
 
 * When BOOST falls the finger gates are pulled down by a constant 6 nA, so
 * the boost current decays over about 10 us. X then moves slowly enough
-* for the first stage to follow within 0.2 LSB, which a release of 150 ns
-* did not (7 LSB). The sink stays on, so no switching edge reaches nbb.
+* for the first stage to follow within 0.2 LSB at codes 128 and 255, where
+* a release of 150 ns gave 7 LSB. The sink stays on, so no switching edge
+* reaches nbb.
 xrd    nbb   nb    avss avss sg13_hv_nmos w=0.5u l=80u  ng=1   $ nb mirror at 1/800, about 6 nA
 
 * ------------------------------------------------------------- power-down --

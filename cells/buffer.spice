@@ -21,7 +21,7 @@ xmpb   out  pbb   avdd avdd sg13_hv_pmos w=108u l=1u   ng=12  $ 12 boost fingers
 
 * ----------------------------------------------------------- compensation --
 xcc    zc   out   cap_cmim w=58u l=58u                          $ Cc 5 pF
-xmz    zc   zg    x    avss sg13_hv_nmos w=8u   l=1u   ng=4   $ triode at VDS = 0; Rz = 3.4/gm2 at code 255, tt; Mr1's finger
+xmz    zc   zg    x    avss sg13_hv_nmos w=8u   l=1u   ng=4   $ triode at VDS = 0; Rz = 3.0/gm2 at code 255, tt; Mr1's finger
 
 * ---------------------------------------------------------- replica stack --
 * Mz's gate sits one VGS(Mr1) above a copy of V(X), so Rz follows 1/gm2

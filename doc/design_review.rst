@@ -79,7 +79,7 @@ stands in ``signoff/pending`` until it is built.
      - The phase margin is lowest at code 255, where the load takes 34 uA
        of the second stage's current.
      - medium
-     - Nulling sized at code 255 (Rz about 3.4/gm2 there), Cc 5 pF, second
+     - Nulling sized at code 255 (Rz about 3.0/gm2 there), Cc 5 pF, second
        stage 60 uA.
      - phase_margin row at codes 0, 128 and 255.
    * - R7

@@ -292,18 +292,22 @@ def node_fit(columns, rhs):
     return solution
 
 
+def in_band(frequency, band, where, *phasors):
+    """Angular frequencies and phasors inside band, of which there must be four or more."""
+    frequency = np.asarray(frequency, dtype=float)
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if np.count_nonzero(inside) < 4:
+        raise MeasureError(f"fewer than four frequencies in {where}")
+    return [2 * np.pi * frequency[inside], *(np.asarray(phasor, dtype=complex)[inside] for phasor in phasors)]
+
+
 def output_stage(frequency, v_out, v_x, v_zc, i_inject, cc, load_conductance, load_capacitance, band):
     """gm2 and the output conductance from the output node's currents over a band.
 
     Every current into OUT is known but the NMOS's and the output conductance:
     the load, Cc (from its two plates) and the injection source.
     """
-    w = 2 * np.pi * np.asarray(frequency, dtype=float)
-    inside = (frequency >= band[0]) & (frequency <= band[1])
-    if np.count_nonzero(inside) < 4:
-        raise MeasureError("fewer than four frequencies in the output stage's band")
-    v_out, v_x, v_zc, i_inject = (np.asarray(a, dtype=complex)[inside] for a in (v_out, v_x, v_zc, i_inject))
-    w = w[inside]
+    w, v_out, v_x, v_zc, i_inject = in_band(frequency, band, "the output stage's band", v_out, v_x, v_zc, i_inject)
     rhs = -v_out * (load_conductance + 1j * w * load_capacitance) - (v_out - v_zc) * 1j * w * cc + i_inject
     gm2, conductance = node_fit([v_x, v_out], rhs)
     if gm2 <= 0:
@@ -317,15 +321,11 @@ def first_stage_node(frequency, v_diff, v_x, v_zc, v_out, cc, band, couplings=()
     couplings are (capacitance, phasor) of X's known capacitances to other
     nodes, whose currents are taken out before the fit.
     """
-    w = 2 * np.pi * np.asarray(frequency, dtype=float)
-    inside = (frequency >= band[0]) & (frequency <= band[1])
-    if np.count_nonzero(inside) < 4:
-        raise MeasureError("fewer than four frequencies in the node X band")
-    v_diff, v_x, v_zc, v_out = (np.asarray(a, dtype=complex)[inside] for a in (v_diff, v_x, v_zc, v_out))
-    w = w[inside]
+    w, v_diff, v_x, v_zc, v_out, *far = in_band(frequency, band, "the node X band", v_diff, v_x, v_zc, v_out,
+                                                *(phasor for _, phasor in couplings))
     known = 1j * w * cc * (v_zc - v_out)
-    for capacitance, far in couplings:
-        known = known + 1j * w * capacitance * (v_x - np.asarray(far, dtype=complex)[inside])
+    for (capacitance, _), phasor in zip(couplings, far):
+        known = known + 1j * w * capacitance * (v_x - phasor)
     _, conductance, capacitance = node_fit([v_diff, v_x, 1j * w * v_x], -known)
     if capacitance < 0:
         raise MeasureError("node X has a negative capacitance")
