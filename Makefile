@@ -10,7 +10,7 @@ WAKE    := build/signoff/illico_dac.sim.wake/spec/wake/tt/wake.txt
 
 CROSSINGS        := crossings/illico_dac.toml
 CROSSING_CORNERS := slow_3v6 fast_3v0 ss_hot ff_cold sf_cold fs_cold ss_bcs ff_wcs
-CROSSING_BENCHES := function wake linearity loop
+CROSSING_BENCHES := function wake linearity loop supplies
 
 .PHONY: all build layout rules setup wake sim crossings wake-boost bias-turn-on nulling records model-records datasheet test signoff check clean
 
@@ -122,7 +122,7 @@ nulling: build
 	$(PYTHON) -m measure.nulling doc/records/nulling.csv doc/plots/ds_nulling_track.png \
 	    $(RECORDS)/nulling/replica $(RECORDS)/nulling/fixed
 
-# Curves of the datasheet: wake, step, loop gain, linearity with its
+# Curves of the datasheet: wake, step, loop gain, supplies, VOUT's decay, linearity with its
 # samples, and the phase margin against bias with the replica-driven Mz
 # and with a fixed rppd of Mz's settled value at tt
 records: build
@@ -132,6 +132,8 @@ records: build
 	signoff sim signoff/illico_dac.toml step --corner tt,slow,fast -j 3 --out $(RECORDS)/curves/step
 	signoff sim signoff/illico_dac.toml loop --corner tt --at code=0,255 --at bias_scale=1 -j 2 --out $(RECORDS)/curves/loop
 	signoff sim signoff/illico_dac.toml linearity --corner tt -j 3 --out $(RECORDS)/curves/linearity
+	signoff sim signoff/illico_dac.toml supply --corner tt,slow,fast -j 3 --out $(RECORDS)/curves/supply
+	signoff sim signoff/illico_dac.toml supplies --corner tt --at case=1,2,3,4 -j 3 --out $(RECORDS)/curves/supplies
 	$(PYTHON) -m measure.fixed_rz cells/buffer.spice $(RECORDS)/buffer_fixed_rz.spice
 	signoff sim records/illico_dac.toml loop --corner tt,slow,fast $(BIAS_SWEEP) -j 3 --schematic \
 	    --out $(RECORDS)/curves/pm_replica

@@ -28,11 +28,8 @@ tran 50n 41u 0 20n
 let i_avdd = -i(vavdd)
 let i_dvdd = -i(vdvdd)
 let i_ibias = i(vibias)
-wrdata supply.txt v(en) i_avdd i_dvdd i_ibias
-listing expand > listing.txt
-linearize
-set filetype=ascii
-write stress.raw
+let i_reference = abs(i(vrefh_src)) + abs(i(vrefl_src))
+wrdata supply.txt v(en) v(vout) i_avdd i_dvdd i_ibias i_reference
 .endc
 
 .end

@@ -10,16 +10,19 @@
 +                       d0 d1 d2 d3 d4 d5 d6 d7 en boost vout fb
 
 * Level shifters
-xshift_d0     d0     code0   code0_n   dvdd avdd avss  level_shifter
-xshift_d1     d1     code1   code1_n   dvdd avdd avss  level_shifter
-xshift_d2     d2     code2   code2_n   dvdd avdd avss  level_shifter
-xshift_d3     d3     code3   code3_n   dvdd avdd avss  level_shifter
-xshift_d4     d4     code4   code4_n   dvdd avdd avss  level_shifter
-xshift_d5     d5     code5   code5_n   dvdd avdd avss  level_shifter
-xshift_d6     d6     code6   code6_n   dvdd avdd avss  level_shifter
-xshift_d7     d7     code7   code7_n   dvdd avdd avss  level_shifter
-xshift_en     en     enable  enable_n  dvdd avdd avss  level_shifter
-xshift_boost  boost  boost_a boost_a_n dvdd avdd avss  level_shifter
+xshift_d0     d0     code0   code0_n   dvdd dvdd_off avdd avss  level_shifter
+xshift_d1     d1     code1   code1_n   dvdd dvdd_off avdd avss  level_shifter
+xshift_d2     d2     code2   code2_n   dvdd dvdd_off avdd avss  level_shifter
+xshift_d3     d3     code3   code3_n   dvdd dvdd_off avdd avss  level_shifter
+xshift_d4     d4     code4   code4_n   dvdd dvdd_off avdd avss  level_shifter
+xshift_d5     d5     code5   code5_n   dvdd dvdd_off avdd avss  level_shifter
+xshift_d6     d6     code6   code6_n   dvdd dvdd_off avdd avss  level_shifter
+xshift_d7     d7     code7   code7_n   dvdd dvdd_off avdd avss  level_shifter
+xshift_en     en     enable  enable_n  dvdd dvdd_off avdd avss  level_shifter
+xshift_boost  boost  boost_a boost_a_n dvdd dvdd_off avdd avss  level_shifter
+
+* DVDD-present detector
+xdetect  dvdd dvdd_off avdd avss  dvdd_detect
 
 * Ladder
 xladder  code0 code1 code2 code3 code4 code5 code6 code7 vrefh vrefl vdac avdd avss  r2r_ladder
@@ -49,6 +52,7 @@ cwire_code4     code4    avss  25f
 cwire_code5     code5    avss  25f
 cwire_code6     code6    avss  25f
 cwire_code7     code7    avss  25f
+cwire_dvdd_off  dvdd_off avss  60f
 
 .ends illico_dac_core
 

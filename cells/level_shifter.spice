@@ -2,7 +2,7 @@
 * level_shifter.spice : DVDD to AVDD level shifter
 * ----------------------------------------------------------------------------
 
-.subckt level_shifter in out outb dvdd avdd avss
+.subckt level_shifter in out outb dvdd dvdd_off avdd avss
 
 * Pull-downs
 * xn1 is driven on its source, so DVDD sees only a gate and no static path.
@@ -10,6 +10,12 @@
 * AVDD 3.6 V, DVDD 1.08 V, and are 1 um long because one is always off.
 xn1   n1    dvdd  in    avss  sg13_hv_nmos  w=6u    l=1u
 xn2   n2    in    avss  avss  sg13_hv_nmos  w=6u    l=1u
+
+* Default state while DVDD is absent
+* The detector's output pulls n1 low, so out falls and outb rises. It is
+* off in every other state, so it draws only its leakage. Its W/L is
+* nearly seven times xp1's, so it also overturns a shifter latched high.
+xnd   n1    dvdd_off  avss  avss  sg13_hv_nmos  w=0.5u  l=1u
 
 * Cross-coupled pull-ups
 * Narrow and 4 um long so the pull-downs win the contention

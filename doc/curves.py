@@ -219,3 +219,37 @@ def current_rate(record, path):
     axis.set_ylabel("average supply current (uA)")
     axis.legend(loc="upper left", fontsize=8)
     save(figure, path)
+
+
+# ----------------------------------------------------------------- supplies --
+
+def supplies(run, path):
+    """DVDD falling while the macro is awake: the detector, EN inside, VOUT and the pin current."""
+    figure, (rails, output, current) = plt.subplots(3, 1, figsize=TALL, sharex=True)
+    micro = (run["time"] - run["event"]) * 1e6
+    rails.plot(micro, run["dvdd"], color="tab:blue", label="DVDD")
+    rails.plot(micro, run["off"], color="tab:red", label="detector output")
+    rails.plot(micro, run["enable"], color="tab:green", linestyle="--", label="EN inside AVDD")
+    rails.set_ylabel("V")
+    rails.legend(loc="center right", fontsize=7)
+    output.plot(micro, run["vout"], color="tab:blue")
+    output.set_ylabel("VOUT (V)")
+    current.semilogy(micro, np.maximum(run["current"], 1e-12) * 1e9, color="tab:blue")
+    current.axhline(100, color="tab:red", linestyle=":", linewidth=1.0, label="100 nA")
+    current.set_ylabel("pin current (nA)")
+    current.set_xlabel("time from DVDD's fall (us)")
+    current.legend(loc="upper right", fontsize=7)
+    current.set_xlim(-2, 15)
+    save(figure, path)
+
+
+def powerdown(decays, path):
+    """VOUT after EN falls, into 50 kOhm parallel with 20 pF."""
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner, (after, vout) in decays.items():
+        axis.plot(after * 1e6, vout, color=CORNER_COLOURS[corner], label=corner)
+    axis.set_xlim(-1, 10)
+    axis.set_xlabel("time from EN falling (us)")
+    axis.set_ylabel("VOUT (V), code 128")
+    axis.legend(loc="upper right", fontsize=8)
+    save(figure, path)

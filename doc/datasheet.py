@@ -76,6 +76,11 @@ SOURCES = {
     "phase_margin_low_bias_target": "extracted buffer in the DAC",
     "active_current_target": "extracted buffer in the DAC",
     "buffer_phase_margin_target":   "extracted buffer",
+    "dvdd_absent_current":   "extracted buffer in the DAC",
+    "supply_states":         "extracted buffer in the DAC",
+    "supply_quiet_time":     "extracted buffer in the DAC",
+    "gate_stress":           "extracted buffer in the DAC",
+    "reference_powerdown_current": "extracted buffer in the DAC",
 }
 
 # The flow times the sequencer at the standard cells' own corners, while
@@ -118,6 +123,11 @@ DESCRIPTIONS = {
     "phase_margin_low_bias_target": "the 20 % bias row to the project's 70 deg",
     "active_current_target": "the active current row to the project's 100 uA",
     "buffer_phase_margin_target":   "the buffer's row to the project's 70 deg",
+    "dvdd_absent_current":   "pin currents, DVDD absent, AVDD ramped",
+    "supply_states":         "shifters or ladder off their state, 4 sequences",
+    "supply_quiet_time":     "last supply edge to pin currents <= 100 nA",
+    "gate_stress":           "largest |VGS| or |VGD| at AVDD 3.6 V",
+    "reference_powerdown_current": "|I(VREFH)| + |I(VREFL)| in power-down",
 }
 
 
@@ -238,6 +248,42 @@ def read_linearity(folder):
         codes = read_sweep(need(Path(folder) / f"tt_sample_{sample}" / "linearity.txt"))
         samples[sample] = Linearity(dnl(codes["code"], codes["vout"]), end_point_inl(codes["code"], codes["vout"]))
     return samples
+
+
+def read_supplies(folder, case):
+    """One case of the supply sequencing bench at tt."""
+    found = sorted(Path(folder).glob(f"tt_case_{case}*/supplies.txt"))
+    if len(found) != 1:
+        raise MissingInput(f"{folder}: {len(found)} runs of case {case} at tt, not one")
+    core = "xdut.xcore."
+    table = read_table(found[0], ["time", "event", "avdd", "dvdd", "vout", "i_avdd", "i_dvdd", "i_ibias",
+                                  f"{core}enable", f"{core}dvdd_off"])
+    return {
+        "time":    table["time"],
+        "event":   float(table["event"][0]),
+        "avdd":    table["avdd"],
+        "dvdd":    table["dvdd"],
+        "vout":    table["vout"],
+        "off":     table[f"{core}dvdd_off"],
+        "enable":  table[f"{core}enable"],
+        "current": np.abs(table["i_avdd"]) + np.abs(table["i_dvdd"]) + np.abs(table["i_ibias"]),
+    }
+
+
+def read_decays(records):
+    """VOUT after EN falls, into the rated load, at each corner."""
+    decays = {}
+    for corner in CORNERS:
+        table = read_table(need(records / "supply" / "spec" / "supply" / corner / "supply.txt"),
+                           ["time", "en", "vout"])
+        t = table["time"]
+        level = 0.5 * np.max(table["en"])
+        rise = first_crossing(t, table["en"], level, t[0])
+        fall = first_crossing(t, table["en"], level, rise, rising=False) if rise is not None else None
+        if fall is None:
+            raise DatasheetError(f"{corner}: EN does not rise and fall in the supply run")
+        decays[corner] = (t - fall, table["vout"])
+    return decays
 
 
 def read_figure(log, name):
@@ -557,6 +603,42 @@ def replace_block(text, name, body, path=DATASHEET):
     return f"{head}{begin}\n{GENERATED}\n\n{body}\n\n{end}{tail}"
 
 
+# --------------------------------------------------------------- gate stress --
+
+STRESS_NOTE = re.compile(r"^note: (\w+)\.(\S+) ([np]mos) \(d (\S+), g (\S+), s (\S+)\) \|VGS\| (\S+) V, \|VGD\| (\S+) V, "
+                         r"above \S+ V for (\S+)% of the run and (\S+)% of power-down$")
+BLOCKS = {"xshift": "level shifters", "xladder": "ladder", "xbuffer": "buffer", "xbias": "bias",
+          "xdetect": "DVDD detector"}
+
+
+def stress_block(log):
+    """Devices above the kit's 3.3 V in the stress run, block by block, worst device of each."""
+    groups = {}
+    for line in need(log).read_text().splitlines():
+        match = STRESS_NOTE.match(line.strip())
+        if not match:
+            continue
+        block = BLOCKS.get(match[1].split("_")[0])
+        if block is None:
+            raise DatasheetError(f"{log}: unknown block {match[1]}")
+        peak = max(number(match[7], log), number(match[8], log))
+        device = f"{match[2]} {match[3]} (d {match[4]}, g {match[5]}, s {match[6]})"
+        shares = (number(match[9], log), number(match[10], log))
+        count, worst, name, run_share, down_share = groups.get(block, (0, 0.0, "", 0.0, 0.0))
+        if peak > worst:
+            worst, name = peak, f"{match[1]}.{device}"
+        groups[block] = (count + 1, worst, name, max(run_share, shares[0]), max(down_share, shares[1]))
+    if not groups:
+        raise DatasheetError(f"{log}: no device above the rating")
+    lines = [[block, str(count), f"{worst:.2f}", name, f"{run_share:.0f}", f"{down_share:.0f}"]
+             for block, (count, worst, name, run_share, down_share) in sorted(groups.items(), key=lambda g: -g[1][1])]
+    header = ["Block", "Devices above 3.3 V", "Largest (V)", "Worst device", "Most of the run (%)",
+              "Most of power-down (%)"]
+    return ("The following table gives, block by block, the devices whose |VGS| or |VGD| exceeds 3.3 V in the "
+            "stress bench at the fast corner (wake, full-scale step both ways, power-down), from the run named "
+            "in section 3.\n\n" + markdown_table(header, lines))
+
+
 # ------------------------------------------------------------ model records --
 
 def read_record(path, columns):
@@ -594,6 +676,8 @@ def plots(records):
         ("ds_linearity.png",    lambda: read_linearity(records / "linearity" / "spec" / "linearity"), curves.linearity),
         ("ds_pm_bias.png",      lambda: read_margins(records),       curves.pm_bias),
         ("ds_wake_nulling.png", lambda: read_nulling_wakes(records), curves.wake_nulling),
+        ("ds_supplies.png",     lambda: read_supplies(records / "supplies" / "spec" / "supplies", 2), curves.supplies),
+        ("ds_powerdown.png",    lambda: read_decays(records),        curves.powerdown),
         ("ds_wake_codes.png",   lambda: read_record(WAKE_CODES, ["code", "t_wake_us"]), curves.wake_codes),
         ("ds_current_rate.png", lambda: read_record(DUTY, ["rate_ksps", "model_ua", "transistor_ua"]),
                                 curves.current_rate),
@@ -614,6 +698,7 @@ def blocks(args, not_run):
         ("wake_boost",      lambda: wake_boost_block(read_wake_boost(WAKE_BOOST))),
         ("bias_turn_on",    lambda: turn_on_block(TURN_ON)),
         ("nulling",         lambda: nulling_block(read_margins(args.records), read_nulling_wakes(args.records))),
+        ("gate_stress",     lambda: stress_block(args.values / "illico_dac" / "spec" / "stress" / "fast" / "post.log")),
     ]
 
 

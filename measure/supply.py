@@ -41,7 +41,7 @@ def windows(t, enable, level):
 
 
 def main():
-    table = read_table(run_folder() / "supply.txt", ("time", "en") + PINS)
+    table = read_table(run_folder() / "supply.txt", ("time", "en", "i_reference") + PINS)
     t = table["time"]
     active, powerdown = windows(t, table["en"], 0.5 * np.max(table["en"]))
     totals = {}
@@ -52,6 +52,7 @@ def main():
         totals[state] = sum(currents.values()) * scale
     figure("i_active_ua", totals["active"], 4)
     figure("i_powerdown_na", totals["powerdown"], 4)
+    figure("i_reference_powerdown_na", average(t, table["i_reference"], *powerdown) * 1e9, 4)
 
 
 if __name__ == "__main__":

@@ -21,8 +21,10 @@ ven_src    en_src     0  pwl(0 0 100n 0 102n {vdd_core})
 ren        en_src     en     1k
 vboost_src boost_src  0  pwl(0 0 100.4n 0 102.4n {vdd_core} 1.1u {vdd_core} 1.102u 0)
 rboost     boost_src  boost  1k
-xshift_en     en     enable  enable_n   dvdd avdd_ls 0  level_shifter
-xshift_boost  boost  boost_a boost_a_n  dvdd avdd_ls 0  level_shifter
+* DVDD is up, so the detector's output is low
+vdvdd_off  dvdd_off  0  0
+xshift_en     en     enable  enable_n   dvdd dvdd_off avdd_ls 0  level_shifter
+xshift_boost  boost  boost_a boost_a_n  dvdd dvdd_off avdd_ls 0  level_shifter
 
 * The core's bias source follows EN with 25 ns, as in the wake bench
 rbias_on   en_src     bias_ramp  25k

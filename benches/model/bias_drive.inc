@@ -19,8 +19,10 @@ ven_src    en_src     0  {vdd_core}
 ren        en_src     en     1k
 vboost_src boost_src  0  {vdd_core*boost_on}
 rboost     boost_src  boost  1k
-xshift_en     en     enable  enable_n   dvdd avdd_ls 0  level_shifter
-xshift_boost  boost  boost_a boost_a_n  dvdd avdd_ls 0  level_shifter
+* DVDD is up, so the detector's output is low
+vdvdd_off  dvdd_off  0  0
+xshift_en     en     enable  enable_n   dvdd dvdd_off avdd_ls 0  level_shifter
+xshift_boost  boost  boost_a boost_a_n  dvdd dvdd_off avdd_ls 0  level_shifter
 
 xbias  ibias enable enable_n boost_a boost_a_n pb pbb avdd 0  bias
 cwire_pb  pb  0  40f

@@ -1,0 +1,48 @@
+* ----------------------------------------------------------------------------
+* dvdd_detect.spice : DVDD-present detector on AVDD
+* ----------------------------------------------------------------------------
+
+.subckt dvdd_detect dvdd off avdd avss
+
+* -------------------------------------------------------------- reference --
+* A 1 mm PMOS strip with its gate on DVDD sets about 5 nA while DVDD is up,
+* and three times that once DVDD has gone. It sits in the reference leg, so
+* its 0.7 pF of channel never has to swing with the sense node.
+xref   gref   gref   avdd   avdd  sg13_hv_pmos w=0.3u l=2u    $ diode of the mirror
+xstr0  r1     dvdd   gref   avdd  sg13_hv_pmos w=0.3u l=100u  $ ten 100 um strips in series
+xstr1  r2     dvdd   r1     avdd  sg13_hv_pmos w=0.3u l=100u
+xstr2  r3     dvdd   r2     avdd  sg13_hv_pmos w=0.3u l=100u
+xstr3  r4     dvdd   r3     avdd  sg13_hv_pmos w=0.3u l=100u
+xstr4  r5     dvdd   r4     avdd  sg13_hv_pmos w=0.3u l=100u
+xstr5  r6     dvdd   r5     avdd  sg13_hv_pmos w=0.3u l=100u
+xstr6  r7     dvdd   r6     avdd  sg13_hv_pmos w=0.3u l=100u
+xstr7  r8     dvdd   r7     avdd  sg13_hv_pmos w=0.3u l=100u
+xstr8  r9     dvdd   r8     avdd  sg13_hv_pmos w=0.3u l=100u
+xstr9  avss   dvdd   r9     avdd  sg13_hv_pmos w=0.3u l=100u
+
+* ------------------------------------------------------------------ sense --
+* DVDD's own NMOS holds sense low against the mirror while DVDD is above
+* 0.5 to 0.7 V. The mirror is short, so sense carries only a few fF and
+* rises within about 1 us once DVDD has fallen.
+xmir   sense  gref   avdd   avdd  sg13_hv_pmos w=0.3u l=2u    $ 1:1 with xref
+xpd    sense  dvdd   avss   avss  sg13_hv_nmos w=1u   l=1u    $ 8 uA at DVDD 0.8 V, slow; L = 1 um for its leakage with DVDD absent
+
+* Keeper for hysteresis, on only while DVDD is absent
+* It puts the rising threshold above the falling one, so a slow or noisy
+* DVDD edge gives one clean transition.
+xkeep  sense  senseb avdd   avdd  sg13_hv_pmos w=0.3u l=20u
+
+* ----------------------------------------------------------------- output --
+* off drives the ten shifters' pull-downs. L = 1 um because one device of
+* each inverter is off between the rails.
+xi1p   senseb sense  avdd   avdd  sg13_hv_pmos w=1u   l=1u
+xi1n   senseb sense  avss   avss  sg13_hv_nmos w=0.5u l=1u
+xi2p   off    senseb avdd   avdd  sg13_hv_pmos w=1u   l=1u
+xi2n   off    senseb avss   avss  sg13_hv_nmos w=0.5u l=1u
+
+* ------------------------------------------------- estimated wire loads --
+cwire_gref    gref    avss  3f
+cwire_sense   sense   avss  3f
+cwire_senseb  senseb  avss  3f
+
+.ends dvdd_detect
