@@ -14,7 +14,7 @@ TEXT = ("# Datasheet\r\n\r\nIntro  \n"
         "\n## 5 Tail\n")
 
 FULL = TEXT + "".join(f"<!-- begin generated: {name} -->\n<!-- end generated: {name} -->\n"
-                      for name in ("characteristics", "wake_boost", "bias_turn_on"))
+                      for name in ("characteristics", "wake_boost", "bias_turn_on", "gate_stress"))
 
 LIMITS = """
 [[corner]]

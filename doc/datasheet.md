@@ -394,7 +394,12 @@ low EN_REQ restarts the whole wake. VOUT is high impedance in power-down and
 decays into the load, so the output is valid only from READY until EN_REQ
 falls.
 
-## 9 Verification
+## 9 Supplies, power-down and gate stress
+
+<!-- begin generated: gate_stress -->
+<!-- end generated: gate_stress -->
+
+## 10 Verification
 
 The figures of section 3 come from `signoff run` of both sign-off
 configurations, the one run named above the table. Every row of the
