@@ -5,20 +5,11 @@
 .subckt dvdd_detect dvdd off avdd avss
 
 * -------------------------------------------------------------- reference --
-* A 1 mm PMOS strip with its gate on DVDD sets about 5 nA while DVDD is up,
+* A 1 mm PMOS strip with its gate on DVDD sets a few nA while DVDD is up,
 * and three times that once DVDD has gone. It sits in the reference leg, so
 * its 0.7 pF of channel never has to swing with the sense node.
 xref   gref   gref   avdd   avdd  sg13_hv_pmos w=0.3u l=2u    $ diode of the mirror
-xstr0  r1     dvdd   gref   avdd  sg13_hv_pmos w=0.3u l=100u  $ ten 100 um strips in series
-xstr1  r2     dvdd   r1     avdd  sg13_hv_pmos w=0.3u l=100u
-xstr2  r3     dvdd   r2     avdd  sg13_hv_pmos w=0.3u l=100u
-xstr3  r4     dvdd   r3     avdd  sg13_hv_pmos w=0.3u l=100u
-xstr4  r5     dvdd   r4     avdd  sg13_hv_pmos w=0.3u l=100u
-xstr5  r6     dvdd   r5     avdd  sg13_hv_pmos w=0.3u l=100u
-xstr6  r7     dvdd   r6     avdd  sg13_hv_pmos w=0.3u l=100u
-xstr7  r8     dvdd   r7     avdd  sg13_hv_pmos w=0.3u l=100u
-xstr8  r9     dvdd   r8     avdd  sg13_hv_pmos w=0.3u l=100u
-xstr9  avss   dvdd   r9     avdd  sg13_hv_pmos w=0.3u l=100u
+xstr   avss   dvdd   gref   avdd  sg13_hv_pmos w=0.3u l=1000u $ one strip; a series stack of ten slowed the linearity sweep fortyfold
 
 * ------------------------------------------------------------------ sense --
 * DVDD's own NMOS holds sense low against the mirror while DVDD is above

@@ -113,6 +113,78 @@ kept in the project.
   x1.5, with the output stage's boost raised from x2.5 to x3.1 so that the
   tail still sets the slew, brought it to 0.86 us.
 
+1.11 DVDD-present detector slower than the AVDD ramp
+  The detector's first pull-up was the 1 mm PMOS strip itself, on the
+  sense node, with its gate on DVDD. Its channel (about 0.7 pF) had to
+  follow the sense node, so with DVDD absent and AVDD ramped in 10 us the
+  output stayed low until 33 us at fast, and the floating shifters drew
+  207 uA meanwhile (schematic, supplies bench, case 1). The strip now sets
+  the reference leg of a 1:1 mirror of short devices, whose channel
+  potentials do not move, and the sense node carries a few fF. The output
+  follows AVDD up, and the AVDD current ends at 24 nA (fast).
+
+1.12 Code gated to 0 in power-down
+  The code was held at 0 on the ladder while EN was low, by a NAND of each
+  bit with EN in place of the ladder's inverters, so that VREFH sources
+  nothing in power-down (about 30 uA of |I(VREFH)| + |I(VREFL)| at code 128
+  otherwise). The ladder then steps from VREFL to the code just after EN.
+  Three ways were run with the model bench at tt on the extracted buffer,
+  where the locked model_agreement row is judged, and none kept the model
+  within 10%:
+
+  - The NAND alone. The pair's gates lifted the floating tail from 0.12 to
+    0.35 V before the tail source turned on, and the wake at code 128 went
+    from 0.257 to 0.307 us with 0.65 LSB of overshoot. The model missed it
+    by 23.0%. A measured coupling of the pair's gate to the tail (86 fF) and
+    the input's capacitance put into the model gave 0.356 to 0.365 us
+    against 0.29 to 0.31 us on the transistors.
+  - A tail hold (an NMOS clamp on the tail, set in power-down and cleared as
+    the replica's zg rises), drawn in the buffer's layout with DRC and LVS
+    clean. The tail was no longer lifted, but it then started from 0 V
+    instead of the 0.12 to 0.16 V at which it floats, and the code-128 wake
+    took 0.334 us on the extracted buffer (0.291 us on the schematic),
+    with the model 30.4% away. Without the gating the hold alone gave the
+    same 0.335 us.
+  - The hold cleared by a 0.3/40 um NMOS on EN about 35 ns after EN, so
+    that the tail is released during the ladder's step. On the schematic
+    the wake was 0.254, 0.459 and 0.365 us at tt, slow and fast (0.250,
+    0.467 and 0.360 us before), but on the extracted buffer (netlist edited,
+    not drawn) it took 0.293 us, and the model was 21.1% away.
+
+  The gating is left out, the buffer and the ladder are as before, and the
+  own row reference_powerdown_current stands in ``signoff/pending``. The
+  code-128 wake lasts about 0.26 us, so a slow tail of 2 to 3 LSB moves its
+  last exit from the band by 40 to 80 ns. The gating waits for the model's
+  rework of the wake at every code.
+
+1.13 Pulled-in gate-drive rails
+  The stress bench at fast (schematic buffer) finds 163 devices above the
+  kit's 3.3 V, at most 3.98 V. Three rails that pull in the logic's high
+  level were tried on copies of the cells:
+
+  - A PMOS diode (2/1 um) from AVDD with a 1 pF cap_cmim, feeding the code
+    and boost shifters, the detector and the ladder's inverters. It sat at
+    3.25 V in power-down, but fell to 1.37 V on a full-scale code step and
+    was pumped to 3.70 V in the wake, because a diode can neither supply
+    the switches' gate charge nor sink what the edges couple in. 131
+    devices stayed above 3.3 V, at most 4.07 V.
+  - An NMOS follower (10/1 um, gate on AVDD) for the same blocks: 2.70 to
+    3.27 V at fast, 1.84 V at the worst code step, and 72 devices above
+    3.3 V, at most 3.98 V (the EN shifter, the clamps and the output PMOS).
+    At slow the rail is about 1.9 V, the ladder's NMOS switches and series
+    dummies lose their drive, and the function row counted 14 to 23
+    failures.
+  - The same follower for the shifters and the detector only, with the
+    ladder's inverters on AVDD: 84 devices above 3.3 V at fast, and at slow
+    the DAC found no operating point, because the inverters' inputs sit
+    between their rails.
+
+  None of the three meets 3.3 V, because the PMOS clamps that pull pb and
+  pbb to AVDD hold AVSS on their gates, and the output PMOS's drain decays
+  to 0 V in power-down while its gate stays at AVDD (a lower gate lets its
+  216 um leak microamps). The devices above 3.3 V are listed in the
+  datasheet, section 9, and the row stays in ``signoff/pending``.
+
 2 Benches and tools
 ===================
 
@@ -220,6 +292,18 @@ kept in the project.
   d_cosim missed the rise of BOOST, because d_cosim drops an output edge
   that falls in a time step ngspice rejects. The model is now driven by
   EN_REQ, EN and BOOST replayed from the transistor run of the same bench.
+
+2.9 Code pins at 53 V in the sequencing bench
+  The sequencing bench drives each bit as ``v(dvdd)*{...}``, and ngspice
+  pasted the bit's expression without its parentheses, so bit 0 of code
+  165 was 1.32 x 165 - 164 = 53.8 V. The expressions are now bracketed, and
+  the bench's measurement fails on any input that ends between its rails.
+
+2.10 Peak gate voltage hidden by a linearized raw file
+  The supply bench wrote its raw file on a 50 ns grid and reported 3.68 V
+  at most. A level shifter's n2 falls about 0.4 V below AVSS for less than
+  2 ns when its input falls, and the grid stepped over it. The stress bench
+  keeps ngspice's own time points and finds 3.98 V.
 
 3 Layout
 ========
