@@ -18,11 +18,6 @@ xstr   avss   dvdd   gref   avdd  sg13_hv_pmos w=0.3u l=1000u $ one strip; a ser
 xmir   sense  gref   avdd   avdd  sg13_hv_pmos w=0.3u l=2u    $ 1:1 with xref
 xpd    sense  dvdd   avss   avss  sg13_hv_nmos w=1u   l=1u    $ 8 uA at DVDD 0.8 V, slow; L = 1 um for its leakage with DVDD absent
 
-* Keeper for hysteresis, on only while DVDD is absent
-* It puts the rising threshold above the falling one, so a slow or noisy
-* DVDD edge gives one clean transition.
-xkeep  sense  senseb avdd   avdd  sg13_hv_pmos w=0.3u l=20u
-
 * ----------------------------------------------------------------- output --
 * off drives the ten shifters' pull-downs. L = 1 um because one device of
 * each inverter is off between the rails.

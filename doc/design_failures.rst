@@ -114,8 +114,8 @@ kept in the project.
   tail still sets the slew, brought it to 0.86 us.
 
 1.11 DVDD-present detector slower than the AVDD ramp
-  The detector's first pull-up was the 1 mm PMOS strip itself, on the
-  sense node, with its gate on DVDD. Its channel (about 0.7 pF) had to
+  The detector's first pull-up was the 1 mm PMOS strip itself (ten
+  0.3/100 um devices in series), on the sense node, with its gate on DVDD. Its channel (about 0.7 pF) had to
   follow the sense node, so with DVDD absent and AVDD ramped in 10 us the
   output stayed low until 33 us at fast, and the floating shifters drew
   207 uA meanwhile (schematic, supplies bench, case 1). The strip now sets
@@ -304,6 +304,26 @@ kept in the project.
   at most. A level shifter's n2 falls about 0.4 V below AVSS for less than
   2 ns when its input falls, and the grid stepped over it. The stress bench
   keeps ngspice's own time points and finds 3.98 V.
+
+2.11 Linearity sweep stalled by the detector's strip
+  The detector's reference strip was first ten 100 um PMOS in series. In
+  the linearity sweep DVDD is lifted by 1.4 V between codes, which turns
+  the strip nearly off, and its nine inner nodes, carrying femtoamps, took
+  ngspice through source stepping at every code: 37 s for 25 sweep points
+  against 0.9 s without the detector, and a whole sample failed after six
+  minutes. The strip is now one 0.3/1000 um device, with the same
+  current, and a sample takes 13 s again (tt, mismatch off).
+
+2.12 Detector's keeper and the sweeps' first operating point
+  The detector first had a weak PMOS keeper on the sense node, on while
+  DVDD is absent, for hysteresis. Its positive feedback cost the sweeps'
+  first operating point: in ``signoff run`` the linearity sweep at slow,
+  mismatch sample 18, found none (Transient op failed), and the step bench
+  and a boosted loop run at slow needed ngspice's transient fallback. The
+  keeper was left out. Sample 18 then solves in 13 s, and neither bench
+  falls back. DVDD's falling edge now crosses the detector's threshold
+  without hysteresis, which costs at most a transient through the first
+  inverter.
 
 3 Layout
 ========
