@@ -22,23 +22,25 @@ the fast corner (ff, 3.6 V, 85 C, ``signoff run``).
    * - Pin
      - Current
    * - AVDD
-     - 2.62 nA
+     - 11.64 nA
    * - DVDD
      - below 1 fA
    * - IBIAS
      - 4.1 pA
    * - Total (limit 100 nA)
-     - 2.63 nA
+     - 11.64 nA
 
-The built design without the boost rail gave 1.93 nA. The 12 boost fingers
-of the output PMOS, the replica's boost finger and the tail's add off width
-on AVDD.
+About 9 nA of it is the DVDD-present detector's reference and mirror legs
+(section 11), which carry a few nA each while DVDD is up. Before the
+detector the total was 2.63 nA, and before the boost rail 1.93 nA. The 12
+boost fingers of the output PMOS, the replica's boost finger and the
+tail's add off width on AVDD.
 
 The off devices are grouped below by size, from ``signoff sim
 signoff/illico_dac.toml leakage --corner fast`` (power-down operating
 point, code 128), with the fingers of the extracted buffer counted apart.
-Their channel currents add up to 1.26 nA. The rest of the 2.60 nA from AVDD
-is drain and well junction leakage.
+Their channel currents add up to 1.27 nA. The rest of the AVDD current is
+the detector's bias and drain and well junction leakage.
 
 .. list-table::
    :header-rows: 1
@@ -107,9 +109,12 @@ at each corner. The budget is 0.1 LSB.
 
 The step at code 1 comes from the buffer, whose second stage
 has the least overdrive with the output near 0.2 V. With mismatch, the
-largest DNL over the 20 fixed-seed samples of ``signoff run`` is 0.188
-LSB at tt, 0.196 LSB at slow and 0.182 LSB at fast, and the largest
-mid-code error is 0.42, 0.42 and 0.41 LSB. Every level shifter output sits on its
+largest DNL over the 20 fixed-seed samples of ``signoff run`` (commit
+c50b435) is 0.156 LSB at tt, 0.149 LSB at slow and 0.162 LSB at fast, and
+the largest mid-code error is 0.71, 0.72 and 0.71 LSB. The detector's
+devices come before the ladder's and the buffer's in the netlist, so each
+sample draws other mismatch than in the runs before it (0.196 LSB and
+0.42 LSB at worst). Every level shifter output sits on its
 rail at every code of every sample (shifters_on_rail).
 
 3 Planted faults
@@ -153,20 +158,43 @@ row and the right half of the second stage), which have no tie at all
 within 20 um, but not on the left half, whose near end lies within reach of
 the outer ring.
 
+``detector_off_en_shifter`` ties the EN shifter's pull-down to AVSS instead
+of the DVDD-present detector's output. With DVDD absent the EN shifter then
+floats, and dvdd_absent_current reads 16.0 to 23.1 uA over the three
+corners in ``signoff run`` (section 11).
+
 4 Gate voltages
 ===============
 
 The kit's process specification (sections 2.4 and 2.5) gives VGS of 3.3 V
-at most for sg13_hv devices. The supply bench prints the largest
-gate-source and gate-drain voltages over its whole transient. At the fast
-corner (3.6 V, ``signoff run``) they are 3.68 V and 3.69 V, 12% above that
-maximum, at two of the replica's PMOS fingers in the extracted buffer (a
-finger of xmrp on pb and the boost finger xmrpb on pbb, whose drain zg is
-clamped to AVSS in power-down). Before the boost rail they were 3.64 V.
-Every device that sees the full supply across its gate has at least the
-rated length (0.6 um NMOS, 0.5 um PMOS), which is the rating's condition
-and not an allowance above it. Limiting the gate drive belongs to the next
-part of revision B (architecture, section 11).
+at most for sg13_hv devices, at lengths of 0.6 um (NMOS) and 0.5 um (PMOS)
+or more. The stress bench (``benches/stress.sp``) runs the DAC at the fast
+corner (3.6 V, 85 C) through power-down with code 255 on the pins, a wake,
+a full-scale step to code 0 and back, and 12 us of power-down in which
+VOUT decays. It writes every node on ngspice's own time points, and
+``measure/stress.py`` takes |VGS| and |VGD| of every transistor with the
+share of the run and of power-down above 3.3 V.
+
+In ``signoff run`` 181 of the 248 transistors (buffer extracted) exceed
+3.3 V, at most 3.98 V. The largest values are the level shifters' PMOS,
+whose gate (n2) falls about 0.4 V below AVSS for less than 2 ns when the
+input falls. The supply bench, which reported the gate voltages before on a
+50 ns grid, gave 3.68 V (design failures, section 2.10). Three groups
+stay above the rating:
+
+- every logic gate on AVDD (the shifters, the ladder's inverters and the
+  detector's inverters), whose on-device holds AVDD across its oxide;
+- the power-down clamps, the NMOS with AVDD on the gate and the PMOS that
+  pull pb and pbb to AVDD with AVSS on the gate;
+- the output PMOS and the replica's PMOS, whose gates sit at AVDD in
+  power-down while VOUT decays to 0 V and zg is clamped to AVSS (above
+  3.3 V for 84% and 99.9% of power-down).
+
+The datasheet (section 9) lists them block by block with their shares of
+time. Three rails that pull in the logic's high level were run (design
+failures, section 1.13), and none kept the ladder's switches and the
+function row at slow. The own row gate_stress stands in
+``signoff/pending``.
 
 5 Layout of the buffer
 ======================
@@ -200,8 +228,9 @@ inp and inn on the left as a mirrored pair of equal length, avss and enb at
 the bottom, and the rest at the top. A second ring of ties surrounds the
 whole block.
 
-The kit's DRC finds no violation and LVS matches all 21 devices and 9 ports
-(``signoff run signoff/buffer.toml``). The capacitance-only extraction adds
+signoff's DRC, which runs the kit's main deck without antenna rules and
+without density rules on the block, finds no violation, and LVS matches
+all 21 devices and 9 ports (``signoff run signoff/buffer.toml``). The capacitance-only extraction adds
 405.3 fF of wiring, of which x carries 77.8 fF and d2 58.1 fF. Their
 first-stage wiring is equal: x couples 11.8 fF to s1 and 13.3 fF to tail,
 d2 12.0 fF to s2 and 13.3 fF to tail, and each couples 0.9 fF to the other
@@ -293,15 +322,19 @@ held in ``crossings/illico_dac.toml`` with rows at the locked limits, and
 ``make crossings`` runs every bench at every crossing corner with ``signoff
 sim`` and writes ``build/crossings/table.rst``, failures included. The loop
 bench stands for the buffer, the function bench for the level shifters, the
-wake bench for the bias rails and the linearity sweep with mismatch off for
-the ladder. The buffer is its extraction and the other blocks are
+wake bench for the bias rails, the linearity sweep with mismatch off for
+the ladder, and the supply-sequencing bench (four cases) for the DVDD
+detector. The buffer is its extraction and the other blocks are
 schematics.
 
 The table below gives the worst figure of each crossing from one run of
-``make crossings`` (about 13 minutes on 8 cores beside other runs), with
-the function bench's wakes at boost_cycles 0, 1 and 2 and READY's present
-counts (section 8). Every figure meets its limit, ready_settled counts no
-failure, and the worst phase margin of every crossing is at code 255.
+``make crossings`` at commit c50b435 (about 14 minutes on 8 cores beside a
+sign-off run), with the function bench's wakes at boost_cycles 0, 1 and 2
+and READY's present counts (section 8). All 144 figures meet their limits.
+The failures column adds the function, ready_settled and supply_states
+counts, and the last two columns are the pin currents with DVDD absent and
+the slowest quiet time of the four supply sequences. The worst phase
+margin of every crossing is at code 255.
 
 .. list-table::
    :header-rows: 1
@@ -313,20 +346,26 @@ failure, and the worst phase margin of every crossing is at code 255.
      - Wake (us)
      - DNL (LSB)
      - Mid-code error (LSB)
+     - DVDD absent (nA)
+     - Quiet after (us)
    * - ss, -40 C, 3.6 V, wcs, DVDD 1.08 V
      - 80.0
      - 90.3
      - 0
      - 0.454
      - 0.032
-     - 0.073
+     - 0.069
+     - 16.5
+     - 2.50
    * - ff, 85 C, 3.0 V, bcs, DVDD 1.32 V
      - 73.6
      - 83.4
      - 0
      - 0.384
-     - 0.066
+     - 0.068
      - 0.033
+     - 12.7
+     - 3.08
    * - ss, 85 C, 3.0 V, wcs, DVDD 1.08 V
      - 78.5
      - 87.7
@@ -334,27 +373,35 @@ failure, and the worst phase margin of every crossing is at code 255.
      - 0.317
      - 0.068
      - 0.034
+     - 8.0
+     - 2.85
    * - ff, -40 C, 3.6 V, bcs, DVDD 1.32 V
      - 75.2
      - 85.5
      - 0
      - 0.327
      - 0.040
-     - 0.069
+     - 0.063
+     - 23.2
+     - 2.67
    * - sf, -40 C, 3.6 V, DVDD 1.08 V
      - 77.8
      - 88.3
      - 0
      - 0.424
      - 0.041
-     - 0.063
+     - 0.057
+     - 21.3
+     - 2.58
    * - fs, -40 C, 3.6 V, DVDD 1.08 V
      - 78.0
      - 87.9
      - 0
      - 0.237
      - 0.035
-     - 0.079
+     - 0.074
+     - 18.0
+     - 2.54
    * - ss MOS, bcs passives, -40 C, 3.0 V
      - 74.4
      - 85.4
@@ -362,13 +409,17 @@ failure, and the worst phase margin of every crossing is at code 255.
      - 0.422
      - 0.046
      - 0.046
+     - 8.0
+     - 2.44
    * - ff MOS, wcs passives, 85 C, 3.6 V
      - 79.2
      - 87.9
      - 0
      - 0.479
-     - 0.059
+     - 0.061
      - 0.066
+     - 21.1
+     - 3.17
 
 The lowest margin of the crossings, 73.6 degrees, is at ff, 85 C and 3.0 V,
 below the 74.5 degrees of the locked fast corner. The slowest wake at code
@@ -673,8 +724,8 @@ a rising clock edge), and the model with EN_REQ, EN and BOOST replayed from
 each. wake_error_pct is the worst of the 12 errors, and every case prints
 both wake times and its error. The bench takes about 3.2 minutes at tt.
 
-The cases at tt are listed below (``signoff sim signoff/illico_dac.toml
-model --corner tt``, extracted buffer). model_agreement is judged at tt
+The cases at tt are listed below (``signoff run`` at commit c50b435,
+extracted buffer). model_agreement is judged at tt
 only. A negative error means the model wakes first.
 
 .. list-table::
@@ -689,15 +740,15 @@ only. A negative error means the model wakes first.
    * - 0
      - 0
      - before
-     - 0.6081 us
-     - 0.6136 us
-     - 0.90%
+     - 0.6082 us
+     - 0.6132 us
+     - 0.82%
    * - 0
      - 0
      - after
      - 0.6130 us
-     - 0.6361 us
-     - 3.78%
+     - 0.6355 us
+     - 3.67%
    * - 0
      - 2
      - before
@@ -714,38 +765,38 @@ only. A negative error means the model wakes first.
      - 0
      - before
      - 0.2560 us
-     - 0.2370 us
-     - -7.43%
+     - 0.2369 us
+     - -7.46%
    * - 128
      - 0
      - after
-     - 0.2572 us
-     - 0.2369 us
-     - -7.88%
+     - 0.2570 us
+     - 0.2371 us
+     - -7.74%
    * - 128
      - 2
      - before
      - 0.2560 us
-     - 0.2370 us
-     - -7.42%
+     - 0.2369 us
+     - -7.46%
    * - 128
      - 2
      - after
-     - 0.2571 us
-     - 0.2369 us
-     - -7.87%
+     - 0.2569 us
+     - 0.2371 us
+     - -7.71%
    * - 255
      - 0
      - before
      - 0.7037 us
-     - 0.7318 us
-     - 3.99%
+     - 0.7322 us
+     - 4.05%
    * - 255
      - 0
      - after
      - 0.6996 us
-     - 0.7039 us
-     - 0.62%
+     - 0.7052 us
+     - 0.80%
    * - 255
      - 2
      - before
@@ -755,12 +806,13 @@ only. A negative error means the model wakes first.
    * - 255
      - 2
      - after
-     - 0.6718 us
-     - 0.6799 us
-     - 1.20%
+     - 0.6719 us
+     - 0.6800 us
+     - 1.21%
 
 The fitted figures at the three corners are below, from ``signoff sim
-signoff/illico_dac.toml model`` at each corner on the extracted buffer.
+signoff/illico_dac.toml model`` at each corner on the extracted buffer, at
+commit c50b435 (tt from its sign-off run).
 
 .. list-table::
    :header-rows: 1
@@ -770,8 +822,8 @@ signoff/illico_dac.toml model`` at each corner on the extracted buffer.
      - slow
      - fast
    * - wake_error_pct, worst of 12
-     - 7.88
-     - 5.45
+     - 7.74
+     - 5.46
      - 43.9
    * - mid-code error, model / transistors
      - 0.073 / 0.058 LSB
@@ -889,3 +941,91 @@ READY and powers it down until the next sample
 so the current is 0.677 uA per kS/s. Transistor runs of one whole period
 in the same record gave 0.679, 6.79 and 67.9 uA at 1, 10 and 100 kS/s,
 against 0.677, 6.77 and 67.7 uA from the model.
+
+11 Supplies and power-down
+==========================
+
+A microcontroller may switch its core domain off while AVDD stays up. With
+DVDD at 0 V neither pull-down of a level shifter conducts, so its latch
+would float near AVDD / 2 and its output inverters would conduct. The
+DVDD-present detector (``cells/dvdd_detect.spice``) prevents this. A
+0.3/1000 um PMOS strip with its gate on DVDD sets the reference leg of a
+1:1 mirror, and the mirror's output (sense) is held low by an NMOS whose
+gate is DVDD. While DVDD is up the legs carry a few nA each. Below about
+0.5 to 0.7 V of DVDD the mirror wins, and two inverters drive dvdd_off,
+which turns on a pull-down on n1 of every shifter. EN, BOOST and the code
+then fall to 0 inside the AVDD domain, and the buffer's and the bias
+block's clamps are driven. The pull-down is off in every other state, so
+an ordinary power-down draws only its leakage, and its W/L is nearly seven
+times that of the latch's PMOS, so it also overturns a shifter that was
+latched high when DVDD collapsed.
+
+The supply-sequencing bench (``benches/supplies.sp``) runs four cases on
+the whole DAC: DVDD at 0 while AVDD ramps in 10 us and holds 30 us (case
+1); both supplies up, a wake to code 128, then DVDD falling in 1 us with
+EN, BOOST, the code and the core's bias source going down with it (case
+2); AVDD then DVDD (case 3, code 0xA5, EN low); and DVDD then AVDD (case 4,
+code 0x5A, EN low). Its measurement prints the sum of |I| of the AVDD,
+DVDD and IBIAS pins over the last 1 us, the time from the last supply edge
+(from DVDD's fall in case 2) until that sum stays at or below 100 nA, the
+peak of the sum, and a count of shifters that do not end at their input's
+level (low with DVDD absent), with the ladder at code 0 when DVDD is
+absent. The table below gives the sign-off run at commit c50b435.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Corner
+     - Current at the end (nA)
+     - Quiet after (us)
+     - Peak (uA)
+     - Misses
+   * - 1, DVDD absent
+     - tt / slow / fast
+     - 13.2 / 8.0 / 21.1
+     - 1.14 / 0.86 / 1.51
+     - 131 / 259 / 60
+     - 0
+   * - 2, DVDD falls while awake
+     - tt / slow / fast
+     - 13.2 / 8.0 / 21.1
+     - 2.79 / 2.44 / 3.17
+     - 458 / 450 / 473
+     - 0
+   * - 3, AVDD then DVDD
+     - tt / slow / fast
+     - 12.8 / 8.0 / 20.5
+     - 0.01 / 0.01 / 0.01
+     - 240 / 259 / 329
+     - 0
+   * - 4, DVDD then AVDD
+     - tt / slow / fast
+     - 5.9 / 2.7 / 13.0
+     - 1.39 / 0.08 / 2.08
+     - 6.6 / 7.3 / 5.9
+     - 0
+
+The peaks in case 2 include the boosted wake before DVDD falls, and those of
+cases 1 and 3 the shifters' contention while AVDD or DVDD passes the
+threshold. At the end of case 3 part of the current is the displacement
+current of the strip's 0.7 pF of gate while its channel settles after
+DVDD's rise. The eight crossings of section 7 meet the same rows, with at
+most 23.2 nA with DVDD absent (ff, -40 C, 3.6 V) and a slowest quiet time
+of 3.17 us. The fault ``detector_off_en_shifter`` ties the EN shifter's
+pull-down to AVSS. In case 1 the EN shifter then floats, and in ``signoff
+run`` the pin currents end at 16.0 to 23.1 uA over the three corners, so
+the row dvdd_absent_current catches it.
+
+The code stays on the ladder in power-down. VREFH then sources current
+through the legs set to 1 and VREFL sinks it: |I(VREFH)| + |I(VREFL)| is
+27.5 to 32.9 uA at code 128 (supply bench, three corners) and 95 to 127
+uA at codes 0x5A and 0xA5 (supplies bench, cases 3 and 4). Holding the
+code at 0 while EN is low removes it, but the ladder's step at EN moved the
+code-128 wake by 35 to 80 ns on the extracted buffer, and the model no
+longer followed it within the locked 10% (design failures, section 1.12).
+The own row reference_powerdown_current stands in ``signoff/pending``.
+
+VOUT is high impedance in power-down and decays into the rated load with
+its time constant of 1 us (50 kOhm and 20 pF). The output is therefore
+valid from READY until EN_REQ falls, as the datasheet states (section 9).

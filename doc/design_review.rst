@@ -14,9 +14,10 @@ from the review of the layout, model and logic plan, made after every
 transistor row was met on the schematic. V1 to V15 come from the review of
 the built design, in which every locked row was met with the buffer
 extracted, and B1 to B5 from the review of the plan of revision B. A
-finding marked open belongs to a later part of revision B: the supplies,
-reference and gate stress (Illico-DAC architecture, section 11) or the
-drawing of the ladder, the bias block and the level shifters (section 12).
+finding marked open belongs to the drawing of the ladder, the bias block
+and the level shifters (Illico-DAC architecture, section 12). V4 and V10
+are not met after three recorded attempts each, and their rows stand in
+``signoff/pending``.
 
 2 Findings
 ==========
@@ -206,16 +207,20 @@ stands in ``signoff/pending`` until it is built.
      - With DVDD at 0 and AVDD on, each level shifter floats and AVDD
        draws 151 to 229 uA.
      - high
-     - Open: a DVDD-present detector and a default state in the AVDD
-       domain (section 11).
-     - open
+     - A DVDD-present detector on AVDD (``cells/dvdd_detect.spice``)
+       enables a pull-down in every level shifter only while DVDD is
+       absent, so EN, BOOST and the code fall to 0 inside the AVDD domain.
+     - Own rows dvdd_absent_current, supply_states and supply_quiet_time
+       (supplies bench, four sequences, three corners and the eight
+       crossings); fault detector_off_en_shifter.
    * - V4
      - In power-down the code stays on the ladder, and VREFH sources
        16.46 uA at code 128 at fast.
      - medium
-     - Open: the code gated to 0 in the AVDD domain while EN is low
-       (section 11).
-     - open
+     - Not built. The code gated to 0 while EN is low moved the code-128
+       wake by 35 to 80 ns and broke the locked model_agreement row in
+       three recorded ways (design failures, section 1.12).
+     - Own row reference_powerdown_current, pending (about 30 uA).
    * - V5
      - READY is a count that assumes the bias current is already on. With
        a 3 us turn-on it found the output 13.7 to 16.6 LSB away.
@@ -226,9 +231,9 @@ stands in ``signoff/pending`` until it is built.
    * - V6
      - VOUT's behaviour in power-down is not stated.
      - medium
-     - Open: the valid window and VOUT's decay in the datasheet, with a
-       plot (section 11).
-     - open
+     - The datasheet states the valid window (READY until EN_REQ falls)
+       and plots VOUT's decay into the rated load (section 9).
+     - Supply bench at tt, slow and fast (``make records``).
    * - V7
      - The model's bias turn-on is one lag of equal area, so it is 46% up
        100 ns after EN while the block is still at -4%.
@@ -244,9 +249,9 @@ stands in ``signoff/pending`` until it is built.
      - high
      - The figure is the worst error over codes 0, 128 and 255, boost
        counts 0 and 2 and both request phases at tt.
-     - model_agreement at tt over the 12 cases: 7.88% at worst (code 128,
+     - model_agreement at tt over the 12 cases: 7.74% at worst (code 128,
        boost_cycles 0, request after an edge), with every code-128 case
-       between 7.4 and 7.9%. The code-128 wake lasts only 0.26 us, so
+       between 7.4 and 7.8%. The code-128 wake lasts only 0.26 us, so
        20% on one of X's capacitances moves it by up to 16% (design
        notes, section 10).
    * - V9
@@ -260,8 +265,11 @@ stands in ``signoff/pending`` until it is built.
      - Gates hold more than the kit's 3.3 V at 3.6 V: the clamps and the
        replica PMOS through all of power-down, 3.64 V in the wake.
      - high
-     - Open: limited gate drive (section 11).
-     - open
+     - Not met. Three pulled-in gate-drive rails broke the rail's own
+       swing or the function row at slow (design failures, section
+       1.13). The stress bench now keeps ngspice's own time points, and
+       the devices above 3.3 V are listed by block in the datasheet.
+     - Own row gate_stress at fast, pending (3.98 V).
    * - V11
      - Mz and Mr1 are 3.8 um apart without dummies, and Mr2 sits 15.3 um
        from M5's centre on other fingers.
@@ -275,9 +283,12 @@ stands in ``signoff/pending`` until it is built.
      - No no-fill marker over the matched devices; antenna and density
        were not run, and the documents did not say so.
      - medium
-     - Open: markers, the kit's antenna deck as an own check (section 12).
-       The documents' part comes with section 11.
-     - open
+     - The documents say that signoff's DRC runs the kit's main deck only,
+       without antenna rules and without density rules on the block. The
+       markers and the antenna deck come with the drawing of the other
+       blocks (section 12).
+     - Documents: README and datasheet, sections 7 and 10. Markers and
+       antenna check open.
    * - V13
      - inp and inn are tracks 9 um inside the block, out 12.6 um and enb
        23 um in.
@@ -322,14 +333,19 @@ stands in ``signoff/pending`` until it is built.
      - Gate-drive rails one threshold inside the supplies break the ladder
        at slow and the power-down row.
      - high
-     - Open: only the high level is pulled in (section 11).
-     - open
+     - Only the high level was pulled in, by three rails (design
+       failures, section 1.13), and none kept the ladder and the function
+       row at slow. The output PMOS's |VGD| in power-down stays 3.6 V.
+     - Own row gate_stress, pending; function row at slow on each
+       attempt.
    * - B4
      - A weak always-on pull-down in every shifter breaks the power-down
        row and misses DVDD collapsing.
      - high
-     - Open: a pull-down enabled only while DVDD is absent (section 11).
-     - open
+     - The pull-down is enabled only while DVDD is absent, by the
+       detector, which draws a few nA in ordinary power-down. The case
+       "DVDD falls with EN and BOOST high" is a row of its own.
+     - powerdown_current; supply_states and supply_quiet_time, case 2.
    * - B5
      - Boosting the replica without M5 removes the nulling zero during the
        boost.

@@ -13,9 +13,11 @@ the second stage's gm while the bias ramps and while the wake boost is on.
 The boost raises the output stage and the replica about x3.1 and the tail
 only x1.5, so the first stage sets the slew while M5 carries the output
 current, and it is released over about 10 us, so the release leaves the
-settled output inside its band. The buffer, with its replica and
-compensation, is drawn and signed off on its extracted netlist; the other
-blocks are schematics.
+settled output inside its band. While the core supply DVDD is off, a
+detector on AVDD pulls every level shifter low, so the macro stays in
+power-down in every order of its supplies. The buffer, with its replica
+and compensation, is drawn and signed off on its extracted netlist; the
+other blocks are schematics.
 
 ## 1 Block diagram
 
@@ -39,8 +41,9 @@ blocks are schematics.
 | `r2r_ladder` | `cells/r2r_ladder.spice` | 8 legs of 2R, 25 kOhm rppd units, PMOS switches to VREFH and NMOS switches to VREFL, dummies in every series arm and the termination |
 | `bias` | `cells/bias.spice` | IBIAS diode behind an enable switch, PMOS rail PB, boost-only rail PBB whose fingers are released over about 10 us |
 | `buffer` | `cells/buffer.spice`, `layout/buffer.py` | PMOS-input two-stage Miller amplifier, Cc 5 pF in series with Mz, replica stack for Mz's gate, boost fingers on PBB for the output PMOS, the replica and the tail; drawn |
-| `level_shifter` | `cells/level_shifter.spice` | DVDD to AVDD, source-driven input, no static path from DVDD |
-| `illico_dac` | `cells/illico_dac.spice` | top level with ten shifters and estimated wire loads |
+| `level_shifter` | `cells/level_shifter.spice` | DVDD to AVDD, source-driven input, no static path from DVDD, a pull-down that holds the output low while DVDD is absent |
+| `dvdd_detect` | `cells/dvdd_detect.spice` | DVDD-present detector: a 1 mm PMOS strip gated by DVDD sets a mirror of a few nA against DVDD's own NMOS, and its output enables the shifters' pull-downs |
+| `illico_dac` | `cells/illico_dac.spice` | top level with ten shifters, the detector and estimated wire loads |
 | model | `model/illico_dac.va` | Verilog-A model of the macro, fitted to the transistors at each corner |
 | `wake_seq` | `rtl/wake_seq.sv` | synchroniser, boost counter, and READY at the later of 1 cycle after the boost and 4 after the synchronised request |
 
@@ -49,11 +52,13 @@ blocks are schematics.
 The table gives each row of the specification with its worst figure over
 the corners (tt 3.3 V 27 C, slow ss 3.0 V -40 C, fast ff 3.6 V 85 C) and
 the fixed-seed mismatch run. The figures come from `signoff run` on both
-configurations at commit d370da4, in which both end in `SIGNOFF PASS`. The
-datasheet (`doc/datasheet.md`) gives each row at each corner. In every row
-the buffer is its extracted layout, while the ladder, the bias block and
-the level shifters are schematics, with estimated wire loads between the
-blocks.
+configurations at commit c50b435. The buffer's configuration ends in
+`SIGNOFF PASS`, and the DAC's in `SIGNOFF OPEN`, because two of the
+project's own rows stand in `signoff/pending` (below), while every row of
+the specification is met. The datasheet (`doc/datasheet.md`) gives each
+row at each corner. In every row the buffer is its extracted layout, while
+the ladder, the bias block, the level shifters and the DVDD detector are
+schematics, with estimated wire loads between the blocks.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -62,23 +67,24 @@ blocks.
 | Phase margin, codes 0, 128, 255 | 55 deg | 74.5 deg | fast, code 255 | extracted buffer in the DAC | met |
 | Phase margin, 20% bias, code 0 | 55 deg | 84.1 deg | fast | extracted buffer in the DAC | met |
 | Phase margin of the buffer alone, VIN 0.2, 0.95, 1.7 V | 55 deg | 74.4 deg | fast, 1.7 V | extracted buffer | met |
-| DNL, 20 samples | 0.75 LSB | 0.196 LSB | slow, sample 1 | extracted buffer in the DAC | met |
-| Mid-code error, 20 samples | 3 LSB | 0.42 LSB | slow, sample 20 | extracted buffer in the DAC | met |
+| DNL, 20 samples | 0.75 LSB | 0.162 LSB | fast, sample 5 | extracted buffer in the DAC | met |
+| Mid-code error, 20 samples | 3 LSB | 0.72 LSB | slow, sample 5 | extracted buffer in the DAC | met |
 | Active supply current | 150 uA | 98.0 uA | tt, code 128 | extracted buffer in the DAC | met |
-| Power-down supply current | 100 nA | 2.63 nA | fast | extracted buffer in the DAC | met |
+| Power-down supply current | 100 nA | 11.6 nA | fast | extracted buffer in the DAC | met |
 | Function at typical | 0 failures | 0 | tt | extracted buffer in the DAC | met |
 | Function at every corner, AVDD 3.0 and 3.6 V | 0 failures | 0 | all | extracted buffer in the DAC | met |
 | Wake within 2 us (stretch) | 2 us | 0.460 us | slow | extracted buffer in the DAC | met |
 | PSRR at 100 kHz (stretch) | 40 dB | 43.8 dB | slow | extracted buffer in the DAC | met |
-| Model wake against transistors, 12 cases | 10% | 7.88% | tt | model against extracted buffer in the DAC | met |
+| Model wake against transistors, 12 cases | 10% | 7.74% | tt | model against extracted buffer in the DAC | met |
 | Sequencer testbench | 0 failures | 0 | | logic (Icarus) | met |
 | Sequencer reset test | 0 unknown outputs | 0 | | logic (Icarus) | met |
 | Sequencer route | 0 violations | 0 | | ORFS flow | met |
 | Sequencer setup slack, 5% derate | 0 ns | 149.35 ns | slow | ORFS flow | met |
 | Sequencer hold slack, 5% derate | 0 ns | 0.176 ns | fast | ORFS flow | met |
 
-The project's own targets for the wake stand beside these rows, from the
-same run.
+The project's own targets for the wake and the supplies stand beside these
+rows, from the same run. The last two are unmet after three recorded
+attempts each (`doc/design_failures.rst`, sections 1.12 and 1.13).
 
 | Own row | Target | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -88,12 +94,17 @@ same run.
 | Phase margin with BOOST held, codes 0 and 255 | 55 deg | 86.2 deg | fast, code 255 | met |
 | Every locked phase-margin row | 70 deg | 74.4 deg | fast | met |
 | Active supply current at tt | 100 uA | 98.0 uA | tt | met |
+| Pin currents with DVDD absent, AVDD ramped | 100 nA | 21.1 nA | fast | met |
+| Shifters and ladder after four supply sequences | 0 misses | 0 | all | met |
+| Last supply edge to pin currents of 100 nA | 10 us | 3.17 us | fast, DVDD falling | met |
+| Reference pins in power-down | 100 nA | 32.9 uA | fast, code 128 | unmet, pending |
+| Largest gate voltage at 3.6 V | 3.3 V | 3.98 V | fast | unmet, pending |
 
 Three more own rows hold at every corner: the output is within 0.5 LSB
 when READY rises (ready_settled, 0 failures), every level shifter output
 sits on its rail at every code of the linearity sweep (shifters_on_rail, 0
 in all 60 samples), and the model's mid-code error stays within 3 LSB
-(model_midcode_error, 0.073 LSB). The drawn buffer passes the kit's DRC
+(model_midcode_error, 0.073 LSB). The drawn buffer passes signoff's DRC
 and LVS, and the planted faults are caught (`doc/design_notes.rst`, section
 3). Extraction moves the phase margin by at most 0.4 degrees and the wake
 by at most 8 ns against the schematic (section 5 of the same notes). Each
@@ -108,13 +119,19 @@ of two cycles).
 
 ![Wake at tt](doc/plots/wake_tt.png)
 
-The largest gate voltages at the fast corner are 3.68 V gate to source and
-3.69 V gate to drain, 12% above the kit's 3.3 V maximum for sg13_hv gates
-(process specification, sections 2.4 and 2.5). Limiting the gate drive is
-the next part of revision B, and until then the excess stands as stated.
-At code 0 the output overshoots by up to 94 LSB during the wake, because
-Cc starts discharged while M5 must turn on before the output stops (design
-notes, section 8); the rows and targets above are at mid-scale.
+The stress bench finds 181 of 248 transistors above the kit's 3.3 V
+rating for sg13_hv gates (process specification, sections 2.4 and 2.5) at
+the fast corner, at most 3.98 V: every logic gate on AVDD, the power-down
+clamps, and the output and replica PMOS, whose drains sit at or decay to
+0 V in power-down. The supply bench's coarser time grid had reported 3.68
+V. Three pulled-in gate-drive rails broke the ladder and the function row
+at slow, and the datasheet (section 9) lists the devices. In power-down the
+code stays on the ladder, so the references carry 27.5 to 32.9 uA at code
+128, because holding the code at 0 moved the wake by 35 to 80 ns and the
+model could no longer follow it within the locked 10%. At code 0 the
+output overshoots by up to 94 LSB during the wake, because Cc starts
+discharged while M5 must turn on before the output stops (design notes,
+section 8); the rows and targets above are at mid-scale.
 
 ## 3 Layout
 
@@ -123,9 +140,11 @@ PCells: the input pair in common centroid in its own n-well, the mirror and
 the degeneration resistors interdigitated, Mz's four 2 um units around
 Mr1's one between dummies, Mr2 between the two halves of M5, Cc with its
 top plate on zc, tie rings around the NMOS region and the whole block, and
-ties in each n-well. Every port ends on Metal3 at the block's edge. The
-kit's DRC finds no violation, LVS matches all 21 devices and 9 ports, and
-the capacitance-only extraction adds 405.3 fF of wiring (`signoff run
+ties in each n-well. Every port ends on Metal3 at the block's edge.
+signoff's DRC, which runs the kit's main deck without its antenna rules and
+without density rules on the block (left to the chip's fill), finds no
+violation, LVS matches all 21 devices and 9 ports, and the
+capacitance-only extraction adds 405.3 fF of wiring (`signoff run
 signoff/buffer.toml`). The worst N+ point lies 13.3 um from a substrate
 tie by the own LU.b check (`make rules`).
 
@@ -147,7 +166,7 @@ targets below run outside CI and record what the documents quote.
 
 | Command | What it runs |
 |---|---|
-| `make crossings` | each block's shortest bench at the eight crossings of the specification's ranges (about 8 minutes), table in `build/crossings/table.rst` |
+| `make crossings` | each block's shortest bench, the supply sequences among them, at the eight crossings of the specification's ranges (about 14 minutes), table in `build/crossings/table.rst` |
 | `make wake-boost` | the wake at codes 128 and 255, boost_cycles 0, 1 and 2 and both request phases at the corners and crossings (about 15 minutes), table in `doc/records/wake_boost.csv` |
 | `make bias-turn-on` | READY's output error against the turn-on time constant of the core's bias source, at tt and slow (about 3 minutes), table in `doc/records/bias_turn_on.csv` |
 | `make nulling` | Mz's resistance against 1/gm5 with the bias frozen along its ramp and at the boost, with the replica and with a fixed rppd (about 5 minutes), table in `doc/records/nulling.csv` and plot |
