@@ -16,7 +16,7 @@ xstr   avss   dvdd   gref   avdd  sg13_hv_pmos w=0.3u l=1000u $ one strip; a ser
 * 0.5 to 0.7 V. The mirror is short, so sense carries only a few fF and
 * rises within about 1 us once DVDD has fallen.
 xmir   sense  gref   avdd   avdd  sg13_hv_pmos w=0.3u l=2u    $ 1:1 with xref
-xpd    sense  dvdd   avss   avss  sg13_hv_nmos w=1u   l=1u    $ 8 uA at DVDD 0.8 V, slow; L = 1 um for its leakage with DVDD absent
+xpd    sense  dvdd   avss   avss  sg13_hv_nmos w=1u   l=1u    $ 0.8 uA at DVDD 0.8 V, slow, against the mirror's few nA; L = 1 um for its leakage
 
 * ----------------------------------------------------------------- output --
 * off drives the ten shifters' pull-downs. L = 1 um because one device of
