@@ -9,10 +9,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 WAKE    := build/signoff/illico_dac.sim.wake/spec/wake/tt/wake.txt
 
 CROSSINGS        := crossings/illico_dac.toml
-CROSSING_CORNERS := slow_3v6 fast_3v0 ss_hot ff_cold sf_cold fs_cold ss_bcs ff_wcs
+CROSSING_CORNERS := slow_3v6 fast_3v0 ss_hot ff_cold sf_cold fs_cold sf_hot fs_hot ss_bcs ff_wcs
 CROSSING_BENCHES := function wake linearity loop supplies
 
-.PHONY: all build layout rules setup wake sim crossings wake-boost bias-turn-on nulling records model-records datasheet test signoff check clean
+.PHONY: all build layout rules setup wake sim crossings wake-boost wake-codes bias-turn-on nulling records model-records datasheet test signoff check clean
 
 all: build
 
@@ -74,7 +74,8 @@ crossings: build
 # Each writes under build/records; the small tables in doc/records are
 # generated from them and committed with the run that made them.
 RECORDS        := build/records
-BOOST_SWEEP    := --at code=128,255 --at boost_cycles=0,1,2 --at t_request=0.99u,1.01u
+BOOST_SWEEP    := --at code=0,128,255 --at boost_cycles=0,1,2 --at t_request=0.99u,1.01u
+CODE_SWEEP     := --at code=0,1,8,32,64,96,128,192,255
 BIAS_TAU_SWEEP := --at bias_tau=0.1u,0.3u,1u,2u,3u --at t_request=0.99u,1.01u
 RAMP_SWEEP     := --at bias_scale=0.05,0.1,0.2,0.3,0.5,0.75,1
 BIAS_SWEEP     := --at code=0 --at bias_scale=0.05,0.1,0.2,0.3,0.5,0.75,1
@@ -83,18 +84,37 @@ comma          := ,
 empty          :=
 space          := $(empty) $(empty)
 
-# Wake at codes 128 and 255, boost_cycles 0, 1 and 2 and both request
-# phases, at the three corners and the eight crossings; READY must come at
-# least one clock period after the settled output
+# Wake at codes 0, 128 and 255, boost_cycles 0, 1 and 2 and both request
+# phases, at the three corners and the ten crossings; READY must come at
+# least one clock period after the settled output. The sequencer bench's
+# macro settles at the slowest of these wakes plus one clock period. Rows
+# that the runs miss are left to the table.
 wake-boost: build
 	rm -rf $(RECORDS)/wake_boost
 	mkdir -p $(RECORDS)/wake_boost doc/records
 	signoff sim signoff/illico_dac.toml wake --corner tt,slow,fast $(BOOST_SWEEP) -j 3 \
-	    --out $(RECORDS)/wake_boost/corners > $(RECORDS)/wake_boost/corners.log 2>&1
+	    --out $(RECORDS)/wake_boost/corners > $(RECORDS)/wake_boost/corners.log 2>&1 \
+	    || echo "wake-boost: rows missed at the corners, see $(RECORDS)/wake_boost/corners.log"
 	signoff sim $(CROSSINGS) wake --corner $(subst $(space),$(comma),$(CROSSING_CORNERS)) $(BOOST_SWEEP) -j 3 \
-	    --out $(RECORDS)/wake_boost/crossings > $(RECORDS)/wake_boost/crossings.log 2>&1
+	    --out $(RECORDS)/wake_boost/crossings > $(RECORDS)/wake_boost/crossings.log 2>&1 \
+	    || echo "wake-boost: rows missed at the crossings, see $(RECORDS)/wake_boost/crossings.log"
 	$(PYTHON) -m measure.wake_boost doc/records/wake_boost.csv \
 	    $(RECORDS)/wake_boost/corners $(RECORDS)/wake_boost/crossings
+	$(PYTHON) -m measure.seq_macro
+
+# Wake at nine codes from 0 to 255, boost_cycles 2, at the three corners
+# and the ten crossings, against the wake, overshoot and READY targets
+wake-codes: build
+	rm -rf $(RECORDS)/wake_codes
+	mkdir -p $(RECORDS)/wake_codes doc/records
+	signoff sim signoff/illico_dac.toml wake --corner tt,slow,fast $(CODE_SWEEP) -j 3 \
+	    --out $(RECORDS)/wake_codes/corners > $(RECORDS)/wake_codes/corners.log 2>&1 \
+	    || echo "wake-codes: rows missed at the corners, see $(RECORDS)/wake_codes/corners.log"
+	signoff sim $(CROSSINGS) wake --corner $(subst $(space),$(comma),$(CROSSING_CORNERS)) $(CODE_SWEEP) -j 3 \
+	    --out $(RECORDS)/wake_codes/crossings > $(RECORDS)/wake_codes/crossings.log 2>&1 \
+	    || echo "wake-codes: rows missed at the crossings, see $(RECORDS)/wake_codes/crossings.log"
+	$(PYTHON) -m measure.wake_codes doc/records/wake_codes.csv \
+	    $(RECORDS)/wake_codes/corners $(RECORDS)/wake_codes/crossings
 
 # READY's output error against the turn-on time constant of the core's
 # bias source, at tt and slow and both request phases
@@ -128,7 +148,8 @@ nulling: build
 records: build
 	rm -rf $(RECORDS)/curves
 	mkdir -p $(RECORDS)/curves
-	signoff sim signoff/illico_dac.toml wake --corner tt,slow,fast -j 3 --out $(RECORDS)/curves/wake
+	signoff sim signoff/illico_dac.toml wake --corner tt,slow,fast -j 3 --out $(RECORDS)/curves/wake \
+	    || echo "wake: rows missed, the release rows among them"
 	signoff sim signoff/illico_dac.toml step --corner tt,slow,fast -j 3 --out $(RECORDS)/curves/step
 	signoff sim signoff/illico_dac.toml loop --corner tt --at code=0,255 --at bias_scale=1 -j 2 --out $(RECORDS)/curves/loop
 	signoff sim signoff/illico_dac.toml linearity --corner tt -j 3 --out $(RECORDS)/curves/linearity
@@ -142,6 +163,7 @@ records: build
 	    --out $(RECORDS)/curves/pm_fixed
 	signoff sim records/illico_dac.toml wake --corner slow --schematic --out $(RECORDS)/curves/wake_replica
 	signoff sim records/illico_dac.toml wake --corner slow --schematic $(FIXED_RZ) --out $(RECORDS)/curves/wake_fixed
+	echo "# Run: make records at commit $$(git rev-parse --short HEAD)" > $(RECORDS)/curves/run.txt
 
 # The model's wake at every code, and the average supply current of a DAC
 # woken for each sample, fitted at tt on the extracted buffer

@@ -32,7 +32,8 @@ xbias  ibias en enb boost boostb pb pbb avdd 0  bias
 
 vin_src    in_src    0       {vin}
 rin        in_src    inp     25k
-xdut       inp fb out pb pbb en enb avdd 0  buffer
+* Cc's start-charge plates sit at AVDD while EN is high
+xdut       inp fb out pb pbb en enb avdd avdd avdd avdd avdd 0  buffer
 
 vinject    fb        out     dc 0 ac 1
 iinject    0         out     dc 0 ac 0

@@ -35,10 +35,12 @@ bbias_on  bias_on  0  v = v(bias_ramp)/{vdd_core}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(clk) v(en_req) v(boost) v(ready) i(vavdd)
+save v(vout) v(clk) v(en_req) v(boost) v(ready) i(vavdd) i(vdvdd) i(vibias)
 tran 2n 16.2u 0 5n
 let i_avdd = -i(vavdd)
-wrdata wake.txt v(vout) v(clk) v(en_req) v(boost) v(ready) i_avdd
+let i_dvdd = -i(vdvdd)
+let i_ibias = i(vibias)
+wrdata wake.txt v(vout) v(clk) v(en_req) v(boost) v(ready) i_avdd i_dvdd i_ibias
 .endc
 
 .end

@@ -23,12 +23,11 @@ xsb    nb    boost nbb  avss sg13_hv_nmos w=0.3u l=0.6u ng=1   $ joins the finge
 xsd    nbb   boostb nbb avss sg13_hv_nmos w=0.3u l=0.6u ng=1   $ dummy on the opposite phase takes back xsb's channel charge
 xcb    nbb   avss  cap_cmim w=10u l=10u                          $ 0.15 pF with the finger gates sets the release
 
-* When BOOST falls the finger gates are pulled down by a constant 6 nA, so
-* the boost current decays over about 10 us. X then moves slowly enough
-* for the first stage to follow within 0.2 LSB at codes 128 and 255, where
-* a release of 150 ns gave 7 LSB. The sink stays on, so no switching edge
-* reaches nbb.
-xrd    nbb   nb    avss avss sg13_hv_nmos w=0.5u l=80u  ng=1   $ nb mirror at 1/800, about 6 nA
+* When BOOST falls the finger gates are pulled down by a constant current,
+* so the boost decays over about 3 us. The output then lags by Cc dX/dt / gm1
+* while X falls to its unboosted level, about 0.25 LSB at this rate; a 1.5 us
+* release gave 0.45 LSB. The sink stays on, so no switching edge reaches nbb.
+xrd    nbb   nb    avss avss sg13_hv_nmos w=0.5u l=40u  ng=1   $ nb mirror at 1/400, about 12 nA
 
 * ------------------------------------------------------------- power-down --
 xcn    nb    enb   avss avss sg13_hv_nmos w=1u   l=0.6u ng=1   $ NMOS rail to AVSS; sinks leakage only

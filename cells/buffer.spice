@@ -2,11 +2,11 @@
 * buffer.spice : two-stage Miller buffer with replica-tracked nulling MOS
 * ----------------------------------------------------------------------------
 
-.subckt buffer inp inn out pb pbb en enb avdd avss
+.subckt buffer inp inn out pb pbb en enb pre5 pre6 pre7 preb avdd avss
 
 * ------------------------------------------------------------ input stage --
 xtail  tail pb    avdd avdd sg13_hv_pmos w=36u  l=1u   ng=4   $ 2 units of pb, 10 uA; VSD >= 0.3 V at code 255, slow
-xtailb tail pbb   avdd avdd sg13_hv_pmos w=3.6u l=1u   ng=1   $ 5 uA while boosted; more would outrun the output stage
+xtailb tail pbb   avdd avdd sg13_hv_pmos w=2.7u l=1u   ng=1   $ 3.75 uA while boosted; 5 uA shifted the offset 0.3 LSB at code 0, fast
 xm1    x    inp   s1   tail sg13_hv_pmos w=40u  l=1u   ng=4   $ weak inversion for headroom at 1.7 V; 40 um^2 for offset
 xm2    d2   inn   s2   tail sg13_hv_pmos w=40u  l=1u   ng=4   $ n-well on the tail node, so no body effect
 xrs1   tail s1    avss rppd  w=1u   l=12u                       $ about 3.3 kOhm of degeneration sets GBW near 1.8 MHz
@@ -15,9 +15,9 @@ xm3    d2   d2    avss avss sg13_hv_nmos w=14u  l=3u   ng=2   $ 42 um^2, overdri
 xm4    x    d2    avss avss sg13_hv_nmos w=14u  l=3u   ng=2   $ matches xm3
 
 * ----------------------------------------------------------- output stage --
-xm5    out  x     avss avss sg13_hv_nmos w=160u l=1u   ng=16  $ near weak inversion, so X moves little when the boost ends
+xm5    out  x     avss avss sg13_hv_nmos w=320u l=1u   ng=20  $ VDsat low enough for 60 dB loop gain at code 0, fast, boosted
 xmp    out  pb    avdd avdd sg13_hv_pmos w=216u l=1u   ng=24  $ 12 units of pb, 60 uA; off leakage about 3 nA at ff, 85 C
-xmpb   out  pbb   avdd avdd sg13_hv_pmos w=108u l=1u   ng=12  $ 12 boost fingers, 150 uA while boosted, so the slew rests on the tail
+xmpb   out  pbb   avdd avdd sg13_hv_pmos w=45u  l=1u   ng=5   $ 62.5 uA: (CL + Cc)/Cc x 15 uA + 34 uA of load + M5's least
 
 * ----------------------------------------------------------- compensation --
 xcc    zc   out   cap_cmim w=58u l=58u                          $ Cc 5 pF
@@ -28,14 +28,30 @@ xmz    zc   zg    x    avss sg13_hv_nmos w=8u   l=1u   ng=4   $ triode at VDS = 
 * while the bias ramps and during the boost. Mr2 has M5's current density
 * at code 255, where the load leaves M5 the least current.
 xmrp   zg   pb    avdd avdd sg13_hv_pmos w=18u  l=1u   ng=2   $ 1 unit of pb, 5 uA
-xmrpb  zg   pbb   avdd avdd sg13_hv_pmos w=9u   l=1u   ng=1   $ 1 boost finger, 12.5 uA, so the replica follows the output stage
+xmrpb  zg   pbb   avdd avdd sg13_hv_pmos w=3.6u l=1u   ng=1   $ 5 uA, the replica's x2 as the output stage's
 xmr1   zg   zg    xr   avss sg13_hv_nmos w=2u   l=1u   ng=1   $ same L and body bias as Mz
-xmr2   xr   xr    avss avss sg13_hv_nmos w=30u  l=1u   ng=3   $ 3 of M5's fingers at 5 uA, near M5's density at code 255
+xmr2   xr   xr    avss avss sg13_hv_nmos w=64u  l=1u   ng=4   $ 4 of M5's fingers at 5 uA, near M5's density at code 255
 
 * ------------------------------------------------------------- power-down --
 xcx    x    enb   avss avss sg13_hv_nmos w=1u   l=0.6u ng=1   $ holds M5 off, so the output floats
 xcz    zc   enb   avss avss sg13_hv_nmos w=1u   l=0.6u ng=1   $ defines the Mz-Cc node
 xcg    zg   enb   avss avss sg13_hv_nmos w=1u   l=0.6u ng=1   $ holds Mz off
 xcp    pb   en    avdd avdd sg13_hv_pmos w=2u   l=0.5u ng=1   $ local pull-up at the wide output PMOS
+
+* ---------------------------------------------------------- start charge --
+* Cc starts empty, and below mid-scale the output overshot by up to 94 LSB
+* while VOUT dragged X up to M5's threshold. At EN the plates of the low top
+* bits step from AVSS to AVDD and lift zc by about 0.1 V a unit, so that X
+* reaches its settled level as VOUT reaches the code. The base plate steps at
+* every code and makes up for X's lag behind VOUT that the plates' own load
+* causes. Sized at slow, where AVDD is lowest and X's level highest.
+xcp5   zc   pre5  cap_cmim w=11u l=11u                           $ 1 unit, 0.18 pF
+xcp6a  zc   pre6  cap_cmim w=11u l=11u                           $ 2 units
+xcp6b  zc   pre6  cap_cmim w=11u l=11u
+xcp7a  zc   pre7  cap_cmim w=11u l=11u                           $ 4 units
+xcp7b  zc   pre7  cap_cmim w=11u l=11u
+xcp7c  zc   pre7  cap_cmim w=11u l=11u
+xcp7d  zc   pre7  cap_cmim w=11u l=11u
+xcpb   zc   preb  cap_cmim w=12u l=12u                           $ base, 0.21 pF
 
 .ends buffer

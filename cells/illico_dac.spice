@@ -31,7 +31,10 @@ xladder  code0 code1 code2 code3 code4 code5 code6 code7 vrefh vrefl vdac avdd a
 xbias    ibias enable enable_n boost_a boost_a_n pb pbb avdd avss  bias
 
 * Buffer
-xbuffer  vdac fb vout pb pbb enable enable_n avdd avss  buffer
+xbuffer  vdac fb vout pb pbb enable enable_n pre5 pre6 pre7 preb avdd avss  buffer
+
+* Start charge of Cc from the top bits
+xpre     code5_n code6_n code7_n enable_n pre5 pre6 pre7 preb avdd avss  precharge
 
 * Estimated wire loads
 * Routes between the blocks, about 0.1 fF/um on Metal2 to Metal3
@@ -53,6 +56,10 @@ cwire_code5     code5    avss  25f
 cwire_code6     code6    avss  25f
 cwire_code7     code7    avss  25f
 cwire_dvdd_off  dvdd_off avss  60f
+cwire_pre5      pre5     avss  15f
+cwire_pre6      pre6     avss  15f
+cwire_pre7      pre7     avss  15f
+cwire_preb      preb     avss  15f
 
 .ends illico_dac_core
 

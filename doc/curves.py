@@ -32,11 +32,16 @@ STEP_WINDOW = (-0.2, 3.0)
 # Error axes, LSB either side of the final value
 ERROR_RANGE = 4
 
+# Share of the figure's height kept for the run line
+RUN_MARGIN = 0.035
 
-def save(figure, path):
+
+def save(figure, path, provenance):
+    """The figure with the run that made it along its bottom edge."""
     for axis in figure.axes:
         axis.grid(alpha=0.3)
-    figure.tight_layout()
+    figure.text(0.01, 0.01, f"Run: {provenance}", fontsize=7, color="0.35", ha="left", va="bottom")
+    figure.tight_layout(rect=(0, RUN_MARGIN, 1, 1))
     figure.savefig(path, dpi=DPI, pil_kwargs={"optimize": True})
     plt.close(figure)
 
@@ -58,7 +63,7 @@ def logic_axis(axis, run, label):
 
 # --------------------------------------------------------------------- wake --
 
-def wake(runs, path):
+def wake(runs, path, provenance):
     """VOUT after EN_REQ at each corner, its error against the band, the AVDD current, and the tt logic."""
     figure, (voltage, error, supply, logic) = plt.subplots(4, 1, figsize=(6.4, 5.6), sharex=True,
                                                            gridspec_kw={"height_ratios": [3, 3, 2.2, 1.3]})
@@ -78,10 +83,10 @@ def wake(runs, path):
     supply.set_ylabel("AVDD (uA)")
     logic.set_xlabel("time after EN_REQ (us)")
     logic.set_xlim(*WAKE_WINDOW)
-    save(figure, path)
+    save(figure, path, provenance)
 
 
-def wake_nulling(runs, path):
+def wake_nulling(runs, path, provenance):
     """The slow wake with either nulling resistor."""
     figure, (voltage, error) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
     error_axis(error)
@@ -98,12 +103,12 @@ def wake_nulling(runs, path):
     error.legend(loc="lower right", fontsize=8)
     error.set_xlabel("time after EN_REQ (us)")
     error.set_xlim(*WAKE_WINDOW)
-    save(figure, path)
+    save(figure, path, provenance)
 
 
 # --------------------------------------------------------------------- step --
 
-def step(runs, path):
+def step(runs, path, provenance):
     """Full-scale rising and falling steps, each from its code edge."""
     figure, (up, down) = plt.subplots(1, 2, figsize=SIZE, sharey=True)
     for corner, run in runs.items():
@@ -117,12 +122,12 @@ def step(runs, path):
     for axis in (up, down):
         axis.set_xlim(*STEP_WINDOW)
         axis.legend(loc="center right", fontsize=8, title="settled to 0.5 LSB", title_fontsize=8)
-    save(figure, path)
+    save(figure, path, provenance)
 
 
 # --------------------------------------------------------------------- loop --
 
-def loop_gain(runs, path):
+def loop_gain(runs, path, provenance):
     """Magnitude and phase of the loop gain, one curve per code."""
     figure, (magnitude, phase) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
     for code, run in runs.items():
@@ -138,12 +143,12 @@ def loop_gain(runs, path):
     phase.axhline(-180, color="0.4", linewidth=0.8)
     phase.set_ylabel("phase of T (deg)")
     phase.set_xlabel("frequency (Hz)")
-    save(figure, path)
+    save(figure, path, provenance)
 
 
 # ---------------------------------------------------------------- linearity --
 
-def linearity(samples, path):
+def linearity(samples, path, provenance):
     """DNL and end-point INL of every mismatch sample, the worst one drawn on top."""
     figure, axes = plt.subplots(1, 2, figsize=SIZE, sharex=True)
     for axis, name in zip(axes, ("dnl", "inl")):
@@ -162,12 +167,12 @@ def linearity(samples, path):
         axis.set_xlim(0, 255)
         extent = np.max(np.abs(np.concatenate(list(traces.values()))))
         axis.set_ylim(-1.6 * extent, 1.6 * extent)
-    save(figure, path)
+    save(figure, path, provenance)
 
 
 # ------------------------------------------------------------------ nulling --
 
-def pm_bias(margins, path):
+def pm_bias(margins, path, provenance):
     """Phase margin at code 0 against bias, both nulling variants at each corner."""
     figure, axis = plt.subplots(figsize=SIZE)
     percent, limit = margins.percent, margins.limit
@@ -187,12 +192,12 @@ def pm_bias(margins, path):
     axis.minorticks_off()
     axis.set_xlabel("bias current (% of nominal)")
     axis.set_ylabel("phase margin at code 0 (deg)")
-    save(figure, path)
+    save(figure, path, provenance)
 
 
 # -------------------------------------------------------------------- model --
 
-def wake_codes(record, path):
+def wake_codes(record, path, provenance):
     """The model's wake time at every code."""
     figure, axis = plt.subplots(figsize=SIZE)
     axis.plot(record["code"], record["t_wake_us"], color="tab:blue", linewidth=1.0,
@@ -204,10 +209,10 @@ def wake_codes(record, path):
     axis.set_ylim(0, max(4.5, 1.2 * high))
     axis.axhline(4.0, color="tab:red", linestyle=":", linewidth=1.0, label="limit 4 us")
     axis.legend(loc="lower right", fontsize=8, title=f"{low:.3f} to {high:.3f} us", title_fontsize=8)
-    save(figure, path)
+    save(figure, path, provenance)
 
 
-def current_rate(record, path):
+def current_rate(record, path, provenance):
     """Average supply current of a DAC woken for each sample."""
     figure, axis = plt.subplots(figsize=SIZE)
     axis.loglog(record["rate_ksps"], record["model_ua"], "-o", color="tab:blue", markersize=3,
@@ -218,12 +223,12 @@ def current_rate(record, path):
     axis.set_xlabel("sample rate (kS/s)")
     axis.set_ylabel("average supply current (uA)")
     axis.legend(loc="upper left", fontsize=8)
-    save(figure, path)
+    save(figure, path, provenance)
 
 
 # ----------------------------------------------------------------- supplies --
 
-def supplies(run, path):
+def supplies(run, path, provenance):
     """DVDD falling while the macro is awake: the detector, EN inside, VOUT and the pin current."""
     figure, (rails, output, current) = plt.subplots(3, 1, figsize=TALL, sharex=True)
     micro = (run["time"] - run["event"]) * 1e6
@@ -240,10 +245,10 @@ def supplies(run, path):
     current.set_xlabel("time from DVDD's fall (us)")
     current.legend(loc="upper right", fontsize=7)
     current.set_xlim(-2, 15)
-    save(figure, path)
+    save(figure, path, provenance)
 
 
-def powerdown(decays, path):
+def powerdown(decays, path, provenance):
     """VOUT after EN falls, into 50 kOhm parallel with 20 pF."""
     figure, axis = plt.subplots(figsize=SIZE)
     for corner, (after, vout) in decays.items():
@@ -252,4 +257,4 @@ def powerdown(decays, path):
     axis.set_xlabel("time from EN falling (us)")
     axis.set_ylabel("VOUT (V), code 128")
     axis.legend(loc="upper right", fontsize=8)
-    save(figure, path)
+    save(figure, path, provenance)

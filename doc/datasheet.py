@@ -27,6 +27,7 @@ WAKE_BOOST = Path("doc/records/wake_boost.csv")
 TURN_ON    = Path("doc/records/bias_turn_on.csv")
 WAKE_CODES = Path("doc/records/model_wake_codes.csv")
 DUTY       = Path("doc/records/model_duty.csv")
+CURVES_RUN = "run.txt"
 CONFIGS    = (Path("signoff/illico_dac.toml"), Path("signoff/buffer.toml"))
 
 CORNERS     = ("tt", "slow", "fast")
@@ -42,46 +43,9 @@ VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 BOOST_COLUMNS = ["corner", "code", "boost_cycles", "t_wake_us", "overshoot_lsb", "t_boost_fall_us", "t_ready_rise_us",
                  "ready_error_lsb", "en_req_phase_ns"]
 RUN_COMMIT    = re.compile(r"\bcommit [0-9a-f]{7,40}\b")
+RUN_LINE      = "# Run:"
 FIGURE        = re.compile(r"^(\w+) = (\S+)$")
 CONDITION     = re.compile(r"^(\w+)=(\S+)$")
-
-SOURCES = {
-    "wake":                  "extracted buffer in the DAC",
-    "wake_2us":              "extracted buffer in the DAC",
-    "settle":                "extracted buffer in the DAC",
-    "phase_margin":          "extracted buffer in the DAC",
-    "phase_margin_low_bias": "extracted buffer in the DAC",
-    "psrr_100k":             "extracted buffer in the DAC",
-    "dnl":                   "extracted buffer in the DAC",
-    "midcode_error":         "extracted buffer in the DAC",
-    "active_current":        "extracted buffer in the DAC",
-    "powerdown_current":     "extracted buffer in the DAC",
-    "function":              "extracted buffer in the DAC",
-    "function_typical":      "extracted buffer in the DAC",
-    "ready_settled":         "extracted buffer in the DAC",
-    "shifters_on_rail":      "extracted buffer in the DAC",
-    "buffer_phase_margin":   "extracted buffer",
-    "model_agreement":       "model against transistors",
-    "model_midcode_error":   "model",
-    "sequencer_bench":       "logic (Icarus)",
-    "sequencer_reset":       "logic (Icarus)",
-    "sequencer_route":       "ORFS flow",
-    "sequencer_setup":       "ORFS flow",
-    "sequencer_hold":        "ORFS flow",
-    "wake_target":           "extracted buffer in the DAC",
-    "ready_time":            "extracted buffer in the DAC",
-    "wake_overshoot":        "extracted buffer in the DAC",
-    "phase_margin_boosted":  "extracted buffer in the DAC",
-    "phase_margin_target":   "extracted buffer in the DAC",
-    "phase_margin_low_bias_target": "extracted buffer in the DAC",
-    "active_current_target": "extracted buffer in the DAC",
-    "buffer_phase_margin_target":   "extracted buffer",
-    "dvdd_absent_current":   "extracted buffer in the DAC",
-    "supply_states":         "extracted buffer in the DAC",
-    "supply_quiet_time":     "extracted buffer in the DAC",
-    "gate_stress":           "extracted buffer in the DAC",
-    "reference_powerdown_current": "extracted buffer in the DAC",
-}
 
 # The flow times the sequencer at the standard cells' own corners, while
 # signoff files its figures under tt. Its worst setup is at slow and its
@@ -154,6 +118,30 @@ def number(text, where):
     if not math.isfinite(value):
         raise DatasheetError(f"{where}: {text} is not finite")
     return value
+
+
+def run_line(path):
+    """What a record's '# Run:' line says, which must name a commit."""
+    found = [line[len(RUN_LINE):].strip() for line in need(path).read_text().splitlines() if line.startswith(RUN_LINE)]
+    if len(found) != 1:
+        raise DatasheetError(f"{path}: {len(found)} lines '{RUN_LINE} ...', not one, so its figures name no run")
+    if not RUN_COMMIT.search(found[0]):
+        raise DatasheetError(f"{path}: the run line names no commit, as in 'commit 1234abc'")
+    return found[0]
+
+
+def curves_run(records):
+    """The run line of the curve records' folder, from its run.txt."""
+    records = Path(records)
+    if not records.is_dir():
+        raise MissingInput(f"{records}: missing")
+    if not (records / CURVES_RUN).is_file():
+        raise DatasheetError(f"{records / CURVES_RUN}: missing, so the curves name no run")
+    return run_line(records / CURVES_RUN)
+
+
+def run_note(run):
+    return f"Run: {run.rstrip('.')}."
 
 
 def markdown_table(header, lines):
@@ -418,15 +406,13 @@ def load_rows(config):
                 raise DatasheetError(f"{config}: row {row!r} has no description")
             if "min" not in entry and "max" not in entry:
                 raise DatasheetError(f"{config}: row {row!r} has no limit")
-            if row not in SOURCES:
-                raise DatasheetError(f"{config}: row {row!r} has no source in the datasheet")
             rows.append(Row(row, description, entry.get("min"), entry.get("max"), entry.get("unit", ""),
                             entry.get("stretch", False), tuple(entry.get("corners", corners))))
     return name, rows
 
 
 def read_values(path):
-    """Every value of a sign-off's spec/values.csv, by row."""
+    """Every value of a sign-off's spec/values.csv, with its unit and netlist, by row."""
     with open(need(path), newline="") as stream:
         lines = list(csv.reader(stream))
     if not lines or lines[0] != VALUE_COLUMNS:
@@ -439,20 +425,22 @@ def read_values(path):
             where = parse_where(line[1])
         except DatasheetError as error:
             raise DatasheetError(f"{path}:{index}: {error}") from None
-        values.setdefault(line[0], []).append((where, number(line[2], f"{path}:{index}"), line[3]))
+        if not line[4].strip():
+            raise DatasheetError(f"{path}:{index}: no netlist")
+        values.setdefault(line[0], []).append((where, number(line[2], f"{path}:{index}"), line[3], line[4].strip()))
     return values
 
 
 def worst_per_corner(row, values):
-    """The value with the least margin at each corner, with where it was found."""
+    """The value with the least margin at each corner, with where it was found and on which netlist."""
     worst = {}
-    for where, value, unit in values:
+    for where, value, unit, netlist in values:
         if unit != row.unit:
             raise DatasheetError(f"row {row.name}: a value in {unit!r}, while the row is in {row.unit!r}")
         if where.corner not in row.corners:
             raise DatasheetError(f"row {row.name}: a value at {where.corner}, which is not among its corners")
         if where.corner not in worst or row.margin(value) < row.margin(worst[where.corner][1]):
-            worst[where.corner] = (where, value)
+            worst[where.corner] = (where, value, netlist)
     return worst
 
 
@@ -475,11 +463,11 @@ def characteristics(configs, folder, allow_missing):
         for row in rows:
             worst = worst_per_corner(row, values.get(row.name, []))
             for corner in row.corners:
-                where, value = worst.get(corner, (None, None))
+                where, value, netlist = worst.get(corner, (None, None, ""))
                 figure = "not run" if value is None else f"{value:.4g} {row.unit}".strip()
                 shown = FLOW_CORNERS.get(row.name, corner)
                 lines.append([row.name, row.description, row.limit, shown, figure, str(where or ""),
-                              row.status(value), SOURCES[row.name]])
+                              row.status(value), netlist])
                 if value is None:
                     not_run.append(f"{row.name} at {corner}")
     return lines, not_run, notes
@@ -487,7 +475,9 @@ def characteristics(configs, folder, allow_missing):
 
 def characteristics_block(lines, run):
     header = ["Row", "Description", "Limit", "Corner", "Worst", "At", "Status", "Source"]
-    return (f"The following table gives the worst value of every sign-off row at each corner, from {run}.\n\n"
+    return (f"The following table gives the worst value of every sign-off row at each corner, from {run}. "
+            "The source is the netlist that the run records for that value: schematic where a block of the bench "
+            "has no layout yet, and layout or configured otherwise.\n\n"
             + markdown_table(header, lines))
 
 
@@ -527,7 +517,7 @@ def read_wake_boost(path):
     return runs
 
 
-def wake_boost_block(runs):
+def wake_boost_block(runs, run):
     header = ["Corner", "Code", "Slowest t_wake (us)", "Largest overshoot (LSB)", "Least READY - t_wake (us)",
               "Largest error at READY (LSB)"]
     lines = [[corner, str(code),
@@ -542,7 +532,7 @@ def wake_boost_block(runs):
             + markdown_table(header, lines)
             + f"\n\nThe slowest wake is {slowest['t_wake_us']:.3g} us, at {slowest['corner']}, code "
             f"{slowest['code']:g}, boost_cycles {slowest['boost_cycles']:g} and EN_REQ "
-            f"{slowest['en_req_phase_ns']:g} ns after a clock edge.")
+            f"{slowest['en_req_phase_ns']:g} ns after a clock edge.\n\n" + run_note(run))
 
 
 TURN_ON_COLUMNS = ["corner", "bias_tau_us", "en_req_phase_ns", "t_wake_us", "t_ready_rise_us", "ready_error_lsb"]
@@ -550,6 +540,7 @@ TURN_ON_COLUMNS = ["corner", "bias_tau_us", "en_req_phase_ns", "t_wake_us", "t_r
 
 def turn_on_block(path):
     rows = record_rows(path, TURN_ON_COLUMNS)
+    run = run_line(path)
     taus = sorted({row["bias_tau_us"] for row in rows})
     header = ["IBIAS turn-on time constant (us)", *(f"{corner} error at READY (LSB)"
                                                     for corner in sorted({row["corner"] for row in rows}))]
@@ -563,12 +554,12 @@ def turn_on_block(path):
                "READY finds the output outside 0.5 LSB even for the fastest IBIAS turn-on swept.")
     return ("The following table gives the largest output error when READY rises, over both request phases, "
             "against the time constant with which the core's bias source turns on.\n\n"
-            + markdown_table(header, lines) + "\n\n" + closing)
+            + markdown_table(header, lines) + "\n\n" + closing + "\n\n" + run_note(run))
 
 
 # ------------------------------------------------------------------ nulling --
 
-def nulling_block(margins, wakes):
+def nulling_block(margins, wakes, run):
     header = ["Nulling", *(f"{corner} (deg)" for corner in CORNERS), "Wake at slow (us)"]
     picks = [BIAS_SCALES.index(scale) for scale in TABLE_BIAS]
     lines = [[curves.NULLING_LABELS[variant],
@@ -580,7 +571,7 @@ def nulling_block(margins, wakes):
     return (f"The following table gives the phase margin at code 0 at {percent} % of the nominal bias, "
             "with Mz driven by the replica and with Mz replaced by a fixed rppd of its settled value at tt and code 0, "
             "and the wake time at slow, all with the buffer's schematic.\n\n"
-            + markdown_table(header, lines))
+            + markdown_table(header, lines) + "\n\n" + run_note(run))
 
 
 # ------------------------------------------------------------------ markers --
@@ -611,7 +602,7 @@ BLOCKS = {"xshift": "level shifters", "xladder": "ladder", "xbuffer": "buffer", 
           "xdetect": "DVDD detector"}
 
 
-def stress_block(log):
+def stress_block(log, run):
     """Devices above the kit's 3.3 V in the stress run, block by block, worst device of each."""
     groups = {}
     for line in need(log).read_text().splitlines():
@@ -635,8 +626,8 @@ def stress_block(log):
     header = ["Block", "Devices above 3.3 V", "Largest (V)", "Worst device", "Most of the run (%)",
               "Most of power-down (%)"]
     return ("The following table gives, block by block, the devices whose |VGS| or |VGD| exceeds 3.3 V in the "
-            "stress bench at the fast corner (wake, full-scale step both ways, power-down), from the run named "
-            "in section 3.\n\n" + markdown_table(header, lines))
+            f"stress bench at the fast corner (wake, full-scale step both ways, power-down), from {run}.\n\n"
+            + markdown_table(header, lines))
 
 
 # ------------------------------------------------------------ model records --
@@ -668,19 +659,25 @@ def read_record(path, columns):
 # --------------------------------------------------------------------- main --
 
 def plots(records):
-    """Each PNG with the reader of its inputs and its plot."""
+    """Each PNG with the reader of its inputs, the reader of its run line and its plot."""
+    def records_run():
+        return curves_run(records)
+
     return [
-        ("ds_wake.png",         lambda: read_wakes(records),         curves.wake),
-        ("ds_step.png",         lambda: read_steps(records),         curves.step),
-        ("ds_loop_gain.png",    lambda: read_loops(records),         curves.loop_gain),
-        ("ds_linearity.png",    lambda: read_linearity(records / "linearity" / "spec" / "linearity"), curves.linearity),
-        ("ds_pm_bias.png",      lambda: read_margins(records),       curves.pm_bias),
-        ("ds_wake_nulling.png", lambda: read_nulling_wakes(records), curves.wake_nulling),
-        ("ds_supplies.png",     lambda: read_supplies(records / "supplies" / "spec" / "supplies", 2), curves.supplies),
-        ("ds_powerdown.png",    lambda: read_decays(records),        curves.powerdown),
-        ("ds_wake_codes.png",   lambda: read_record(WAKE_CODES, ["code", "t_wake_us"]), curves.wake_codes),
+        ("ds_wake.png",         lambda: read_wakes(records),         records_run, curves.wake),
+        ("ds_step.png",         lambda: read_steps(records),         records_run, curves.step),
+        ("ds_loop_gain.png",    lambda: read_loops(records),         records_run, curves.loop_gain),
+        ("ds_linearity.png",    lambda: read_linearity(records / "linearity" / "spec" / "linearity"), records_run,
+                                curves.linearity),
+        ("ds_pm_bias.png",      lambda: read_margins(records),       records_run, curves.pm_bias),
+        ("ds_wake_nulling.png", lambda: read_nulling_wakes(records), records_run, curves.wake_nulling),
+        ("ds_supplies.png",     lambda: read_supplies(records / "supplies" / "spec" / "supplies", 2), records_run,
+                                curves.supplies),
+        ("ds_powerdown.png",    lambda: read_decays(records),        records_run, curves.powerdown),
+        ("ds_wake_codes.png",   lambda: read_record(WAKE_CODES, ["code", "t_wake_us"]), lambda: run_line(WAKE_CODES),
+                                curves.wake_codes),
         ("ds_current_rate.png", lambda: read_record(DUTY, ["rate_ksps", "model_ua", "transistor_ua"]),
-                                curves.current_rate),
+                                lambda: run_line(DUTY), curves.current_rate),
     ]
 
 
@@ -695,10 +692,12 @@ def blocks(args, not_run):
 
     return [
         ("characteristics", characteristics_text),
-        ("wake_boost",      lambda: wake_boost_block(read_wake_boost(WAKE_BOOST))),
+        ("wake_boost",      lambda: wake_boost_block(read_wake_boost(WAKE_BOOST), run_line(WAKE_BOOST))),
         ("bias_turn_on",    lambda: turn_on_block(TURN_ON)),
-        ("nulling",         lambda: nulling_block(read_margins(args.records), read_nulling_wakes(args.records))),
-        ("gate_stress",     lambda: stress_block(args.values / "illico_dac" / "spec" / "stress" / "fast" / "post.log")),
+        ("nulling",         lambda: nulling_block(read_margins(args.records), read_nulling_wakes(args.records),
+                                                  curves_run(args.records))),
+        ("gate_stress",     lambda: stress_block(args.values / "illico_dac" / "spec" / "stress" / "fast" / "post.log",
+                                                 args.run)),
     ]
 
 
@@ -720,9 +719,9 @@ def main(argv=None):
         for name, _ in made:
             markers(text, name)
 
-        for output, read, draw in plots(args.records):
+        for output, read, run, draw in plots(args.records):
             try:
-                figures.append((output, read(), draw))
+                figures.append((output, read(), run(), draw))
             except MissingInput as error:
                 if not args.allow_missing:
                     raise
@@ -739,8 +738,8 @@ def main(argv=None):
         return 1
 
     PLOTS.mkdir(parents=True, exist_ok=True)
-    for output, data, draw in figures:
-        draw(data, PLOTS / output)
+    for output, data, run, draw in figures:
+        draw(data, PLOTS / output, run)
         print(f"datasheet: wrote {PLOTS / output}")
     DATASHEET.write_bytes(text.encode())
     print(f"datasheet: wrote {DATASHEET}")

@@ -37,6 +37,7 @@ KIT_CORNERS = ("slow", "typ", "fast")
 DERATES     = {"early": 0.95, "late": 1.05}
 
 LIBERTY      = re.compile(r"^read_liberty -corner (\S+) (\S+)$")
+CONFIG_LIB   = re.compile(r"^export (\w+)_LIB_FILES\s*=\s*(.*)$")
 DERATE_COUNT = re.compile(r"^wake_seq derates: (\d+)$")
 DERATE       = re.compile(r"^wake_seq derate: set_timing_derate -(early|late) (\S+)$")
 
@@ -117,6 +118,18 @@ def corner_libraries(text, path):
     return libraries
 
 
+def config_libraries(config=CONFIG):
+    """{corner: [Liberty file name]} as the flow's configuration sets them."""
+    if not Path(config).is_file():
+        raise MeasureError(f"{config}: missing")
+    libraries = {}
+    for line in Path(config).read_text().splitlines():
+        match = CONFIG_LIB.match(line.strip())
+        if match:
+            libraries[match[1].lower()] = [Path(name).name for name in match[2].split()]
+    return libraries
+
+
 def check_libraries(text, path, corners=CORNERS):
     libraries = corner_libraries(text, path)
     for corner in corners:
@@ -127,6 +140,17 @@ def check_libraries(text, path, corners=CORNERS):
             named = set(re.split(r"[_.]", name)) & set(KIT_CORNERS)
             if named != {corner}:
                 raise MeasureError(f"{path}: the {corner} corner read {name}, which is not a {corner} library")
+
+    # The kit holds two libraries per corner, at the core's supply and at
+    # 1.5 V nominal, so the corner's name alone does not fix its voltage.
+    configured = config_libraries()
+    for corner in corners:
+        if corner not in configured:
+            raise MeasureError(f"{CONFIG}: no Liberty file set for the {corner} corner")
+        names = [Path(library).name for library in libraries[corner]]
+        if names != configured[corner]:
+            raise MeasureError(f"{path}: the {corner} corner read {', '.join(names)}, "
+                               f"not {', '.join(configured[corner])} as {CONFIG.name} sets")
 
 
 def derates(text, path):

@@ -239,7 +239,7 @@ def stack_to_metal3(canvas, x, y):
 
 def draw():
     c = Canvas("buffer")
-    width, height = 126.0, 90.9
+    width, height = 156.0, 97.0
     bus = ["s1", "x", "tail", "d2", "s2", "zg", "xr", "avss", "enb", "pb", "pbb", "en", "avdd", "zc", "out"]
     riser_x = {net: 53.0 + RISER_PITCH * k for k, net in enumerate(bus)}
     edges = {"avss": 0.0, "enb": 0.0, "pb": height, "pbb": height, "en": height, "avdd": height, "out": height}
@@ -285,12 +285,12 @@ def draw():
         resistor(c, 6, 25.0 + 2.4 * k, base, lower[bottom], middle[top])
 
     # ------------------------------------------------------- NMOS, band B --
-    ring(c, 1.6, 35.5, 49.0, 70.0)
+    ring(c, 1.6, 35.5, 49.0, 76.1)
     avss_inner = c.track("avss", 35.89)
     c.drop(avss_inner, 48.0, 35.89)
 
     low_base = 41.7
-    high_base = low_base + 24.2
+    high_base = low_base + 30.3
     low = {net: c.track(net, low_base - 1.0 - TRACK_PITCH * k) for k, net in enumerate(["d2", "avss", "x", "zc", "zg", "xr"])}
     middle_gates = {net: c.track(net, low_base + 9.2 + TRACK_PITCH * k) for k, net in enumerate(["zg", "enb", "d2", "avss", "x", "xr"])}
     high = {net: c.track(net, high_base + 1.0 + TRACK_PITCH * k) for k, net in enumerate(["out", "avss", "xr"])}
@@ -313,15 +313,15 @@ def draw():
     # Second stage in two halves with Mr2 at its centre, on M5's finger
     x = 4.0
     for w, ng, nets, gate in (
-            (80, 8, ["avss", "out"] * 4 + ["avss"], "x"),
-            (30, 3, ["avss", "xr"] * 2, "xr"),
-            (80, 8, ["avss", "out"] * 4 + ["avss"], "x")):
+            (160, 10, ["avss", "out"] * 5 + ["avss"], "x"),
+            (64, 4, ["avss", "xr"] * 2 + ["avss"], "xr"),
+            (160, 10, ["avss", "out"] * 5 + ["avss"], "x")):
         active = mos(c, "nmosHV", w, 1, ng, x, high_base, nets, high, middle_gates[gate], flip=True)
         x = active[2] + 1.2
     c.box("thickox", 3.3, low_base - 0.7, 47.4, high_base + 0.7)
 
     # ---------------------------------------------------- AVDD PMOS, band C --
-    top_base = 74.6
+    top_base = 80.7
     sources = {net: c.track(net, top_base - 1.0 - TRACK_PITCH * k) for k, net in enumerate(["avdd", "out", "tail", "zg", "pb"])}
     top_gates = {net: c.track(net, top_base + 10.2 + TRACK_PITCH * k) for k, net in enumerate(["pb", "pbb", "en"])}
     # Output PMOS and its boost fingers, the pull-up, then the tail and the
@@ -329,12 +329,12 @@ def draw():
     x = 4.0
     for w, l, ng, nets, gate in (
             (216, 1, 24, ["avdd", "out"] * 12 + ["avdd"], "pb"),
-            (108, 1, 12, ["avdd", "out"] * 6 + ["avdd"], "pbb"),
+            (45, 1, 5, ["avdd", "out"] * 3, "pbb"),
             (2, 0.5, 1, ["avdd", "pb"], "en"),
             (36, 1, 4, ["avdd", "tail"] * 2 + ["avdd"], "pb"),
-            (3.6, 1, 1, ["avdd", "tail"], "pbb"),
+            (2.7, 1, 1, ["avdd", "tail"], "pbb"),
             (18, 1, 2, ["avdd", "zg", "avdd"], "pb"),
-            (9, 1, 1, ["avdd", "zg"], "pbb")):
+            (3.6, 1, 1, ["avdd", "zg"], "pbb")):
         active = mos(c, "pmosHV", w, l, ng, x, top_base, nets, sources, top_gates[gate])
         x = active[2] + 1.2
     ntap(c, 4.0, top_base + 12.8, x - 1.2, top_base + 13.8)
@@ -356,6 +356,31 @@ def draw():
     c.box("metal5", out_x, out_y - 1.0, 66.0, out_y + 1.0)
     c.land("zc", zc_y)
     c.land("out", out_y)
+
+    # ------------------------------------------------- start-charge plates --
+    # Two columns right of Cc, one plate group to a net. The tops join Cc's
+    # top plate on TopMetal1; bottoms of a group merge across the 0.8 um gap,
+    # and each group drops to a Metal3 riser that ends in its port below.
+    pitch, unit = 13.0, 11.0
+    columns = {"a": 126.0, "b": 139.0}
+    plates = [("a", k, "pre7", unit) for k in range(4)] + [
+        ("b", 0, "pre6", unit), ("b", 1, "pre6", unit), ("b", 2, "pre5", unit), ("b", 3, "preb", 12.0)]
+    for column, row, net, size in plates:
+        x0, y0 = columns[column], 10.0 + pitch * row
+        c.pcell("cmim", {"w": f"{size}u", "l": f"{size}u"}, x0, y0)
+        c.box("topmetal1", 123.0, y0 + 4.5, x0 + 2.0, y0 + 6.5)
+    for column, first, last in (("a", 0, 3), ("b", 0, 1)):
+        x0 = columns[column]
+        for row in range(first, last):
+            c.box("metal5", x0 - 0.6, 10.0 + pitch * row + unit, x0 + unit + 0.6, 10.0 + pitch * (row + 1))
+    for net, x, y, tab in (("pre7", 131.5, 7.0, (125.4, 5.8, 137.6, 9.4)),
+                           ("pre6", 144.5, 7.0, (138.4, 5.8, 150.6, 9.4)),
+                           ("pre5", 153.0, 41.5, (150.6, 40.3, 154.2, 42.7)),
+                           ("preb", 154.0, 55.0, (151.6, 53.8, 155.2, 56.2))):
+        c.box("metal5", *tab)
+        stack_to_metal3(c, x, y)
+        c.land(net, y)
+        c.riser(net, x, 0.0)
 
     # ------------------------------------------------------- wiring, ports --
     for net, x in riser_x.items():

@@ -11,6 +11,9 @@ from measure.reference import LSB
 from measure.timing import crossings, first_crossing, settling_time, value_at
 
 SETTLED_AFTER = 15e-6
+RELEASE_CHECK = 2e-6
+HOLD          = 1e-6
+SAMPLE_PERIOD = 10e-6
 
 
 def request_phase(t, clock, request, level):
@@ -37,8 +40,32 @@ def overshoot(t, vout, start):
     return max(float(np.max(np.asarray(vout)[after])) - final, 0.0) / LSB
 
 
+def release(t, vout, current, fall, start):
+    """VOUT's largest move from its final value after BOOST falls, in LSB, and the
+    supply current 2 us after the fall over the settled current, in percent."""
+    final = value_at(t, vout, start + SETTLED_AFTER)
+    after = np.asarray(t) >= fall
+    move = float(np.max(np.abs(np.asarray(vout)[after] - final))) / LSB
+    settled = value_at(t, current, start + SETTLED_AFTER)
+    if settled <= 0:
+        raise MeasureError("no settled supply current")
+    excess = (value_at(t, current, fall + RELEASE_CHECK) / settled - 1.0) * 100.0
+    return move, excess
+
+
+def charge(t, current, start, end):
+    """Charge drawn from start to end, by the trapezoid rule."""
+    t = np.asarray(t)
+    inside = (t >= start) & (t <= end)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("too few points to integrate the supply current")
+    time, value = t[inside], np.asarray(current)[inside]
+    return float(np.sum(np.diff(time) * (value[1:] + value[:-1]) / 2))
+
+
 def main():
-    table = read_table(run_folder() / "wake.txt", ["time", "vout", "clk", "en_req", "boost", "ready"])
+    table = read_table(run_folder() / "wake.txt",
+                       ["time", "vout", "clk", "en_req", "boost", "ready", "i_avdd", "i_dvdd", "i_ibias"])
     t = table["time"]
     level = 0.5 * np.max(table["clk"])
     start, phase = request_phase(t, table["clk"], table["en_req"], level)
@@ -57,6 +84,16 @@ def main():
     if fall is None:
         raise MeasureError("boost never falls")
     figure("t_boost_fall_us", (fall - start) * 1e6, 4)
+
+    # Release and charge per sample
+    supply = table["i_avdd"] + table["i_dvdd"] + table["i_ibias"]
+    move, excess = release(t, table["vout"], table["i_avdd"], fall, start)
+    figure("release_move_lsb", move, 4)
+    figure("i_release_pct", excess, 4)
+    sample = charge(t, supply, start, rises["ready"] + HOLD)
+    figure("charge_per_sample_pc", sample * 1e12, 4)
+    always_on = value_at(t, supply, start + SETTLED_AFTER) * SAMPLE_PERIOD
+    figure("charge_over_always_on", sample / always_on, 4)
 
 
 if __name__ == "__main__":

@@ -95,12 +95,12 @@ def test_known_table(tmp_path, plan):
 
 def test_project_plan_expects_every_crossing():
     plan = load_plan(ROOT / CONFIG)
-    assert len(plan.corners) == 8
+    assert len(plan.corners) == 10
     assert plan.benches == ["loop", "function", "wake", "linearity", "supplies"]
     labels = [where for row in plan.rows for where in row.points("ss_hot")]
     assert "ss_hot bias_scale=0.2 code=0" in labels
     assert "ss_hot case=4" in labels
-    assert len(labels) == 18
+    assert len(labels) == 27
 
 
 # ---------------------------------------------------------------- misses --

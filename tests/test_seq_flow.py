@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from flow import seq_flow
-from flow.seq_flow import check_set_up, corner_slacks, route_violations, worst
+from flow.seq_flow import check_set_up, corner_libraries, corner_slacks, derates, route_violations, worst
 from measure.data import MeasureError
 
 REPORT_LOG   = Path(__file__).parent / "cases" / "flow_report.log"
@@ -127,7 +127,23 @@ def test_unconstrained_corner_fails(tmp_path):
 # ------------------------------------------------------------------- set-up --
 
 def test_recorded_set_up_passes(tmp_path):
-    check_set_up(report_log(tmp_path))
+    path = report_log(tmp_path)
+    check_set_up(path)
+    text = path.read_text()
+    libraries = corner_libraries(text, path)
+    assert {corner: [Path(name).name for name in names] for corner, names in libraries.items()} == {
+        "slow": [SLOW_LIBERTY], "fast": [FAST_LIBERTY]}
+    assert derates(text, path) == seq_flow.DERATES
+
+
+def test_each_recorded_set_up_line_is_needed(tmp_path):
+    lines = REPORT_LOG.read_text().splitlines()
+    set_up = [line for line in lines if line.startswith(("read_liberty", "wake_seq derate"))]
+    assert len(set_up) == 5
+    for dropped in set_up:
+        path = report_log(tmp_path, lambda text: "\n".join(line for line in lines if line != dropped) + "\n")
+        with pytest.raises(MeasureError):
+            check_set_up(path)
 
 
 @pytest.mark.parametrize("corner, library", [("fast", SLOW_LIBERTY), ("slow", FAST_LIBERTY),
@@ -135,6 +151,14 @@ def test_recorded_set_up_passes(tmp_path):
 def test_corner_given_other_liberty_fails(tmp_path, corner, library):
     path = report_log(tmp_path, give_liberty(corner, library))
     with pytest.raises(MeasureError, match=f"the {corner} corner read {library}, which is not a {corner} library"):
+        check_set_up(path)
+
+
+@pytest.mark.parametrize("corner, library", [("slow", "sg13g2_stdcell_slow_1p35V_125C.lib"),
+                                             ("fast", "sg13g2_stdcell_fast_1p65V_m40C.lib")])
+def test_corner_at_other_supply_fails(tmp_path, corner, library):
+    path = report_log(tmp_path, give_liberty(corner, library))
+    with pytest.raises(MeasureError, match=f"the {corner} corner read {library}, not "):
         check_set_up(path)
 
 

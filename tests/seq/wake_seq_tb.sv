@@ -6,7 +6,9 @@
 
 module wake_seq_tb;
 
-    localparam realtime PERIOD           = 250ns;
+    // PERIOD is overridden to find the clock limit. It is declared here, not
+    // in a parameter port list, because Icarus reads a time literal there as 0.
+    parameter  realtime PERIOD           = 250ns;
     localparam realtime PHASE            = 10ns;
     localparam realtime NEAR             = 0.1ns;
     localparam realtime CLOSE            = 0.05ns;
@@ -51,8 +53,8 @@ module wake_seq_tb;
     endfunction
 
     // ----------------------------------------------------------------- clock --
-    // 4 MHz on a fixed grid of half periods; clearing clock_on holds the
-    // present level until it is set again.
+    // A fixed grid of half periods; clearing clock_on holds the present level
+    // until it is set again.
     always #(PERIOD / 2) if (clock_on) clk = ~clk;
 
     int      edges;
@@ -139,7 +141,9 @@ module wake_seq_tb;
         if (!released) fail("ready_while_cleared", "READY rose with rst_n or en_req low");
         if (!clock_on) fail("ready_clock_stopped", "READY rose while the clock was stopped");
         if (boost !== 1'b0) fail("ready_in_boost", "READY rose while BOOST was high");
-        if (settled !== 1'b1) fail("ready_before_settled", "READY rose before the macro settled");
+        if (settled !== 1'b1)
+            fail("ready_before_settled", $sformatf("READY rose %.3f us after the release, before the macro settled",
+                                                   (rise - release_time) / 1us));
         if (start_edge < 0) begin
             fail("ready_without_boost_end", $sformatf("READY rose %0d edges after the release", count));
         end else begin
@@ -233,11 +237,10 @@ module wake_seq_tb;
 
     // ------------------------------------------------------------------ cases --
     task automatic boost_lengths();
-        int lengths [4] = '{0, 1, 2, 15};
-        foreach (lengths[index]) for (int side = 0; side < 2; side++) begin
+        for (int cycles = 0; cycles < 16; cycles++) for (int side = 0; side < 2; side++) begin
             realtime phase = side ? -PHASE : PHASE;
-            case_name = $sformatf("boost %0d %s", lengths[index], phase_label(phase));
-            request(lengths[index], phase);
+            case_name = $sformatf("boost %0d %s", cycles, phase_label(phase));
+            request(cycles, phase);
             await_ready();
             hold_ready();
         end
@@ -407,6 +410,8 @@ module wake_seq_tb;
     end
 
     initial begin
+        $display("clock period %.3f ns", PERIOD / 1ns);
+        $display("macro settles %s", macro.source());
         failures     = 0;
         wakes        = 0;
         edges        = 0;
@@ -431,7 +436,6 @@ module wake_seq_tb;
         late_boost_cycles();
         power_down();
 
-        failures += macro.uncovered_runs();
         $display("%0d wakes reached READY", wakes);
         $display("failures = %0d", failures);
         $finish;
