@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 BENCH   ?= wake
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-WAKE    := build/signoff/illico_dac.sim.wake/spec/wake/tt/wake.txt
+WAKE    := build/wake/spec/wake/tt/wake.txt
 
 CROSSINGS        := crossings/illico_dac.toml
 CROSSING_CORNERS := slow_3v6 fast_3v0 ss_hot ff_cold sf_cold fs_cold sf_hot fs_hot ss_bcs ff_wcs
@@ -46,7 +46,7 @@ setup:
 
 # Main job: the wake at typical through the sequencer, with its plot
 wake: setup build
-	signoff sim signoff/illico_dac.toml wake --corner tt
+	signoff sim records/illico_dac.toml wake --corner tt --out build/wake
 	$(PYTHON) -m measure.plot_wake $(WAKE) doc/plots/wake_tt.png "Wake at tt (extracted buffer, code 128)"
 
 # One bench at one corner, e.g. make sim BENCH=loop CORNER=slow
@@ -92,9 +92,8 @@ space          := $(empty) $(empty)
 wake-boost: build
 	rm -rf $(RECORDS)/wake_boost
 	mkdir -p $(RECORDS)/wake_boost doc/records
-	signoff sim signoff/illico_dac.toml wake --corner tt,slow,fast $(BOOST_SWEEP) -j 3 \
-	    --out $(RECORDS)/wake_boost/corners > $(RECORDS)/wake_boost/corners.log 2>&1 \
-	    || echo "wake-boost: rows missed at the corners, see $(RECORDS)/wake_boost/corners.log"
+	signoff sim records/illico_dac.toml wake --corner tt,slow,fast $(BOOST_SWEEP) -j 3 \
+	    --out $(RECORDS)/wake_boost/corners > $(RECORDS)/wake_boost/corners.log 2>&1
 	signoff sim $(CROSSINGS) wake --corner $(subst $(space),$(comma),$(CROSSING_CORNERS)) $(BOOST_SWEEP) -j 3 \
 	    --out $(RECORDS)/wake_boost/crossings > $(RECORDS)/wake_boost/crossings.log 2>&1 \
 	    || echo "wake-boost: rows missed at the crossings, see $(RECORDS)/wake_boost/crossings.log"
@@ -107,9 +106,8 @@ wake-boost: build
 wake-codes: build
 	rm -rf $(RECORDS)/wake_codes
 	mkdir -p $(RECORDS)/wake_codes doc/records
-	signoff sim signoff/illico_dac.toml wake --corner tt,slow,fast $(CODE_SWEEP) -j 3 \
-	    --out $(RECORDS)/wake_codes/corners > $(RECORDS)/wake_codes/corners.log 2>&1 \
-	    || echo "wake-codes: rows missed at the corners, see $(RECORDS)/wake_codes/corners.log"
+	signoff sim records/illico_dac.toml wake --corner tt,slow,fast $(CODE_SWEEP) -j 3 \
+	    --out $(RECORDS)/wake_codes/corners > $(RECORDS)/wake_codes/corners.log 2>&1
 	signoff sim $(CROSSINGS) wake --corner $(subst $(space),$(comma),$(CROSSING_CORNERS)) $(CODE_SWEEP) -j 3 \
 	    --out $(RECORDS)/wake_codes/crossings > $(RECORDS)/wake_codes/crossings.log 2>&1 \
 	    || echo "wake-codes: rows missed at the crossings, see $(RECORDS)/wake_codes/crossings.log"
@@ -121,7 +119,7 @@ wake-codes: build
 bias-turn-on: build
 	rm -rf $(RECORDS)/bias_turn_on
 	mkdir -p doc/records
-	signoff sim signoff/illico_dac.toml wake --corner tt,slow $(BIAS_TAU_SWEEP) -j 4 \
+	signoff sim records/illico_dac.toml wake --corner tt,slow $(BIAS_TAU_SWEEP) -j 4 \
 	    --out $(RECORDS)/bias_turn_on > $(RECORDS)/bias_turn_on.log 2>&1 \
 	    || echo "rows missed at some turn-on times: see $(RECORDS)/bias_turn_on.log"
 	$(PYTHON) -m measure.bias_turn_on doc/records/bias_turn_on.csv $(RECORDS)/bias_turn_on
@@ -148,8 +146,7 @@ nulling: build
 records: build
 	rm -rf $(RECORDS)/curves
 	mkdir -p $(RECORDS)/curves
-	signoff sim signoff/illico_dac.toml wake --corner tt,slow,fast -j 3 --out $(RECORDS)/curves/wake \
-	    || echo "wake: rows missed, the release rows among them"
+	signoff sim records/illico_dac.toml wake --corner tt,slow,fast -j 3 --out $(RECORDS)/curves/wake
 	signoff sim signoff/illico_dac.toml step --corner tt,slow,fast -j 3 --out $(RECORDS)/curves/step
 	signoff sim signoff/illico_dac.toml loop --corner tt --at code=0,255 --at bias_scale=1 -j 2 --out $(RECORDS)/curves/loop
 	signoff sim signoff/illico_dac.toml linearity --corner tt -j 3 --out $(RECORDS)/curves/linearity

@@ -12,11 +12,9 @@ xp0    pb    pb    avdd avdd sg13_hv_pmos w=18u  l=1u   ng=2   $ PMOS unit of th
 
 * ------------------------------------------------------------------ boost --
 * The boost has a rail of its own, pbb, which carries current only while
-* the fingers are on. In the buffer it raises the output stage and the
-* replica about x3 and the tail only x1.5, so the output stage always has
-* current to spare and the first stage sets the slew. M5 then carries most
-* of the output current while the output rises and needs little more when
-* it arrives, so the output does not overshoot.
+* the fingers are on. In the buffer it doubles the output stage and the
+* replica and raises the tail x1.5, so the output stage carries Cc's and
+* the load's current while the first stage sets the slew.
 xnb    pbb   nbb   avss avss sg13_hv_nmos w=25u  l=2u   ng=5   $ 2.5 units of xn1 on its 5 um fingers, 12.5 uA
 xpb0   pbb   pbb   avdd avdd sg13_hv_pmos w=9u   l=1u   ng=1   $ one of xp0's fingers; the buffer's boost fingers mirror it
 xsb    nb    boost nbb  avss sg13_hv_nmos w=0.3u l=0.6u ng=1   $ joins the finger gates to nb; minimum width for little charge

@@ -6,9 +6,13 @@
 
 * ------------------------------------------------------------ input stage --
 xtail  tail pb    avdd avdd sg13_hv_pmos w=36u  l=1u   ng=4   $ 2 units of pb, 10 uA; VSD >= 0.3 V at code 255, slow
-xtailb tail pbb   avdd avdd sg13_hv_pmos w=2.7u l=1u   ng=1   $ 3.75 uA while boosted; 5 uA shifted the offset 0.3 LSB at code 0, fast
-xm1    x    inp   s1   tail sg13_hv_pmos w=40u  l=1u   ng=4   $ weak inversion for headroom at 1.7 V; 40 um^2 for offset
-xm2    d2   inn   s2   tail sg13_hv_pmos w=40u  l=1u   ng=4   $ n-well on the tail node, so no body effect
+xtailb tail pbb   avdd avdd sg13_hv_pmos w=3.6u l=1u   ng=1   $ 5 uA while boosted, so code 255 slews within 0.8 us at ss, 85 C
+xm1    x    inp   s1   avdd sg13_hv_pmos w=40u  l=1u   ng=4   $ weak inversion for headroom at 1.7 V; 40 um^2 for offset
+xm2    d2   inn   s2   avdd sg13_hv_pmos w=40u  l=1u   ng=4   $ matches xm1
+* The pair's n-well sits on AVDD. At code 0 the body effect lifts the tail
+* by about 0.3 V, so M2 keeps its drain headroom above the mirror's VGS at
+* sf, 85 C. With the well on the tail the boosted tail moved the output by
+* 1 LSB there, and the loop gain fell to 53 dB.
 xrs1   tail s1    avss rppd  w=1u   l=12u                       $ about 3.3 kOhm of degeneration sets GBW near 1.8 MHz
 xrs2   tail s2    avss rppd  w=1u   l=12u                       $ matches xrs1
 xm3    d2   d2    avss avss sg13_hv_nmos w=14u  l=3u   ng=2   $ 42 um^2, overdrive 0.16 V at 5 uA
@@ -41,17 +45,18 @@ xcp    pb   en    avdd avdd sg13_hv_pmos w=2u   l=0.5u ng=1   $ local pull-up at
 * ---------------------------------------------------------- start charge --
 * Cc starts empty, and below mid-scale the output overshot by up to 94 LSB
 * while VOUT dragged X up to M5's threshold. At EN the plates of the low top
-* bits step from AVSS to AVDD and lift zc by about 0.1 V a unit, so that X
+* bits step from AVSS to AVDD and lift zc by about 80 mV a unit, so that X
 * reaches its settled level as VOUT reaches the code. The base plate steps at
 * every code and makes up for X's lag behind VOUT that the plates' own load
-* causes. Sized at slow, where AVDD is lowest and X's level highest.
-xcp5   zc   pre5  cap_cmim w=11u l=11u                           $ 1 unit, 0.18 pF
-xcp6a  zc   pre6  cap_cmim w=11u l=11u                           $ 2 units
-xcp6b  zc   pre6  cap_cmim w=11u l=11u
-xcp7a  zc   pre7  cap_cmim w=11u l=11u                           $ 4 units
-xcp7b  zc   pre7  cap_cmim w=11u l=11u
-xcp7c  zc   pre7  cap_cmim w=11u l=11u
-xcp7d  zc   pre7  cap_cmim w=11u l=11u
+* causes. Sized at slow, where AVDD is lowest and X's level highest; the
+* plates end at AVDD, so larger ones cost supply rejection at 100 kHz.
+xcp5   zc   pre5  cap_cmim w=10u l=10u                           $ 1 unit, 0.15 pF
+xcp6a  zc   pre6  cap_cmim w=10u l=10u                           $ 2 units
+xcp6b  zc   pre6  cap_cmim w=10u l=10u
+xcp7a  zc   pre7  cap_cmim w=10u l=10u                           $ 4 units
+xcp7b  zc   pre7  cap_cmim w=10u l=10u
+xcp7c  zc   pre7  cap_cmim w=10u l=10u
+xcp7d  zc   pre7  cap_cmim w=10u l=10u
 xcpb   zc   preb  cap_cmim w=12u l=12u                           $ base, 0.21 pF
 
 .ends buffer

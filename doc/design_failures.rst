@@ -185,6 +185,80 @@ kept in the project.
   216 um leak microamps). The devices above 3.3 V are listed in the
   datasheet, section 9, and the row stays in ``signoff/pending``.
 
+1.14 Cc's start charge from a fixed level
+  The wake at low codes overshot by up to 94 LSB because Cc started empty.
+  zc was held in power-down at a fixed level through xcz instead of AVSS
+  (an ideal source, schematic buffer with the 150 uA output boost, tt).
+  The overshoot at codes 0, 32 and 64 was 40.5, 17.8 and 0.37 LSB at
+  0.3 V, 13.9, 0.19 and 0.19 LSB at 0.5 V, and 0.30 LSB at code 0 at 0.7 V,
+  where codes 128 and 255 slowed to 0.65 and 0.88 us. The level that the
+  wake needs falls with the code, from about 0.7 V at code 0 to 0 near code
+  112, and no source holds such a level in power-down without current. The
+  charge is therefore put on at EN by plates of the top bits (section 12 of
+  the design notes).
+
+1.15 Start-charge plates without a base plate
+  The first plates were 1, 2 and 4 units on bits 5, 6 and 7 only. At tt
+  (schematic, 62.5 uA boost, release sink 25 um) the overshoot at code 0
+  was 23.5, 8.6 and 0.05 LSB for units of 8, 9.5 and 11 um, but code 255,
+  whose plates never step, overshot by 1.5, 4.5 and 8.6 LSB. The plates
+  load zc, so X follows VOUT by Cc / (Cc + plates) and lags behind it while
+  the output rises. A base plate stepped at every code makes up for the lag.
+  With 11 um units and a 12 um base the worst overshoot over codes 0, 32,
+  128, 192 and 255 at the three corners was 3.95 LSB (slow, code 192). The
+  plates end at AVDD, so supply ripple reaches zc through them: the
+  rejection at 100 kHz (tt, mid-scale) was 44.2 dB without plates, 48.4 dB
+  with 9.5 um units and 42.9 dB with 11 um units, because their coupling
+  partly cancels the output PMOS's.
+
+1.16 Output boost of 62.5 uA without a start charge
+  With the output boost cut from 150 to 62.5 uA the wake at code 128
+  overshot by 19.4 LSB at tt, because VOUT now rises at 5 V/us while the
+  first stage pulls X down at 3 V/us, so X reaches M5's level only after
+  VOUT has passed the code. The start charge serves mid-scale as well.
+
+1.17 Boost release against the output's move
+  The release of the output boost needs X to fall (67 mV at code 255, tt)
+  and the first stage to carry Cc dX/dt, so the output lags by about
+  Cc (dX/dt) / gm1 while the boost falls. Three ways were run (schematic,
+  codes 0, 128 and 255):
+
+  - The release sink's length: 20, 30 and 45 um moved the output by 0.46
+    to 0.60, 0.29 to 0.32 and 0.19 to 0.22 LSB at tt, with the supply
+    current 2 us after BOOST fell 8.9%, 27% and 46% above settled. With
+    no output boost at all the move was 0.14 LSB.
+  - M5 doubled: 0.42 LSB instead of 0.48 at the 20 um sink.
+  - A feed-forward capacitor from the finger gates (nbb) to zc, so that
+    the falling gates pull X down alongside the first stage. At the 40 um
+    sink, 0.3 and 0.6 pF cut the move to 0.16 to 0.19 and 0.11 to 0.14 LSB
+    (tt, codes 0, 128 and 255), but the capacitor loads nbb and slows the
+    release to 60% and 67% above settled. With 0.6 pF and faster sinks of
+    15 and 10 um the move was 0.35 and 0.41 to 0.47 LSB at 31% and 13% to
+    15%, no better than the sink alone, because nbb falls at a constant
+    rate while X follows the log of M5's current.
+
+  To reach 20% in 2 us X must fall about 25 mV/us, which leaves about
+  0.3 LSB. The 40 um sink is kept, because the move adds to VOUT's error
+  when READY rises, 0.5 us after BOOST falls: the move is 0.24 to 0.45 LSB
+  and the current 37% to 46% above settled 2 us after the fall. The rows
+  release_move, release_current and charge_per_sample stand in
+  ``signoff/pending``.
+
+1.18 Tail boost's offset at code 0
+  At fast, code 0, VOUT sat 1.7 mV (0.29 LSB) lower while boosted (loop
+  bench, operating points with BOOST high and low), so the release moved
+  it by 0.6 LSB and READY came 0.60 LSB from the final value. The tail's
+  5 uA of boost alone shifted it by -2.4 mV, the output boost by +0.7 mV;
+  the pair works with little drain headroom at a common mode of 0.2 V. A
+  tail boost of 2.5 uA gave -0.4 mV but slowed code 255 to 0.78 us at slow;
+  3.75 uA gives -1.0 mV.
+
+1.19 Loop gain at code 0 with the boost
+  With 62.5 uA of output boost M5 (160 um) left 50.7 dB of loop gain at
+  fast, code 0, boosted, because its drain sits at 0.2 V. M5 of 240 um gave
+  58.2 dB and 320 um 61.8 dB; the phase margin at code 255 stayed above
+  72 deg.
+
 2 Benches and tools
 ===================
 

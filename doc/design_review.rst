@@ -13,11 +13,14 @@ transistor-level design at the shortest bench that shows them. L1 to L5 come
 from the review of the layout, model and logic plan, made after every
 transistor row was met on the schematic. V1 to V15 come from the review of
 the built design, in which every locked row was met with the buffer
-extracted, and B1 to B5 from the review of the plan of revision B. A
+extracted, and B1 to B5 from the review of the plan of revision B. W1 to
+W9 come from the review of the wake as built, and P1 and P2 from the review
+of the plan for the wake at every code (Illico-DAC architecture, section
+14). A
 finding marked open belongs to the drawing of the ladder, the bias block
-and the level shifters (Illico-DAC architecture, section 12). V4 and V10
-are not met after three recorded attempts each, and their rows stand in
-``signoff/pending``.
+and the level shifters (Illico-DAC architecture, section 12). V4, V10 and
+the release targets of W3 are not met after three recorded attempts each,
+and their rows stand in ``signoff/pending``.
 
 2 Findings
 ==========
@@ -350,6 +353,90 @@ stands in ``signoff/pending`` until it is built.
      - Boosting the replica without M5 removes the nulling zero during the
        boost.
      - medium
-     - The replica has one boost finger for the output stage's twelve, so
-       it follows the output stage. The tail is boosted only x1.5.
+     - The replica's boost doubles its current as the output stage's
+       boost doubles the output stage's. The tail is boosted x1.375.
      - Own row phase_margin_boosted at codes 0 and 255.
+   * - W1
+     - Below about code 100 the wake overshoots by up to 94 LSB, because
+       Cc starts empty.
+     - high
+     - Plates of bits 5 to 7 and a base plate step from AVSS to AVDD at
+       EN and put Cc's start charge on zc (design notes, section 12). A
+       fixed level and plates without a base were tried (design failures,
+       sections 1.14 and 1.15).
+     - Own rows wake_target and wake_overshoot at codes 0, 64, 128 and
+       255; ``make wake-codes`` at nine codes over the corners and ten
+       crossings.
+   * - W2
+     - At codes 0 to 3 READY rises before the output has settled, and the
+       wake takes up to 3.6 us.
+     - high
+     - Output boost cut to 62.5 uA, M5 doubled, tail boost 3.75 uA
+       (design failures, sections 1.18 and 1.19). READY's counts and the
+       sequencer bench's macro come from the slowest wake of the record.
+     - Own rows ready_settled (codes 128 and 255), ready_settled_code0 and
+       loop_gain; ``make wake-boost``.
+   * - W3
+     - The 10 us boost release triples the current after READY and
+       defeats duty-cycling at 100 kS/s.
+     - high
+     - The release sink is four times stronger and the output boost 2.4
+       times smaller. The 20% current and 0.25 LSB targets conflict
+       through Cc dX/dt / gm1 (design failures, section 1.17).
+     - Own rows release_move, release_current and charge_per_sample,
+       pending; charge_below_always_on.
+   * - W4
+     - The model misses the transistors by 43.9% at fast, code 0.
+     - medium
+     - The model's block benches add code 0, boosted and not, and fit M5's
+       saturation and the output conductance. The start charge is in the
+       model.
+     - model_agreement (locked) and the own rows at slow and fast.
+   * - W5
+     - The sequencer's bench misses a READY counter that does not saturate
+       and states no clock limit.
+     - medium
+     - The bench runs boost lengths 0 to 15; its macro settles at the
+       slowest recorded wake plus one period, read from the record.
+     - sequencer_bench; planted fault ready_counter_wraps; own row
+       sequencer_clock_limit.
+   * - W6
+     - No row guards the replica, the design's premise.
+     - medium
+     - A bench measures Rz x gm5 on the extracted buffer over 20% to 100%
+       bias and the boost.
+     - Own row nulling_spread; planted fault fixed_nulling_resistor.
+   * - W7
+     - Most of the datasheet's figures do not name the run that made them.
+     - medium
+     - The datasheet's generator copies each record's run line into its
+       table or plot and fails without one; the Source column comes from
+       the values file.
+     - tests/test_datasheet.py.
+   * - W8
+     - Two tests cannot fail as written.
+     - low
+     - The flow test checks each set-up line against the flow's own
+       configuration; the model test checks the settled current and output
+       against the model's parameters.
+     - tests/test_seq_flow.py and tests/test_model.py.
+   * - W9
+     - The locked ladder row has no bench or configuration yet.
+     - low
+     - Open: the drawing of the ladder, the bias block and the shifters.
+       Until then ``signoff/pending`` names every locked file that no
+       configuration runs.
+     - ``signoff/pending``.
+   * - P1
+     - An output boost of 95 uA turns M5 off at high codes.
+     - high
+     - 62.5 uA of boost on 60 uA, 122.5 uA in all, checked at code 255
+       at both request phases.
+     - Own rows wake_target and wake_overshoot at code 255; ``make
+       wake-boost``.
+   * - P2
+     - Keeping 150 uA of boost with a wider M5 cannot meet the charge,
+       current and dip targets together.
+     - high
+     - Struck; the boost is 62.5 uA and the release set by its rate.
+     - Own rows release_current, release_move and charge_per_sample.

@@ -257,7 +257,7 @@ def draw():
     # are ordered about tail, and the upper row's mirror the lower row's with
     # M1 and M2 exchanged, so x and d2 see the same wiring.
     base = 6.5
-    lower = {net: c.track(net, base - 1.0 - TRACK_PITCH * k) for k, net in enumerate(["s1", "x", "tail", "d2", "s2"])}
+    lower = {net: c.track(net, base - 1.0 - TRACK_PITCH * k) for k, net in enumerate(["s1", "x", "tail", "d2", "s2", "avdd"])}
     gates = {net: c.track(net, base + 11.1 + TRACK_PITCH * k) for k, net in enumerate(["inp", "tail", "inn"])}
     upper_base = base + 23.8
     upper = {net: c.track(net, upper_base + 1.0 + TRACK_PITCH * k) for k, net in enumerate(["s2", "d2", "tail", "x", "s1"])}
@@ -270,7 +270,7 @@ def draw():
             mos(c, "pmosHV", 10, 1, 1, 5.6 + 2.6 * k, row, nets, tracks, gates[gate], flip, offset)
     for x in (3.0, 21.3):
         ntap(c, x, base + 0.5, x + 1.0, upper_base - 0.5)
-        c.drop(lower["tail"], x + 0.5, base + 0.66)
+        c.drop(lower["avdd"], x + 0.5, base + 0.66)
     c.box("nwell", 2.4, base - 0.9, 22.9, upper_base + 0.9)
 
     # Input ports, a mirrored pair of equal length
@@ -332,7 +332,7 @@ def draw():
             (45, 1, 5, ["avdd", "out"] * 3, "pbb"),
             (2, 0.5, 1, ["avdd", "pb"], "en"),
             (36, 1, 4, ["avdd", "tail"] * 2 + ["avdd"], "pb"),
-            (2.7, 1, 1, ["avdd", "tail"], "pbb"),
+            (3.6, 1, 1, ["avdd", "tail"], "pbb"),
             (18, 1, 2, ["avdd", "zg", "avdd"], "pb"),
             (3.6, 1, 1, ["avdd", "zg"], "pbb")):
         active = mos(c, "pmosHV", w, l, ng, x, top_base, nets, sources, top_gates[gate])
@@ -361,7 +361,7 @@ def draw():
     # Two columns right of Cc, one plate group to a net. The tops join Cc's
     # top plate on TopMetal1; bottoms of a group merge across the 0.8 um gap,
     # and each group drops to a Metal3 riser that ends in its port below.
-    pitch, unit = 13.0, 11.0
+    pitch, unit = 13.0, 10.0
     columns = {"a": 126.0, "b": 139.0}
     plates = [("a", k, "pre7", unit) for k in range(4)] + [
         ("b", 0, "pre6", unit), ("b", 1, "pre6", unit), ("b", 2, "pre5", unit), ("b", 3, "preb", 12.0)]
@@ -373,10 +373,11 @@ def draw():
         x0 = columns[column]
         for row in range(first, last):
             c.box("metal5", x0 - 0.6, 10.0 + pitch * row + unit, x0 + unit + 0.6, 10.0 + pitch * (row + 1))
-    for net, x, y, tab in (("pre7", 131.5, 7.0, (125.4, 5.8, 137.6, 9.4)),
-                           ("pre6", 144.5, 7.0, (138.4, 5.8, 150.6, 9.4)),
-                           ("pre5", 153.0, 41.5, (150.6, 40.3, 154.2, 42.7)),
-                           ("preb", 154.0, 55.0, (151.6, 53.8, 155.2, 56.2))):
+    a_right, b_right = columns["a"] + unit + 0.6, columns["b"] + unit + 0.6
+    for net, x, y, tab in (("pre7", 131.5, 7.0, (125.4, 5.8, a_right, 9.4)),
+                           ("pre6", 144.5, 7.0, (138.4, 5.8, b_right, 9.4)),
+                           ("pre5", 153.0, 41.5, (b_right - 0.1, 40.3, 154.2, 42.7)),
+                           ("preb", 154.0, 55.0, (151.5, 53.8, 155.2, 56.2))):
         c.box("metal5", *tab)
         stack_to_metal3(c, x, y)
         c.land(net, y)

@@ -34,6 +34,14 @@ BOOSTS  = (0, 2)
 PHASES  = {"before": (0.99e-6, 240e-9), "after": (1.01e-6, 10e-9)}
 MIDCODE = 128
 
+# Buffer input levels of the block fit: mid-scale, and code 0 for M5's
+# saturation and the output conductance there
+MID_SCALE_IN = 0.95
+CODE0_IN     = 0.2
+
+# Start-charge plates: model parameter and the buffer's net of its drive
+PLATES = {"c_pre5": "pre5", "c_pre6": "pre6", "c_pre7": "pre7", "c_preb": "preb"}
+
 # Fitted parameters that the bench prints: figure, parameter, scale
 FITTED = (
     ("tau_on_first_ns",      "tau_on_first",      1e9),
@@ -58,6 +66,13 @@ FITTED = (
     ("v_threshold_mirror_v", "v_threshold_mirror", 1),
     ("gm1_us",               "gm1_nom",           1e6),
     ("source_ua",            "i_source_nom",      1e6),
+    ("quiet_boost",          "quiet_boost",       1),
+    ("v_sat_sink_v",         "v_sat_sink",        1),
+    ("g_out_us",             "g_out_nom",         1e6),
+    ("c_pre5_pf",            "c_pre5",            1e12),
+    ("c_pre6_pf",            "c_pre6",            1e12),
+    ("c_pre7_pf",            "c_pre7",            1e12),
+    ("c_preb_pf",            "c_preb",            1e12),
 )
 
 
@@ -94,27 +109,44 @@ def ladder(folder):
     return fit.ladder_weights(bits), fit.output_resistance(bits[7][0], loaded["vd"], LADDER_PROBE)
 
 
-def compensation_capacitor(folder):
-    """Cc as drawn: the cap_cmim from zc to out in the buffer's netlist, simulated alone."""
-    text = environment_file("SIGNOFF_NETLIST").read_text()
-    block = re.search(r"(?ims)^\.subckt\s+buffer\b.*?^\.ends\b", text)
-    if block is None:
-        raise MeasureError("the netlist holds no subcircuit buffer")
-    found = [dict(re.findall(r"(?i)\b([wl])\s*=\s*(\S+)", rest))
-             for nodes, rest in re.findall(r"(?im)^x\S*\s+(\S+\s+\S+)\s+cap_cmim\b(.*)$", block[0])
-             if set(nodes.lower().split()) == {"zc", "out"}]
-    if len(found) != 1 or set(found[0]) != {"w", "l"}:
-        raise MeasureError(f"the buffer holds {len(found)} cap_cmim from zc to out with w and l, not one")
-    deck = compose(DECKS / "cap.sp", folder, {"cc_w": found[0]["w"], "cc_l": found[0]["l"]})
-    capacitance = printed(run(deck, folder, "cap"), ["cc"])["cc"]
-    if capacitance <= 0:
-        raise MeasureError("Cc is not positive")
-    return capacitance
+def mim_capacitors(folder):
+    """Cc and the start-charge plates as drawn: every cap_cmim on zc in the buffer's netlist, simulated alone.
+
+    Returns Cc, the one cap_cmim from zc to out, and the plates' sum on
+    each drive net.
+    """
+    found = {net: [] for net in ("out", *PLATES.values())}
+    for device in buffer_devices(environment_file("SIGNOFF_NETLIST").read_text()):
+        nodes = {node.lower() for node in device.nodes}
+        if device.model != "cap_cmim" or "zc" not in nodes or len(nodes) != 2:
+            continue
+        (other,) = nodes - {"zc"}
+        if other not in found:
+            raise MeasureError(f"a cap_cmim joins zc to {other}")
+        size = dict((name.lower(), value) for name, value in re.findall(r"(?i)\b([wl])\s*=\s*(\S+)", device.line))
+        if set(size) != {"w", "l"}:
+            raise MeasureError(f"a cap_cmim from zc to {other} has no w and l")
+        found[other].append((size["w"], size["l"]))
+    if len(found["out"]) != 1:
+        raise MeasureError(f"the buffer holds {len(found['out'])} cap_cmim from zc to out, not one")
+
+    simulated = {}
+    for index, size in enumerate(sorted({size for sizes in found.values() for size in sizes})):
+        deck = compose(DECKS / "cap.sp", folder, {"cc_w": size[0], "cc_l": size[1]})
+        simulated[size] = printed(run(deck, folder, f"cap{index}"), ["cc"])["cc"]
+        if simulated[size] <= 0:
+            raise MeasureError(f"the cap_cmim of {size[0]} by {size[1]} is not positive")
+    plates = {}
+    for parameter, net in PLATES.items():
+        if not found[net]:
+            raise MeasureError(f"the buffer holds no cap_cmim from zc to {net}")
+        plates[parameter] = sum(simulated[size] for size in found[net])
+    return simulated[found["out"][0]], plates
 
 
-def buffer_point(folder, boosted, cc):
-    """Currents, gains and nodes of the buffer at one bias, from ports and the nets x, zc and tail."""
-    deck = compose(DECKS / "buffer.sp", folder, {"boost_on": int(boosted)})
+def buffer_level(folder, boosted, cc, plates, level):
+    """Currents, gains and nodes of the buffer at one bias and input level, from ports and the nets x, zc and tail."""
+    deck = compose(DECKS / "buffer.sp", folder, {"boost_on": int(boosted), "v_in": level})
     names = ["v_out", "v_inp", "v_x", "i_buffer", "i_bias", "i_pin", "v_pin", "v_tail", "v_zc", "v_zg", "v_pb",
              "v_pbb", "r_heavy", "v_heavy"]
     values = printed(run(deck, folder, "buffer"), names)
@@ -131,7 +163,23 @@ def buffer_point(folder, boosted, cc):
     band = (bandwidth / 50, 2 * bandwidth)
     gm2, conductance = fit.output_stage(frequency, phasor("out"), phasor("x"), phasor("zc"), phasor("inject"),
                                         cc, 1 / LOAD_RESISTANCE, LOAD_CAPACITANCE, band)
-    nulling = fit.nulling_resistance(frequency, phasor("x"), phasor("zc"), phasor("out"), cc, bandwidth / 10)
+    nulling = fit.nulling_resistance(frequency, phasor("x"), phasor("zc"), phasor("out"), cc, bandwidth / 10, plates)
+    return {
+        **values,
+        "loop_gain":    gain,
+        "bandwidth":    bandwidth,
+        "gm2":          gm2,
+        "g_out":        conductance,
+        "node_x":       (frequency, phasor("inp") - phasor("fb"), phasor("x"), phasor("zc"), phasor("out"),
+                         phasor("tail"), band),
+        "rz":           nulling,
+    }
+
+
+def buffer_point(folder, boosted, cc, plates):
+    """The buffer at mid-scale and at code 0 at one bias, and its slew at mid-scale."""
+    values = buffer_level(folder, boosted, cc, plates, MID_SCALE_IN)
+    low = buffer_level(folder.parent / f"{folder.name}_code0", boosted, cc, plates, CODE0_IN)
 
     slew_folder = folder.parent / f"{folder.name}_slew"
     slew_folder.mkdir(parents=True, exist_ok=True)
@@ -141,21 +189,25 @@ def buffer_point(folder, boosted, cc):
     if step is None:
         raise MeasureError("the slew run's input never steps")
 
+    # At code 0 the source sees a wider VSD. Its excess over mid-scale is
+    # read from the buffer's supply, because the tail and the replica keep
+    # their currents.
     source = values["v_heavy"] / values["r_heavy"]
     tail = fit.slew_rate(slew["time"], slew["out"], step) * cc
+    low_source = source + low["i_buffer"] - values["i_buffer"]
     return {
         **values,
-        "gm1":          2 * math.pi * bandwidth * cc,
-        "gm2":          gm2,
-        "g_out":        conductance,
-        "gain1":        np.abs(gain[0]) * (1 / LOAD_RESISTANCE + conductance) / gm2,
-        "node_x":       (frequency, phasor("inp") - phasor("fb"), phasor("x"), phasor("zc"), phasor("out"),
-                         phasor("tail"), band),
-        "rz":           nulling,
+        "gm1":          2 * math.pi * values["bandwidth"] * cc,
+        "gain1":        np.abs(values["loop_gain"][0]) * (1 / LOAD_RESISTANCE + values["g_out"]) / values["gm2"],
         "tail":         tail,
         "source":       source,
         "second_stage": source - values["v_out"] / LOAD_RESISTANCE,
         "quiet":        values["i_bias"] + values["i_buffer"] - source - tail,
+        "code0": {
+            **low,
+            "second_stage": low_source - low["v_out"] / LOAD_RESISTANCE,
+            "gain_db":      20 * math.log10(np.abs(low["loop_gain"][0])),
+        },
     }
 
 
@@ -285,6 +337,14 @@ def parameters(weights, ladder_resistance, cc, nominal, boosted, timing, thermal
     tail_rest, tail_slope = fit.tail_node((nominal["v_tail"], nominal["v_out"]),
                                           (boosted["v_tail"], boosted["v_out"]), tail_boost, v_pair)
 
+    # M5's saturation from the output conductance at code 0, less the
+    # channel-length modulation that the mid-scale points give
+    g_out_exp = fit.power_exponent(nominal["g_out"], boosted["g_out"], source_boost)
+    v_sat_sink, _ = fit.sink_saturation(
+        [(point["code0"]["v_out"], point["code0"]["g_out"] - point["g_out"],
+          fit.ekv_current(point["code0"]["v_x"], specific, threshold, slope, thermal))
+         for point in (nominal, boosted)])
+
     values = {f"weight{bit}": weight for bit, weight in enumerate(weights)}
     values.update({
         "r_ladder":          ladder_resistance,
@@ -313,8 +373,9 @@ def parameters(weights, ladder_resistance, cc, nominal, boosted, timing, thermal
         "i_spec":            specific,
         "v_threshold":       threshold,
         "slope_factor":      slope,
+        "v_sat_sink":        v_sat_sink,
         "g_out_nom":         nominal["g_out"],
-        "g_out_exp":         fit.power_exponent(nominal["g_out"], boosted["g_out"], source_boost),
+        "g_out_exp":         g_out_exp,
         "v_out_rest":        nominal["v_out"],
         "cc":                cc,
         "rz_ratio":          nominal["rz"] * fit.ekv_gm(nominal["source"], specific, slope, thermal),
@@ -335,13 +396,14 @@ def fit_model(work):
     level = 0.5 * corner_value("SIGNOFF_VDD_CORE")
 
     weights, ladder_resistance = ladder(work / "ladder")
-    cc = compensation_capacitor(work / "cap")
-    nominal = buffer_point(work / "buffer_nominal", False, cc)
-    boosted = buffer_point(work / "buffer_boosted", True, cc)
+    cc, plates = mim_capacitors(work / "cap")
+    nominal = buffer_point(work / "buffer_nominal", False, cc, sum(plates.values()))
+    boosted = buffer_point(work / "buffer_boosted", True, cc, sum(plates.values()))
     turn_on, whole, enable, boost, release = bias_run(work / "bias", level)
     timing = bias_timing(turn_on, whole, enable, boost, release)
 
     values = parameters(weights, ladder_resistance, cc, nominal, boosted, timing, thermal)
+    values.update(plates)
     values.update(node_capacitances(work, nominal, values, thermal))
 
     # The couplings of X and the mirror to the tail are held apart in the
@@ -351,7 +413,8 @@ def fit_model(work):
         raise MeasureError("the tail node's capacitance less its couplings to X and the mirror is not positive")
     frequency, v_diff, v_x, v_zc, v_out, v_tail, band = nominal["node_x"]
     _, values["c_x"] = fit.first_stage_node(frequency, v_diff, v_x, v_zc, v_out, cc, band,
-                                            ((values["c_x_out"], v_out), (values["c_x_tail"], v_tail)))
+                                            ((values["c_x_out"], v_out), (values["c_x_tail"], v_tail)),
+                                            sum(plates.values()))
     model = work / f"{MODEL_NAME}.inc"
     write_model(model, values)
     log(f"model parameters written to {model}")
@@ -507,6 +570,9 @@ def main():
         figure(name, values[parameter] * scale, 6 if parameter.startswith("weight") else 4)
     figure("gm2_us", nominal["gm2"] * 1e6, 4)
     figure("rz_kohm", nominal["rz"] / 1e3, 4)
+    figure("gm2_code0_us", nominal["code0"]["gm2"] * 1e6, 4)
+    figure("g_out_code0_us", nominal["code0"]["g_out"] * 1e6, 4)
+    figure("loop_gain_code0_db", nominal["code0"]["gain_db"], 4)
 
 
 if __name__ == "__main__":

@@ -2,9 +2,10 @@
 # model_codes.py : the model's wake time at every code
 # ----------------------------------------------------------------------------
 
+import os
 import sys
 
-from measure.data import MeasureError, figure, run_folder
+from measure.data import MeasureError, commit, figure, run_folder
 from measure.model import corner_value, fit_model, model_wake, provenance, request, sequence, wake_figures
 from measure.reference import LSB, ideal_output
 
@@ -16,6 +17,8 @@ def write_record(path, rows):
              "# (boost_cycles 2, request 10 ns after a rising clock edge); t_wake is the last",
              "# exit from 0.5 LSB of the output 15 us after the request",
              *provenance("model_codes"),
+             f"# Run: make model-records at commit {commit()}; model fitted at corner "
+             f"{os.environ.get('SIGNOFF_CORNER', 'unnamed')} on the extracted buffer",
              "code,t_wake_us,settled_v,error_lsb"]
     lines += [f"{code},{t_wake * 1e6:.4f},{settled:.6f},{(settled - ideal_output(code)) / LSB:.3f}"
               for code, t_wake, settled in rows]

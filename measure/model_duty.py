@@ -2,11 +2,12 @@
 # model_duty.py : average supply current of a duty-cycled DAC
 # ----------------------------------------------------------------------------
 
+import os
 import sys
 
 import numpy as np
 
-from measure.data import MeasureError, figure, read_table, run_folder
+from measure.data import MeasureError, commit, figure, read_table, run_folder
 from measure.model import MODEL_NAME, corner_value, fit_model, provenance, request, sequence, write_drive
 from measure.model_spice import DECKS, ROOT, compose, run
 from measure.supply import PINS, average
@@ -54,6 +55,8 @@ def write_record(path, model_rows, transistor_rows, charge):
              "# woken for each sample: request, READY, a 1 us hold, then power-down until the",
              f"# next request; code {CODE}, boost_cycles 2. Model charge per sample {charge * 1e12:.1f} pC",
              *provenance("model_duty"),
+             f"# Run: make model-records at commit {commit()}; model fitted at corner "
+             f"{os.environ.get('SIGNOFF_CORNER', 'unnamed')} on the extracted buffer",
              "rate_ksps,model_ua,transistor_ua"]
     for rate in MODEL_RATES:
         transistor = f"{transistor_rows[rate] * 1e6:.4f}" if rate in transistor_rows else ""

@@ -315,15 +315,16 @@ def output_stage(frequency, v_out, v_x, v_zc, i_inject, cc, load_conductance, lo
     return gm2, conductance
 
 
-def first_stage_node(frequency, v_diff, v_x, v_zc, v_out, cc, band, couplings=()):
+def first_stage_node(frequency, v_diff, v_x, v_zc, v_out, cc, band, couplings=(), plates=0.0):
     """Output conductance and capacitance to ground of node X, from its currents over a band.
 
     couplings are (capacitance, phasor) of X's known capacitances to other
-    nodes, whose currents are taken out before the fit.
+    nodes, whose currents are taken out before the fit. plates is the
+    capacitance from the Cc plate to AC ground.
     """
     w, v_diff, v_x, v_zc, v_out, *far = in_band(frequency, band, "the node X band", v_diff, v_x, v_zc, v_out,
                                                 *(phasor for _, phasor in couplings))
-    known = 1j * w * cc * (v_zc - v_out)
+    known = 1j * w * (cc * (v_zc - v_out) + plates * v_zc)
     for (capacitance, _), phasor in zip(couplings, far):
         known = known + 1j * w * capacitance * (v_x - phasor)
     _, conductance, capacitance = node_fit([v_diff, v_x, 1j * w * v_x], -known)
@@ -332,11 +333,11 @@ def first_stage_node(frequency, v_diff, v_x, v_zc, v_out, cc, band, couplings=()
     return conductance, capacitance
 
 
-def nulling_resistance(frequency, v_x, v_zc, v_out, cc, at):
-    """Resistance from X to the Cc plate, from the current through Cc."""
+def nulling_resistance(frequency, v_x, v_zc, v_out, cc, at, plates=0.0):
+    """Resistance from X to the Cc plate, from the current through Cc and the plates to AC ground."""
     frequency = np.asarray(frequency, dtype=float)
     index = int(np.argmin(np.abs(np.log(frequency / at))))
-    current = 2j * np.pi * frequency[index] * cc * (v_zc[index] - v_out[index])
+    current = 2j * np.pi * frequency[index] * (cc * (v_zc[index] - v_out[index]) + plates * v_zc[index])
     resistance = ((v_x[index] - v_zc[index]) / current).real
     if resistance <= 0:
         raise MeasureError("the nulling resistance is not positive")
@@ -344,6 +345,38 @@ def nulling_resistance(frequency, v_x, v_zc, v_out, cc, at):
 
 
 # --------------------------------------------------------- second-stage NMOS --
+
+def ekv_current(v_gate, specific, threshold, slope, thermal):
+    """Drain current of the EKV curve in saturation at a gate voltage."""
+    u = (v_gate - threshold) / (2 * slope * thermal)
+    return specific * (max(u, 0.0) + math.log1p(math.exp(-abs(u)))) ** 2
+
+
+def sink_saturation(points):
+    """v_sat in I = I_sat tanh(V_out / v_sat), from (V_out, g_ds, I_sat) at low outputs.
+
+    g_ds is the output conductance that the saturation must give at V_out.
+    Of the two widths that give it, the narrower is taken, where the device
+    is closer to saturation than to the linear region (V_out / v_sat above
+    0.77, where x sech(x)^2 peaks). Each point gives its own value, and the
+    result is their geometric mean.
+    """
+    found = []
+    for v_out, conductance, saturated in points:
+        target = conductance * v_out / saturated if saturated > 0 and v_out > 0 else -1.0
+        if not 0 < target < 0.448:
+            raise MeasureError(f"no saturation width gives {conductance * 1e6:.3g} uS at {v_out:.3g} V "
+                               f"from {saturated * 1e6:.3g} uA")
+        low, high = 0.77, 40.0
+        for _ in range(100):
+            middle = 0.5 * (low + high)
+            if middle / math.cosh(middle) ** 2 > target:
+                low = middle
+            else:
+                high = middle
+        found.append(v_out / (0.5 * (low + high)))
+    return float(np.exp(np.mean(np.log(found)))), found
+
 
 def _inverse_softplus(q):
     """ln(exp(q) - 1), written so that it holds for large q."""

@@ -91,6 +91,7 @@ module illico_dac(avdd, avss, dvdd, vrefh, vrefl, ibias,
     parameter real i_spec        = 27e-6        from (0:inf);
     parameter real v_threshold   = 0.59;
     parameter real slope_factor  = 1.25         from (0:inf);
+    parameter real v_sat_sink    = 0.1          from (0:inf);
     parameter real g_out_nom     = 7e-6         from [0:inf);
     parameter real g_out_exp     = 1.0;
     parameter real v_out_rest    = 0.95;
@@ -98,6 +99,12 @@ module illico_dac(avdd, avss, dvdd, vrefh, vrefl, ibias,
     // Compensation
     parameter real cc            = 5e-12        from (0:inf);
     parameter real rz_ratio      = 6.7          from (0:inf);
+
+    // Start charge, plates from zc to the drives of bits 5 to 7 and the base
+    parameter real c_pre5        = 0.18e-12     from [0:inf);
+    parameter real c_pre6        = 0.36e-12     from [0:inf);
+    parameter real c_pre7        = 0.72e-12     from [0:inf);
+    parameter real c_preb        = 0.21e-12     from [0:inf);
 
     // Numerics
     parameter real v_logic       = 0.05         from (0:inf);
@@ -179,7 +186,7 @@ module illico_dac(avdd, avss, dvdd, vrefh, vrefl, ibias,
     // Equations
     // ==========================================================================
 
-    real supply, on, boosted, code_sum, vdac_ideal;
+    real supply, on, boosted, bit5, bit6, bit7, code_sum, vdac_ideal, plates;
     real pin_current, pin_scale, boost_target, boost_first, s, b;
     real tail_scale, source_scale;
     real tail_current, gm1, source, quiet, drive, pull_up, pull_down;
@@ -193,14 +200,15 @@ module illico_dac(avdd, avss, dvdd, vrefh, vrefl, ibias,
         boosted = logic(V(boost, avss), supply, v_logic);
 
         // Ladder
+        bit5     = logic(V(d5, avss), supply, v_logic);
+        bit6     = logic(V(d6, avss), supply, v_logic);
+        bit7     = logic(V(d7, avss), supply, v_logic);
         code_sum = weight0 * logic(V(d0, avss), supply, v_logic)
                  + weight1 * logic(V(d1, avss), supply, v_logic)
                  + weight2 * logic(V(d2, avss), supply, v_logic)
                  + weight3 * logic(V(d3, avss), supply, v_logic)
                  + weight4 * logic(V(d4, avss), supply, v_logic)
-                 + weight5 * logic(V(d5, avss), supply, v_logic)
-                 + weight6 * logic(V(d6, avss), supply, v_logic)
-                 + weight7 * logic(V(d7, avss), supply, v_logic);
+                 + weight5 * bit5 + weight6 * bit6 + weight7 * bit7;
         vdac_ideal = V(vrefl, avss) + V(vrefh, vrefl) * code_sum;
         I(vdac, avss) <+ (V(vdac, avss) - vdac_ideal) / r_ladder;
 
@@ -285,20 +293,31 @@ module illico_dac(avdd, avss, dvdd, vrefh, vrefl, ibias,
 
         // Second stage, the NMOS on X against the PMOS source
         q    = softplus((V(x, avss) - v_threshold) / width);
-        sink = i_spec * q * q * tanh(V(vout, avss) / v_sat);
+        sink = i_spec * q * q * tanh(V(vout, avss) / v_sat_sink);
         I(vout, avss) <+ sink;
         I(avdd, vout) <+ source * tanh(V(avdd, vout) / v_sat);
-        // The output conductance holds near rest only. Far from it the
-        // small-signal value would add current that neither device gives.
-        I(vout, avss) <+ scaled(g_out_nom, source_scale, g_out_exp) * v_sat * tanh((V(vout, avss) - v_out_rest) / v_sat);
+        // The output conductance is both devices' channel-length modulation,
+        // kept linear from code 0 to full scale, as the code-0 point of the
+        // fit leaves it.
+        I(vout, avss) <+ scaled(g_out_nom, source_scale, g_out_exp) * (V(vout, avss) - v_out_rest);
 
         // Compensation
         // The nulling MOS conducts gm2 / rz_ratio, with gm2 taken at the
-        // source current, which the replica copies without the load.
-        q_source    = sqrt(i_source_nom * floored(source_scale) / i_spec);
+        // source current, which the replica copies without the load. Its
+        // scale is held off zero far less than the others, because the
+        // replica's gate holds Mz off until the bias has come up, and Mz
+        // conducting from EN would charge X from the lifted zc too early.
+        q_source    = sqrt(i_source_nom * sqrt(source_scale * source_scale + 1e-10) / i_spec);
         gm2_replica = i_spec * q_source * (1.0 - exp(-q_source)) / (slope_factor * ut);
         I(x, zc)    <+ gm2_replica / rz_ratio * V(x, zc);
         I(zc, vout) <+ cc * ddt(V(zc, vout));
+
+        // Start charge
+        // Each plate's drive sits at AVDD when its bit is high or EN is,
+        // else at AVSS, so at EN the low bits' plates and the base lift zc.
+        plates = c_pre5 * (bit5 + on - bit5 * on) + c_pre6 * (bit6 + on - bit6 * on)
+               + c_pre7 * (bit7 + on - bit7 * on) + c_preb * on;
+        I(avdd, zc) <+ ddt(plates * V(avdd, avss) - (c_pre5 + c_pre6 + c_pre7 + c_preb) * V(zc, avss));
 
         // Power-down clamps, and a floor on every internal node
         // The mirror's clamp has no device behind it. Without it the pair

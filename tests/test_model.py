@@ -23,6 +23,10 @@ ROOT = Path(__file__).resolve().parents[1]
 PARAMETERS = ROOT / "tests" / "cases" / "model_tt.inc"
 IDEAL = [2.0 ** bit / 256 for bit in range(8)]
 THERMAL = 0.025852
+CARD_LINE = re.compile(r"^\+\s*(\w+)\s*=\s*(\S+)$")
+
+# g_floor of the model, which the card leaves at its default
+G_FLOOR = 1e-9
 
 
 # ==================================================================== the model
@@ -87,26 +91,100 @@ rload   vout   held  50k
     assert values["ndut#vdac"] == pytest.approx(ideal_output(128), abs=0.1 * LSB)
 
 
+def model_card(path):
+    """Parameters of the .model card in path, by name."""
+    parameters = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        line = line.strip()
+        if not line or line.startswith("*") or line.startswith(".model "):
+            continue
+        match = CARD_LINE.match(line)
+        if not match:
+            raise MeasureError(f"{path}:{number}: not a parameter line")
+        parameters[match[1]] = float(match[2])
+    return parameters
+
+
+def bias_scale(card, pin):
+    """The model's bias scale s at a settled pin voltage: the pin current over i_pin_nom."""
+    return pin / card["r_pin"] / card["i_pin_nom"]
+
+
 def test_wake_settles_at_mid_scale(library, tmp_path, monkeypatch):
-    # The boost is released at 2 us and has decayed by 30 us
+    # The pin carries about 4.26 uA, below i_pin_nom, so that a branch left
+    # unscaled by s shows in the supply current. The boost is released at
+    # 2 us and by 30 us has fallen below 1 % of its boosted value.
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
     body = """ven     en     0  pwl(0 0 1u 0 1.002u 1.2)
 vboost  boost  0  pwl(0 0 1u 0 1.002u 1.2 2u 1.2 2.002u 0)
 rload   vout   0  50k
 cload   vout   0  20p
-isource avdd_bias ibias pwl(0 0 1u 0 1.1u 5u)
+isource avdd_bias ibias pwl(0 0 1u 0 1.1u 4u)
 """
     analysis = """tran 2n 30u 0 20n
 meas tran v_off find v(vout) at=0.9u
 meas tran v_end find v(vout) at=30u
+meas tran x_end find v(ndut#x) at=30u
+meas tran b_end find v(ndut#boost4) at=30u
+meas tran pin_boosted find v(ibias) at=1.9u
+meas tran pin_end find v(ibias) at=30u
 meas tran i_boosted find i(vavdd) at=1.9u
 meas tran i_released find i(vavdd) at=30u"""
     output = run(deck(library, body, analysis), tmp_path, "wake", regular=True)
-    values = printed(output, ["v_off", "v_end", "i_boosted", "i_released"])
+    values = printed(output, ["v_off", "v_end", "x_end", "b_end", "pin_boosted", "pin_end", "i_boosted",
+                              "i_released"])
+    card = model_card(PARAMETERS)
     assert values["v_off"] == pytest.approx(0.0, abs=1e-6)
-    assert values["v_end"] == pytest.approx(ideal_output(128), abs=0.5 * LSB)
-    assert -values["i_released"] == pytest.approx(92.6e-6, rel=0.02)
-    assert values["i_boosted"] / values["i_released"] == pytest.approx(3.22, rel=0.02)
+
+    # Supply current
+    # AVDD feeds only the quiet current, the tail and the output stage's
+    # source, each i_nom x (s + (boost - 1) b). Their headroom factors are 1
+    # within 1e-12 here, so the sum holds to the simulator's reltol. While
+    # BOOST is high b has settled at s, as the boost's target is the pin scale.
+    branches = ("quiet", "tail", "source")
+    nominal = sum(card[f"i_{branch}_nom"] for branch in branches)
+    boost = sum((card[f"{branch}_boost"] - 1.0) * card[f"i_{branch}_nom"] for branch in branches)
+    boosted = bias_scale(card, values["pin_boosted"])
+    settled = bias_scale(card, values["pin_end"])
+    assert settled == pytest.approx((4e-6 + (3.3 - values["pin_end"]) / 10e6) / card["i_pin_nom"], rel=1e-3)
+    assert 0.0 <= values["b_end"] < 0.01 * settled
+    assert -values["i_boosted"] == pytest.approx(boosted * (nominal + boost), rel=1e-3)
+    assert -values["i_released"] == pytest.approx(settled * nominal + values["b_end"] * boost, rel=1e-3)
+
+    # Settled output
+    # At X the pair's gm1 (vdac + vos - vout) meets gm1 / gain1 (v_x - v_x_rest),
+    # so VOUT stands at the code's voltage from the bit weights plus vos plus
+    # X's departure over gain1. The floor conductance on X and on the
+    # mirror's gate, each node below 1 V, moves it by at most 2 g_floor / gm1.
+    code = 128
+    weights = sum(card[f"weight{bit}"] for bit in range(8) if code >> bit & 1)
+    expected = (VREFL + (VREFH - VREFL) * weights + card["vos"]
+                + (values["x_end"] - card["v_x_rest"]) / card["gain1"])
+    gm1 = card["gm1_nom"] * settled ** card["gm1_exp"]
+    assert values["v_end"] == pytest.approx(expected, abs=2 * card.get("g_floor", G_FLOOR) / gm1)
+
+
+@pytest.mark.parametrize("code", [0, 128, 255])
+def test_start_charge_lifts_zc(library, tmp_path, monkeypatch, code):
+    # With VOUT held at 0 V, zc takes AVDD times the stepped plates over all
+    # that hangs on it, within 10 ns of EN, before the nulling MOS has
+    # moved much of the charge to X
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    body = """ven     en     0  pwl(0 0 1u 0 1.002u 1.2)
+vboost  boost  0  0
+vload   vout   0  0
+"""
+    analysis = """tran 0.2n 1.02u 0 0.2n
+meas tran zc_off find v(ndut#zc) at=0.99u
+meas tran zc_on find v(ndut#zc) at=1.012u"""
+    output = run(deck(library, body, analysis, code), tmp_path, "start", regular=True)
+    values = printed(output, ["zc_off", "zc_on"])
+    card = model_card(PARAMETERS)
+    plates = {bit: card[f"c_pre{bit}"] for bit in (5, 6, 7)}
+    stepped = card["c_preb"] + sum(value for bit, value in plates.items() if not code >> bit & 1)
+    total = card["cc"] + card["c_preb"] + sum(plates.values())
+    assert values["zc_off"] == pytest.approx(0.0, abs=1e-6)
+    assert values["zc_on"] == pytest.approx(3.3 * stepped / total, rel=0.03)
 
 
 # ===================================================================== ladder
@@ -356,6 +434,18 @@ def test_ekv_fit_recovers_its_curve():
     assert found == pytest.approx((specific, threshold, slope), rel=1e-3)
     with pytest.raises(MeasureError):
         fit.ekv_fit(points[1], points[0], THERMAL)
+
+
+def test_sink_saturation_recovers_its_width():
+    points = []
+    for saturated, width in ((76e-6, 0.07), (157e-6, 0.075)):
+        points.append((0.2, saturated / width / math.cosh(0.2 / width) ** 2, saturated))
+    found, each = fit.sink_saturation(points)
+    assert each == pytest.approx([0.07, 0.075], rel=1e-6)
+    assert found == pytest.approx(math.sqrt(0.07 * 0.075), rel=1e-6)
+    # A conductance that no width gives fails
+    with pytest.raises(MeasureError):
+        fit.sink_saturation([(0.2, 2e-3, 76e-6)])
 
 
 # ====================================================================== decks

@@ -43,7 +43,13 @@ cwire_pb  pb  0  40f
 cwire_pbb pbb 0  40f
 vin    vin_src  0    0.95
 rin    vin_src  inp  25k
-xbuf   inp out out pb pbb enable enable_n avdd_buf 0  buffer
+xbuf   inp out out pb pbb enable enable_n pre5 pre6 pre7 preb avdd_buf 0  buffer
+
+* The plates' drive at code 128, whose low bits 5 and 6 step at EN
+vcode5_n  code5_n  0  {vdd}
+vcode6_n  code6_n  0  {vdd}
+vcode7_n  code7_n  0  0
+xpre   code5_n code6_n code7_n enable_n pre5 pre6 pre7 preb avdd_buf 0  precharge
 rload  out   0    50k
 cload  out   0    20p
 

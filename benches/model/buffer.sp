@@ -1,15 +1,18 @@
-* Illico-DAC model bench: buffer currents, loop gain and nodes at mid-scale
+* Illico-DAC model bench: buffer currents, loop gain and nodes at one input level
 
-.param boost_on=0
+.param boost_on=0 v_in=0.95
 .include $ROOT/benches/model/bias_drive.inc
 
 * ==========================================================================
 * Buffer from the ladder's 25 kOhm, loop opened between OUT and INN
 * ==========================================================================
 
-vin      vin_src  0    0.95
+vin      vin_src  0    {v_in}
 rin      vin_src  inp  25k
-xbuf     inp fb out pb pbb enable enable_n avdd_buf 0  buffer
+xbuf     inp fb out pb pbb enable enable_n pre pre pre pre avdd_buf 0  buffer
+
+* With EN high the precharge cell holds every plate at AVDD
+vpre     pre   0    {vdd}
 vinject  fb    out  dc 0 ac 1
 iinject  0     out  dc 0 ac 0
 rload    out   0    50k

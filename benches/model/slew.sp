@@ -11,7 +11,10 @@
 * second stage's NMOS sinks the load and the PMOS source
 vin      vin_src  0    pwl(0 1.6 1u 1.6 1.002u 0.3)
 rin      vin_src  inp  25k
-xbuf     inp out out pb pbb enable enable_n avdd_buf 0  buffer
+xbuf     inp out out pb pbb enable enable_n pre pre pre pre avdd_buf 0  buffer
+
+* With EN high the precharge cell holds every plate at AVDD
+vpre     pre   0    {vdd}
 rload    out   0    50k
 cload    out   0    20p
 
