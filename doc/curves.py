@@ -86,6 +86,23 @@ def wake(runs, path, provenance):
     save(figure, path, provenance)
 
 
+def release(runs, path, provenance):
+    """AVDD current after READY at each corner, against its settled value."""
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner, run in runs.items():
+        ready = run.time[np.argmax(run.ready > run.level)]
+        settled = run.supply[-1]
+        after = run.time >= ready - 0.5e-6
+        axis.plot((run.time[after] - ready) * 1e6, run.supply[after] / settled, color=CORNER_COLOURS[corner],
+                  label=f"{corner}, settled {settled * 1e6:.1f} uA")
+    axis.axhspan(0.8, 1.2, color="0.85", label="within 20% of settled")
+    axis.set_xlabel("time after READY (us)")
+    axis.set_ylabel("AVDD current / settled")
+    axis.set_xlim(-0.5, 10)
+    axis.legend(loc="upper right", fontsize=8)
+    save(figure, path, provenance)
+
+
 def wake_nulling(runs, path, provenance):
     """The slow wake with either nulling resistor."""
     figure, (voltage, error) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
@@ -197,11 +214,14 @@ def pm_bias(margins, path, provenance):
 
 # -------------------------------------------------------------------- model --
 
-def wake_codes(record, path, provenance):
-    """The model's wake time at every code."""
+def wake_codes(records, path, provenance):
+    """The model's wake time at every code, with the transistor runs at tt."""
+    record, transistors = records
     figure, axis = plt.subplots(figsize=SIZE)
     axis.plot(record["code"], record["t_wake_us"], color="tab:blue", linewidth=1.0,
               label="model fitted at tt, extracted buffer")
+    axis.plot(transistors["code"], transistors["t_wake_us"], "o", color="tab:orange", markersize=4,
+              label="transistors at tt, extracted buffer")
     axis.set_xlabel("code")
     axis.set_ylabel("wake time (us)")
     axis.set_xlim(0, 255)

@@ -26,6 +26,7 @@ PLOTS      = Path("doc/plots")
 WAKE_BOOST = Path("doc/records/wake_boost.csv")
 TURN_ON    = Path("doc/records/bias_turn_on.csv")
 WAKE_CODES = Path("doc/records/model_wake_codes.csv")
+TRANSISTOR_CODES = Path("doc/records/wake_codes.csv")
 DUTY       = Path("doc/records/model_duty.csv")
 CURVES_RUN = "run.txt"
 CONFIGS    = (Path("signoff/illico_dac.toml"), Path("signoff/buffer.toml"))
@@ -656,6 +657,20 @@ def read_record(path, columns):
     return table
 
 
+def read_transistor_codes(path, corner="tt"):
+    """Code and wake time of the transistor record at one corner."""
+    lines = [line for line in need(path).read_text().splitlines() if line.strip() and not line.startswith("#")]
+    rows = list(csv.DictReader(lines))
+    if not rows or any(name not in rows[0] for name in ("corner", "code", "t_wake_us")):
+        raise DatasheetError(f"{path}: no corner, code and t_wake_us columns")
+    found = [(number(row["code"], str(path)), number(row["t_wake_us"], str(path))) for row in rows
+             if row["corner"] == corner]
+    if not found:
+        raise DatasheetError(f"{path}: no runs at {corner}")
+    codes, wakes = zip(*sorted(found))
+    return {"code": np.array(codes), "t_wake_us": np.array(wakes)}
+
+
 # --------------------------------------------------------------------- main --
 
 def plots(records):
@@ -665,6 +680,7 @@ def plots(records):
 
     return [
         ("ds_wake.png",         lambda: read_wakes(records),         records_run, curves.wake),
+        ("ds_release.png",      lambda: read_wakes(records),         records_run, curves.release),
         ("ds_step.png",         lambda: read_steps(records),         records_run, curves.step),
         ("ds_loop_gain.png",    lambda: read_loops(records),         records_run, curves.loop_gain),
         ("ds_linearity.png",    lambda: read_linearity(records / "linearity" / "spec" / "linearity"), records_run,
@@ -674,8 +690,9 @@ def plots(records):
         ("ds_supplies.png",     lambda: read_supplies(records / "supplies" / "spec" / "supplies", 2), records_run,
                                 curves.supplies),
         ("ds_powerdown.png",    lambda: read_decays(records),        records_run, curves.powerdown),
-        ("ds_wake_codes.png",   lambda: read_record(WAKE_CODES, ["code", "t_wake_us"]), lambda: run_line(WAKE_CODES),
-                                curves.wake_codes),
+        ("ds_wake_codes.png",   lambda: (read_record(WAKE_CODES, ["code", "t_wake_us"]),
+                                         read_transistor_codes(TRANSISTOR_CODES)),
+                                lambda: f"{run_line(WAKE_CODES)}; {run_line(TRANSISTOR_CODES)}", curves.wake_codes),
         ("ds_current_rate.png", lambda: read_record(DUTY, ["rate_ksps", "model_ua", "transistor_ua"]),
                                 lambda: run_line(DUTY), curves.current_rate),
     ]

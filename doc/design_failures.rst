@@ -209,7 +209,14 @@ kept in the project.
   plates end at AVDD, so supply ripple reaches zc through them: the
   rejection at 100 kHz (tt, mid-scale) was 44.2 dB without plates, 48.4 dB
   with 9.5 um units and 42.9 dB with 11 um units, because their coupling
-  partly cancels the output PMOS's.
+  partly cancels the output PMOS's. The plates were then cut to 10 um units
+  with the 12 um base, which gives 44.0 to 45.0 dB at the three corners on
+  the extracted buffer.
+
+  Plates driven from VREFH (1.7 V) instead of AVDD, so that the step would
+  not grow with the supply, were tried with 15 and 16.5 um units: the
+  overshoot at ss, -40 C, 3.6 V, code 0 rose to 47 LSB, because X's level
+  there is highest while VREFH stays fixed, and the AVDD drive was kept.
 
 1.16 Output boost of 62.5 uA without a start charge
   With the output boost cut from 150 to 62.5 uA the wake at code 128
@@ -248,16 +255,48 @@ kept in the project.
   At fast, code 0, VOUT sat 1.7 mV (0.29 LSB) lower while boosted (loop
   bench, operating points with BOOST high and low), so the release moved
   it by 0.6 LSB and READY came 0.60 LSB from the final value. The tail's
-  5 uA of boost alone shifted it by -2.4 mV, the output boost by +0.7 mV;
-  the pair works with little drain headroom at a common mode of 0.2 V. A
-  tail boost of 2.5 uA gave -0.4 mV but slowed code 255 to 0.78 us at slow;
-  3.75 uA gives -1.0 mV.
+  5 uA of boost alone shifted it by -2.4 mV, the output boost by +0.7 mV.
+  A tail boost of 3.75 uA gave -1.0 mV, but the wake record then found
+  3.54 us and 1.06 LSB at READY at sf, 85 C, 3.0 V, code 0, where the
+  boosted tail moved VOUT by -4.4 mV and left 53 dB of loop gain, and the
+  wake at code 255 took 0.863 us at ss, 85 C, 3.0 V. The operating point
+  showed M2 with 90 mV between source and drain there: at a common mode of
+  0.2 V the tail sits one PMOS VSG above VREFL, and the mirror's VGS under
+  M2 is highest at slow NMOS and 85 C. With the pair's n-well on AVDD
+  instead of the tail, the body effect lifts the tail by about 0.3 V at
+  code 0 and little at code 255; the boosted shift at sf, 85 C became
+  0.05 mV with 70 dB of loop gain, and the 5 uA tail boost was restored.
+  A shorter mirror (21/2 um) gave 56 dB and was not kept.
 
 1.19 Loop gain at code 0 with the boost
   With 62.5 uA of output boost M5 (160 um) left 50.7 dB of loop gain at
   fast, code 0, boosted, because its drain sits at 0.2 V. M5 of 240 um gave
   58.2 dB and 320 um 61.8 dB; the phase margin at code 255 stayed above
   72 deg.
+
+1.20 Wake at code 255 hot against overshoot at ss with bcs passives
+  The wake record over codes and crossings (``make wake-codes``) finds the
+  code-255 wake at 0.807 us at ss, 85 C, 3.0 V and 0.800 us at ff with wcs
+  passives, 85 C, 3.6 V, and an overshoot of 15.9 and 14.7 LSB at codes 192
+  and 255 at ss with bcs passives, -40 C, 3.0 V. The smaller Cc of the bcs
+  passives lets the first stage pull X down faster while the output rises,
+  so X arrives below M5's level, while the hot corners are slowed by the
+  first stage's slew. Every knob that helps one side costs the other
+  (schematic, codes 192 and 255):
+
+  - The tail boost: 4.4 uA instead of 5 uA gave 14.2 to 15.6 LSB at ss,
+    bcs, against 19.4 (schematic), and 0.821 us at ss, 85 C; 3.75 uA had
+    given 0.863 us there (design failures, section 1.18).
+  - The base plate: 14 and 16 um instead of 12 um cut the overshoot at ss,
+    bcs to 15.8 and 11.7 LSB with the 5 uA tail, and to 10.6 and 6.6 LSB
+    with 4.4 uA, while the wake at code 255 grew to 0.81 to 0.86 us at the
+    hot corners.
+  - The output boost: 75 and 87.5 uA instead of 62.5 uA gave 6.9 and
+    0.09 LSB at ss, bcs, code 255, but 0.819 and 0.831 us at ss, 85 C,
+    and raised the charge per sample to 452 and 480 pC at tt.
+
+  The design keeps 62.5 uA, 5 uA and 12 um, and the two crossings stand in
+  ``signoff/pending``.
 
 2 Benches and tools
 ===================

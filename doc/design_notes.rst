@@ -201,10 +201,10 @@ function row at slow. The own row gate_stress stands in
 
 ``layout/buffer.py`` draws every device of ``cells/buffer.spice`` with the
 kit's PCells, each with the finger count of the schematic, and writes
-``build/gds/buffer.gds`` (126 by 90.9 um). The block has three bands beside
-Cc.
+``build/gds/buffer.gds`` (156 by 97 um). The block has three bands beside
+Cc, and the start-charge plates stand in two columns to Cc's right.
 
-- The input pair sits in an n-well of its own tied to the tail node, as two
+- The input pair sits in an n-well of its own tied to AVDD, as two
   rows of 10 um fingers in common centroid (ABBA over BAAB) with a dummy at
   each row end. The tracks under the lower row run s1, x, tail, d2, s2, and
   those over the upper row mirror them with M1 and M2 exchanged, so x and d2
@@ -213,7 +213,7 @@ Cc.
 - The NMOS region holds the mirror (ABBA), the clamps, and a row of seven
   equal 2 um units in one orientation (a dummy, Mz, Mz, Mr1, Mz, Mz, a
   dummy), so Mz and Mr1 share their gate centroid. The second stage is
-  drawn as two halves of eight fingers with Mr2's three 10 um fingers
+  drawn as two halves of ten 16 um fingers with Mr2's four 16 um fingers
   between them, which puts Mr2 at M5's centroid. A ring of substrate ties
   surrounds the region.
 - The AVDD n-well holds the output PMOS with its boost fingers beside it,
@@ -221,7 +221,10 @@ Cc.
   finger, with a tie along its top.
 
 Cc (58 by 58 um cap_cmim) has its top plate (TopMetal1) on zc and its bottom
-plate (Metal5) on VOUT. Each device's source and drain strips drop on Metal1
+plate (Metal5) on VOUT. The seven 10 um start-charge plates and the 12 um
+base plate have their tops joined to Cc's top plate on TopMetal1; the
+bottoms of each group merge on Metal5 and drop to a Metal3 riser that ends
+in the group's pin at the bottom edge. Each device's source and drain strips drop on Metal1
 to Metal2 tracks, gates are strapped in poly, and Metal3 risers join the
 tracks of each net. Every port ends on a Metal3 pin at the block's edge:
 inp and inn on the left as a mirrored pair of equal length, avss and enb at
@@ -230,14 +233,17 @@ whole block.
 
 signoff's DRC, which runs the kit's main deck without antenna rules and
 without density rules on the block, finds no violation, and LVS matches
-all 21 devices and 9 ports (``signoff run signoff/buffer.toml``). The capacitance-only extraction adds
-405.3 fF of wiring, of which x carries 77.8 fF and d2 58.1 fF. Their
-first-stage wiring is equal: x couples 11.8 fF to s1 and 13.3 fF to tail,
-d2 12.0 fF to s2 and 13.3 fF to tail, and each couples 0.9 fF to the other
-side's source. The rest of x's wiring reaches the second stage, Mz and its
+all 29 devices and 13 ports (``signoff run signoff/buffer.toml``). The capacitance-only extraction adds
+484.3 fF of wiring, of which x carries 101.9 fF and d2 58.1 fF. Their
+first-stage wiring is equal: x couples 11.8 fF to s1 and 12.2 fF to tail,
+d2 12.0 fF to s2 and 12.2 fF to tail, and each couples 0.8 to 0.9 fF to the
+other side's source. The rest of x's wiring reaches the second stage, Mz and its
 clamp. The table below compares the loop and wake figures of the schematic
 (``--schematic``, no wire loads) with those of the extracted buffer, from
-``signoff sim signoff/illico_dac.toml loop`` and ``wake`` at each corner.
+``signoff sim records/illico_dac.toml loop`` and ``wake`` at each corner at
+commit d7d8930. At slow the schematic's wake at code 128 overshoots by
+2.6 LSB and leaves the band 0.12 us later than the extraction's, which
+overshoots by 0.53 LSB.
 
 .. list-table::
    :header-rows: 1
@@ -248,20 +254,21 @@ clamp. The table below compares the loop and wake figures of the schematic
      - Extracted
    * - Phase margin, code 255 (deg)
      - tt / slow / fast
-     - 77.37 / 79.37 / 74.79
-     - 77.15 / 79.19 / 74.53
+     - 79.01 / 81.83 / 75.67
+     - 78.77 / 81.63 / 75.39
    * - Phase margin, 20% bias, code 0 (deg)
      - tt / slow / fast
-     - 87.04 / 89.94 / 84.45
-     - 86.71 / 89.62 / 84.10
-   * - Wake to 0.5 LSB (us)
+     - 88.53 / 92.29 / 85.05
+     - 88.20 / 91.98 / 84.67
+   * - Wake to 0.5 LSB, code 128 (us)
      - tt / slow / fast
-     - 0.250 / 0.467 / 0.360
-     - 0.257 / 0.460 / 0.368
+     - 0.515 / 0.490 / 0.514
+     - 0.531 / 0.365 / 0.521
 
 The buffer alone as a follower (``signoff/buffer.toml``, input through 25
-kOhm, 50 kOhm parallel with 20 pF) has its lowest margin at VIN = 1.7 V: 77.0
-degrees at tt, 79.1 at slow and 74.4 at fast, on the extracted netlist.
+kOhm, 50 kOhm parallel with 20 pF) has its lowest margin at VIN = 1.7 V: 78.7
+degrees at tt, 81.6 at slow and 75.3 at fast, on the extracted netlist
+(``signoff sim signoff/buffer.toml buffer_loop`` at commit d7d8930).
 
 6 Own layout rule checks
 ========================
@@ -309,8 +316,10 @@ The limits of the specification are listed below.
      - 50
      - 5
 
-On the drawn buffer the worst N+ point lies 13.3 um from a tie, at the
-second stage's lower edge, and no metal space is below its limit. The
+On the drawn buffer the worst N+ point lies 19.3 um from a tie, in the
+middle of the second stage's 16 um fingers, where the NMOS region's ring is
+farthest on every side, and no metal space is below its limit (``make
+rules`` at commit d7d8930). The
 buffer has no TopMetal2, which the check reports as not checked.
 
 7 Crossings of the specification's ranges
@@ -328,13 +337,15 @@ detector. The buffer is its extraction and the other blocks are
 schematics.
 
 The table below gives the worst figure of each crossing from one run of
-``make crossings`` at commit c50b435 (about 14 minutes on 8 cores beside a
-sign-off run), with the function bench's wakes at boost_cycles 0, 1 and 2
-and READY's present counts (section 8). All 144 figures meet their limits.
-The failures column adds the function, ready_settled and supply_states
-counts, and the last two columns are the pin currents with DVDD absent and
-the slowest quiet time of the four supply sequences. The worst phase
-margin of every crossing is at code 255.
+``make crossings`` at commit d7d8930 (about 25 minutes on 8 cores beside
+other runs), ten crossings with sf and fs at 85 C and 3.0 V added, with the
+function bench's wakes at boost_cycles 0, 1 and 2 and READY's present
+counts (section 8). 267 of the 270 figures meet their limits. The failures
+column adds the function, ready_settled and supply_states counts, the wake
+columns give the project's wake targets at codes 0, 128 and 255, and the
+last two columns are the pin currents with DVDD absent and the slowest
+quiet time of the four supply sequences. The worst phase margin of every
+crossing is at code 255.
 
 .. list-table::
    :header-rows: 1
@@ -343,146 +354,180 @@ margin of every crossing is at code 255.
      - Phase margin (deg)
      - At 20% bias (deg)
      - Function failures
-     - Wake (us)
+     - Wake, codes 0, 128, 255 (us)
+     - Overshoot (LSB)
+     - Error at READY (LSB)
      - DNL (LSB)
      - Mid-code error (LSB)
      - DVDD absent (nA)
      - Quiet after (us)
    * - ss, -40 C, 3.6 V, wcs, DVDD 1.08 V
-     - 80.0
-     - 90.3
+     - 82.5
+     - 92.8
      - 0
-     - 0.454
-     - 0.032
-     - 0.069
-     - 16.5
-     - 2.50
+     - 0.379 / 0.527 / 0.652
+     - 7.6
+     - 0.20
+     - 0.031
+     - 0.106
+     - 16.6
+     - 2.59
    * - ff, 85 C, 3.0 V, bcs, DVDD 1.32 V
-     - 73.6
-     - 83.4
+     - 74.5
+     - 83.8
      - 0
-     - 0.384
-     - 0.068
-     - 0.033
+     - 0.415 / 0.504 / 0.595
+     - 0.1
+     - 0.28
+     - 0.058
+     - 0.079
      - 12.7
-     - 3.08
+     - 3.22
    * - ss, 85 C, 3.0 V, wcs, DVDD 1.08 V
-     - 78.5
-     - 87.7
+     - 79.9
+     - 89.1
      - 0
-     - 0.317
-     - 0.068
-     - 0.034
-     - 8.0
-     - 2.85
+     - 0.357 / 0.626 / 0.807
+     - 2.0
+     - 0.34
+     - 0.069
+     - 0.077
+     - 8.2
+     - 2.98
    * - ff, -40 C, 3.6 V, bcs, DVDD 1.32 V
-     - 75.2
-     - 85.5
+     - 77.3
+     - 87.2
      - 0
-     - 0.327
-     - 0.040
-     - 0.063
-     - 23.2
-     - 2.67
+     - 0.373 / 0.435 / 0.472
+     - 1.5
+     - 0.16
+     - 0.038
+     - 0.102
+     - 23.3
+     - 2.76
    * - sf, -40 C, 3.6 V, DVDD 1.08 V
-     - 77.8
-     - 88.3
+     - 80.1
+     - 90.4
      - 0
-     - 0.424
-     - 0.041
-     - 0.057
-     - 21.3
-     - 2.58
+     - 0.363 / 0.452 / 0.557
+     - 4.9
+     - 0.18
+     - 0.034
+     - 0.095
+     - 21.4
+     - 2.67
    * - fs, -40 C, 3.6 V, DVDD 1.08 V
-     - 78.0
-     - 87.9
+     - 80.2
+     - 90.0
      - 0
-     - 0.237
-     - 0.035
-     - 0.074
-     - 18.0
-     - 2.54
-   * - ss MOS, bcs passives, -40 C, 3.0 V
-     - 74.4
-     - 85.4
+     - 0.417 / 0.509 / 0.612
+     - 4.3
+     - 0.18
+     - 0.034
+     - 0.113
+     - 18.1
+     - 2.62
+   * - sf, 85 C, 3.0 V, DVDD 1.08 V
+     - 77.4
+     - 86.8
      - 0
-     - 0.422
-     - 0.046
-     - 0.046
-     - 8.0
-     - 2.44
-   * - ff MOS, wcs passives, 85 C, 3.6 V
-     - 79.2
-     - 87.9
-     - 0
-     - 0.479
-     - 0.061
+     - 0.376 / 0.543 / 0.686
+     - 0.1
+     - 0.31
+     - 0.067
      - 0.066
-     - 21.1
-     - 3.17
+     - 11.1
+     - 3.08
+   * - fs, 85 C, 3.0 V, DVDD 1.08 V
+     - 77.5
+     - 86.6
+     - 0
+     - 0.459 / 0.589 / 0.736
+     - 0.1
+     - 0.31
+     - 0.058
+     - 0.090
+     - 9.1
+     - 3.01
+   * - ss MOS, bcs passives, -40 C, 3.0 V
+     - 76.6
+     - 87.1
+     - 0
+     - 0.384 / 0.511 / 0.707
+     - 14.7
+     - 0.17
+     - 0.046
+     - 0.077
+     - 8.1
+     - 2.54
+   * - ff MOS, wcs passives, 85 C, 3.6 V
+     - 80.5
+     - 89.4
+     - 0
+     - 0.613 / 0.665 / 0.800
+     - 5.3
+     - 0.31
+     - 0.030
+     - 0.118
+     - 20.9
+     - 3.32
 
-The lowest margin of the crossings, 73.6 degrees, is at ff, 85 C and 3.0 V,
-below the 74.5 degrees of the locked fast corner. The slowest wake at code
-128 is at ff MOS with wcs passives (0.48 us). In a one-shifter deck, not
-kept in the project, the level shifter flipped both ways at sf and ss,
--40 C and 3.6 V down to DVDD 0.9 V, 0.18 V below the corner.
+The three misses are the project's own wake targets: the wake at code 255
+takes 0.807 us at ss, 85 C, 3.0 V and 0.800 us at ff MOS with wcs passives,
+and the overshoot at code 255 is 14.7 LSB at ss MOS with bcs passives
+(design failures, section 1.20). They stand in ``signoff/pending``. The
+lowest margin, 74.5 degrees, is at ff, 85 C and 3.0 V. In a one-shifter
+deck, not kept in the project, the level shifter flipped both ways at sf
+and ss, -40 C and 3.6 V down to DVDD 0.9 V, 0.18 V below the corner.
 
 8 Wake against code, boost length and request phase
 =====================================================
 
-The wake was run on transistors at codes 128 and 255, boost_cycles 0, 1 and
-2, with EN_REQ 10 ns after and 10 ns before a rising clock edge, at the
-three corners and the eight crossings (``make wake-boost`` at commit
-6d5ca2f, 132 runs, extracted buffer). Its table is
+The wake was run on transistors at codes 0, 128 and 255, boost_cycles 0, 1
+and 2, with EN_REQ 10 ns after and 10 ns before a rising clock edge, at the
+three corners and the ten crossings (``make wake-boost`` at commit
+d7d8930, 234 runs, extracted buffer). Its table is
 ``doc/records/wake_boost.csv``, and the datasheet, section 4, prints it by
 corner and code.
 
-The tail sets the slew at about I_tail / Cc, while the boosted output stage
-has current to spare, so the output approaches its code without
-overshooting much and M5 already carries most of the output current when it
-arrives. At code 128 the wake takes 0.24 to 0.53 us over all runs, and at
-code 255 at most 0.858 us (ss, 85 C, 3.0 V, boost_cycles 0, request 10 ns
-before an edge). The largest overshoot is 6.0 LSB at the locked corners
-(slow, code 128) and 9.5 LSB at the crossings (ss MOS with bcs passives).
-The boost is released over about 10 us, and no run leaves the band again
-after its wake, so the boost count moves the wake by at most 0.06 us.
+At EN the start-charge plates lift zc (section 12), the tail sets the slew
+at about I_tail / Cc, and the output stage carries Cc's and the load's
+current. At the three corners the wake takes 0.41 to 0.54 us at code 0,
+0.33 to 0.58 us at code 128 and 0.60 to 0.70 us at code 255. Over the
+crossings it takes at most 0.921 us (ss, 85 C, 3.0 V, code 255,
+boost_cycles 0, request 10 ns before an edge), where the early release
+slows the slew. The largest overshoot is 6.8 LSB at the corners (slow,
+code 0) and 15.0 LSB at the crossings (ss MOS with bcs passives, code 255).
 
 READY rises on the later of the edge after the boost counter's done and
 the fourth edge after the synchronised request. Four cycles from the
 synchronised request cover the slowest wake plus one cycle even for a
 request just before an edge, where READY comes 1.262 us after EN_REQ. With
 boost_cycles 0 to 2 READY rises 1.262 or 1.492 us after EN_REQ, depending
-on the phase, and in all 132 runs it comes at least 0.404 us after the
-output has settled (ss, 85 C, 3.0 V, code 255, boost_cycles 0). The largest
-output error at READY is 0.19 LSB.
-
-Lower codes, outside the record, behave differently in two ways
-(``signoff sim signoff/illico_dac.toml wake --corner tt,slow,fast --at
-code=0,1,2 --at t_request=0.99u,1.01u``). First, Cc starts discharged from
-power-down, while at code 0 it must hold about 0.6 V with X above VOUT, so
-the output runs above its code until the first stage has charged it: the
-overshoot is 80, 94 and 68 LSB at tt, slow and fast at code 0. The first
-version showed 70, 80 and 59 LSB on the schematic. Second, at fast the
-output at codes 0 to 2 sits 0.6 to 0.75 LSB from its final value while the
-boost decays, because the first stage's offset moves with X, so the wake
-there ends at 0.81 us or 1.03 us, depending on the phase. READY still finds
-the output within 0.29 LSB of its final value at every one of these runs.
+on the phase, and in all 234 runs it comes at least 0.341 us after the
+output has settled (ss, 85 C, 3.0 V, code 255, boost_cycles 0). The
+largest output error at READY is 0.34 LSB, most of it the release's move
+(section 12). The sequencer bench's macro settles at the slowest of these
+wakes plus one clock period, 1.171 us, read from the record (section 9).
 
 The core's bias source was assumed to turn on within about 100 ns. A sweep
-of its time constant (``make bias-turn-on``, tt and slow, both phases, code
-128) gives READY's output error below 0.5 LSB up to 2 us, and 0.58 LSB at
-slow and 0.50 LSB at tt for 3 us with the request just before an edge. The
-datasheet states 2 us as the turn-on that READY assumes. The first version
-found the output 13.7 to 16.6 LSB away at 3 us.
+of its time constant (``make bias-turn-on`` at commit d7d8930, tt and slow,
+both phases, code 128) gives READY's output error below 0.5 LSB up to
+1 us, and 4.4 LSB at slow and 0.54 LSB at tt for 2 us with the request
+just before an edge, where READY comes 1.262 us after EN_REQ. The
+datasheet states 1 us as the turn-on that READY assumes. Before the wake
+at every code, with the 150 uA boost and a 0.26 us wake at code 128, it
+was 2 us.
 
-The nulling record (``make nulling`` at commit 6d5ca2f, schematic, code 0)
+The nulling record (``make nulling`` at commit d7d8930, schematic, code 0)
 freezes the bias at 5 to 100% of nominal and at the boost and gives Mz's
 resistance against 1/gm5, with the replica and with a fixed rppd of Mz's
-settled value at tt (6.46 kOhm). Rz times gm5 spans 2.0 to 6.8 with the
-replica and 0.56 to 17.5 with the fixed resistor over all three corners,
-so the replica holds it within a factor of 3.0 to 3.4 at each corner
-against 22 to 25. The replica does not hold Rz at a constant multiple of
-1/gm5 below about 20% bias, where Mz's resistance levels off near 20 kOhm.
+settled value at tt (6.17 kOhm). The replica holds Rz times gm5 within a
+factor of 3.4 to 3.8 at each corner over that range, against 19 to 22 with
+the fixed resistor. The replica does not hold Rz at a constant multiple of
+1/gm5 below about 20% bias, where Mz's resistance levels off. From 20%
+bias to the boost the spread is 1.40 to 1.55, which the own row
+nulling_spread judges on the extracted buffer (section 12).
 
 The function bench wakes at boost_cycles 0, 1 and 2, each to codes 128 and
 255 at both phases, and the own row ready_settled counts a READY with the
@@ -1010,9 +1055,9 @@ The peaks in case 2 include the boosted wake before DVDD falls, and those of
 cases 1 and 3 the shifters' contention while AVDD or DVDD passes the
 threshold. At the end of case 3 part of the current is the displacement
 current of the strip's 0.7 pF of gate while its channel settles after
-DVDD's rise. The eight crossings of section 7 meet the same rows, with at
-most 23.2 nA with DVDD absent (ff, -40 C, 3.6 V) and a slowest quiet time
-of 3.17 us. The fault ``detector_off_en_shifter`` ties the EN shifter's
+DVDD's rise. The ten crossings of section 7 meet the same rows, with at
+most 23.3 nA with DVDD absent (ff, -40 C, 3.6 V) and a slowest quiet time
+of 3.32 us (ff MOS with wcs passives). The fault ``detector_off_en_shifter`` ties the EN shifter's
 pull-down to AVSS. In case 1 the EN shifter then floats, and in ``signoff
 run`` the pin currents end at 16.0 to 23.1 uA over the three corners, so
 the row dvdd_absent_current catches it.
@@ -1029,3 +1074,98 @@ The own row reference_powerdown_current stands in ``signoff/pending``.
 VOUT is high impedance in power-down and decays into the rated load with
 its time constant of 1 us (50 kOhm and 20 pF). The output is therefore
 valid from READY until EN_REQ falls, as the datasheet states (section 9).
+
+12 The wake at every code
+=========================
+
+The wake of revision B met its targets at code 128 only. Below about code
+100 the output overshot by up to 94 LSB, because Cc started empty from
+power-down and M5 conducted only once VOUT had dragged X up to its
+threshold. At codes 0 to 3 the boosted tail left the input pair without
+drain headroom at sf, 85 C, 3.0 V, so VOUT moved by about 1 LSB as the
+boost was released and READY rose before it had settled. The 150 uA output
+boost, released over about 10 us, kept the AVDD current near three times
+its settled value after READY.
+
+Cc's start charge
+-----------------
+
+Settled, Cc holds V(X) - V(code), about +0.5 V at code 0 and -1 V at code
+255, while it starts from 0 V with VOUT at 0 V. No source can hold a
+code-dependent level in power-down without current, so the charge is put
+on at EN. Plates of 1, 2 and 4 units (10 by 10 um cap_cmim) sit between zc
+and nodes pre5, pre6 and pre7, and a 12 by 12 um base plate between zc and
+preb. In power-down each plate's node sits at AVSS when its bit is 0 and at
+AVDD when it is 1, and xcz holds zc at AVSS. EN lifts every node to AVDD
+(``cells/precharge.spice``, a NAND of the bit's complement with EN's), so
+only the plates of the low bits and the base plate step, and zc rises by
+about 80 mV a unit while VOUT is kicked up by Cc's share of the step. After
+EN the nodes stay at AVDD, so a code change while the DAC is on moves
+nothing. The base plate makes up for the lag of X behind VOUT that the
+plates' own load causes at codes whose plates do not step. The plates are
+sized at slow, where AVDD is lowest and X's level highest. At fast the
+larger step lifts X above its settled level, M5 pulls VOUT down after the
+kick, and the first stage brings X back at I_tail / Cc. A fixed level and
+plates without a base are recorded in the design failures, sections 1.14
+and 1.15. The plates end at AVDD, which reaches zc through them, and the
+supply rejection at 100 kHz is 44.0 to 45.0 dB at the three corners.
+
+Output stage and input pair
+---------------------------
+
+The output boost is sized to the slew, as (CL + Cc) / Cc x I_tail plus the
+load's current at full scale and M5's least current: 62.5 uA on xmp's 60
+uA, with the tail boosted by 5 uA to 15 uA and the replica's source doubled
+as the output stage's. Without the start charge the smaller boost overshot
+at code 128 as well (design failures, section 1.16). M5 is 320 um, so that
+its drain at 0.2 V keeps it out of triode while boosted. The input pair's
+n-well is on AVDD. At code 0 the body effect lifts the tail by about 0.3 V,
+which keeps M2's drain above the mirror's VGS at slow NMOS and 85 C, and
+the loop gain at code 0 is 70 dB or more boosted and not, where the tail's
+well had left 53 dB and a 1 LSB move as the boost was released (design
+failures, sections 1.18 and 1.19).
+
+Release
+-------
+
+When BOOST falls, xrd (0.5 by 40 um, an nb mirror at about 1/400) pulls the
+finger gates down by a constant current. X must then fall to its
+unboosted level, and the first stage carries Cc dX/dt, so VOUT lags by
+about Cc (dX/dt) / gm1 while the boost decays. The release is a trade of
+that move against the current after READY: on the extracted buffer at the
+three corners the move is 0.18 to 0.27 LSB and the AVDD current 2 us after
+BOOST falls is 37% to 47% above settled, against 0.25 LSB and 20% as the
+project's targets. A faster sink, a doubled M5 and a feed-forward
+capacitor from the finger gates were tried (design failures, section
+1.17). The 40 um sink keeps the output's error when READY rises, 0.5 us
+after BOOST falls at boost_cycles 2, at 0.34 LSB or less over the corners
+and crossings. The charge per sample (EN_REQ to 1 us after READY, AVDD,
+DVDD and IBIAS) is 425 pC at tt, code 128, of which about 245 pC is the
+settled current and about 105 pC the release after BOOST falls; it stays
+below half the always-on charge at 100 kS/s.
+
+Wake over codes and crossings
+-----------------------------
+
+``make wake-codes`` runs the wake at codes 0, 1, 8, 32, 64, 96, 128, 192
+and 255 at boost_cycles 2, at the three corners and the ten crossings
+(commit d7d8930, 117 runs, extracted buffer); its table is
+``doc/records/wake_codes.csv``. At the three corners the wake ends within
+0.25 to 0.65 us, the overshoot is at most 6.8 LSB (slow, code 0) and the
+output is within 0.27 LSB of its final value when READY rises. Over the
+crossings the slowest wake is 0.807 us (ss, 85 C, 3.0 V, code 255), the
+largest overshoot 15.9 LSB (ss MOS with bcs passives, -40 C, 3.0 V, code
+192) and the largest error at READY 0.34 LSB. The two crossings over the
+targets are recorded in the design failures, section 1.20, and stand in
+``signoff/pending``.
+
+The sign-off rows of the wake at every code are the project's own:
+wake_target and wake_overshoot at codes 0, 64, 128 and 255,
+ready_settled_code0 at code 0 over boost_cycles 0, 1 and 2 and both request
+phases, loop_gain at codes 0 and 255 boosted and not, release_move,
+release_current, charge_per_sample and charge_below_always_on. The spread
+of Rz x gm5 over 20% to 100% bias and the boost (nulling_spread, on the
+extracted buffer at code 0) is 1.40 to 1.55 at the three corners against
+1.6; the planted fault ``fixed_nulling_resistor`` puts a fixed rppd of Mz's
+settled 6.17 kOhm in Mz's place, in schematic and layout, and gives 5.6 to
+6.0.

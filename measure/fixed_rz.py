@@ -5,11 +5,11 @@
 import sys
 from pathlib import Path
 
-# Mz's resistance at tt, code 0, full bias, on the schematic: 6.46 kOhm
-# (benches/nulling.sp, signoff sim records/illico_dac.toml nulling
-# --schematic --corner tt). rppd at w = 0.5 um measures 140 Ohm +
-# 507.8 Ohm/um at tt, so 12.46 um gives the same value.
-RESISTOR = "xrz    zc   x    avss rppd  w=0.5u l=12.46u  $ Mz's settled 6.46 kOhm at tt, code 0"
+# Mz's resistance at tt, code 0, full bias, on the extracted buffer: 6.17
+# kOhm (benches/nulling_spread.sp, signoff sim signoff/illico_dac.toml
+# nulling_spread --corner tt, at commit d7d8930). rppd at w = 0.5 um
+# measures 140 Ohm + 507.8 Ohm/um at tt, so 11.87 um gives the same value.
+RESISTOR = "xrz    zc   x    avss rppd  w=0.5u l=11.87u  $ Mz's settled 6.17 kOhm at tt, code 0"
 
 
 def variant(text):

@@ -9,7 +9,7 @@ from pathlib import Path
 from measure.data import MeasureError, commit
 from measure.wake_boost import read_run
 
-RUN_NAME = re.compile(r"^(?P<corner>\w+?)_code_(?P<code>[\d.]+)$")
+RUN_NAME = re.compile(r"^(?P<corner>[a-z]+(?:_[a-z0-9]+)?)_code_(?P<code>[\d.]+)$")
 COLUMNS = ("t_wake_us", "overshoot_lsb", "ready_error_lsb", "release_move_lsb", "i_release_pct")
 
 # The project's targets for the wake at every code

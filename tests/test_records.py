@@ -165,3 +165,34 @@ def test_turn_on_outside_the_sweep_fails(tmp_path):
     turn_on_run(tmp_path, "tt_boost_cycles_2.0", 0.1)
     with pytest.raises(MeasureError, match="not a bias turn-on sweep"):
         bias_turn_on.collect(tmp_path)
+
+
+# --------------------------------------------------------------- code sweep --
+
+def code_run(out, name, wake, overshoot=1.0, error=0.2):
+    folder = out / "spec" / "wake" / name
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text(
+        f"t_wake_us = {wake}\novershoot_lsb = {overshoot}\nen_req_phase_ns = 10\nt_boost_rise_us = 0.0014\n"
+        f"t_ready_rise_us = 1.492\nready_error_lsb = {error}\nt_boost_fall_us = 0.99\n"
+        "release_move_lsb = 0.2\ni_release_pct = 40\n")
+
+
+def test_code_sweep_is_written_and_misses_are_found(tmp_path):
+    from measure.wake_codes import collect as collect_codes, misses, write_table as write_codes
+    code_run(tmp_path, "tt_code_0.0", 0.41)
+    code_run(tmp_path, "ss_bcs_code_255.0", 0.71, overshoot=14.7)
+    rows = collect_codes([tmp_path])
+    assert [(corner, code) for corner, code, _ in rows] == [("ss_bcs", 255), ("tt", 0)]
+    assert misses(rows) == [("ss_bcs", 255, "overshoot_lsb", 14.7)]
+    write_codes(rows, tmp_path / "codes.csv", "a test run")
+    lines = (tmp_path / "codes.csv").read_text().splitlines()
+    assert lines[1].startswith("# Run: a test run")
+    assert lines[3] == "ss_bcs,255,0.71,14.7,0.2,0.2,40"
+
+
+def test_code_sweep_outside_its_runs_fails(tmp_path):
+    from measure.wake_codes import collect as collect_codes
+    code_run(tmp_path, "tt_boost_cycles_0_code_0.0", 0.41)
+    with pytest.raises(MeasureError, match="not a code sweep"):
+        collect_codes([tmp_path])

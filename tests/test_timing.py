@@ -8,7 +8,7 @@ import pytest
 from measure.data import MeasureError
 from measure.reference import LSB
 from measure.timing import crossings, first_crossing, last_exit, settling_time
-from measure.wake import overshoot, request_phase, wake_time
+from measure.wake import charge, overshoot, release, request_phase, wake_time
 
 US = 1e-6
 
@@ -125,3 +125,28 @@ def test_overshoot_ignores_what_comes_before_the_request():
     v[t < 1 * US] = 1.5
     assert overshoot(t, v, 1 * US) == 0.0
     assert overshoot(t, v, 0) == pytest.approx(0.55 / LSB, rel=1e-6)
+
+
+# ------------------------------------------------------------------ release --
+
+def test_release_move_and_current_after_the_fall():
+    t = np.linspace(0, 20e-6, 20001)
+    start, fall = 1e-6, 2e-6
+    vout = 0.95 - 0.3 * LSB * np.exp(-np.maximum(t - fall, 0) / 1e-6) * (t >= fall)
+    current = 90e-6 + 60e-6 * np.exp(-np.maximum(t - fall, 0) / 1e-6) * (t >= fall) + 60e-6 * (t < fall)
+    move, excess = release(t, vout, current, fall, start)
+    assert move == pytest.approx(0.3, rel=1e-3)
+    assert excess == pytest.approx(100 * 60 / 90 * np.exp(-2), rel=1e-3)
+
+
+def test_release_without_settled_current_fails():
+    t = np.linspace(0, 20e-6, 201)
+    with pytest.raises(MeasureError, match="no settled supply current"):
+        release(t, np.full(t.size, 0.95), np.zeros(t.size), 2e-6, 1e-6)
+
+
+def test_charge_is_the_current_integral():
+    t = np.linspace(0, 4e-6, 4001)
+    assert charge(t, np.full(t.size, 100e-6), 1e-6, 3.5e-6) == pytest.approx(250e-12, rel=1e-6)
+    with pytest.raises(MeasureError, match="too few points"):
+        charge(t, np.full(t.size, 100e-6), 1.00001e-6, 1.00002e-6)

@@ -10,14 +10,15 @@ the specification's 4 us, so firmware can duty-cycle it between samples.
 Its nulling resistor is a triode NMOS in series with a cap_cmim, and the
 NMOS's gate comes from a replica of the second stage, so the zero follows
 the second stage's gm while the bias ramps and while the wake boost is on.
-The boost raises the output stage and the replica about x3.1 and the tail
-only x1.5, so the first stage sets the slew while M5 carries the output
-current, and it is released over about 10 us, so the release leaves the
-settled output inside its band. While the core supply DVDD is off, a
-detector on AVDD pulls every level shifter low, so the macro stays in
-power-down in every order of its supplies. The buffer, with its replica
-and compensation, is drawn and signed off on its extracted netlist; the
-other blocks are schematics.
+At EN, plates of the code's top three bits and a base plate step from AVSS
+to AVDD and put Cc's starting charge on it, so that the output neither
+overshoots below mid-scale nor waits for the first stage to charge Cc. The
+boost doubles the output stage and the replica and raises the tail x1.5,
+and it is released over a few microseconds after BOOST falls. While the
+core supply DVDD is off, a detector on AVDD pulls every level shifter low,
+so the macro stays in power-down in every order of its supplies. The
+buffer, with its replica, compensation and start-charge plates, is drawn
+and signed off on its extracted netlist; the other blocks are schematics.
 
 ## 1 Block diagram
 
@@ -34,16 +35,19 @@ other blocks are schematics.
                                     |                     |         v
                                     |                   [ buffer + compensation ]--- VOUT
                                     |                      Cc (cap_cmim) + Mz (triode NMOS, replica gate)
+                                    |                      ^ start-charge plates
+ D[7:5], EN (shifted) ----------------------[ precharge ]--+
 ```
 
 | Block | File | Contents |
 |---|---|---|
 | `r2r_ladder` | `cells/r2r_ladder.spice` | 8 legs of 2R, 25 kOhm rppd units, PMOS switches to VREFH and NMOS switches to VREFL, dummies in every series arm and the termination |
-| `bias` | `cells/bias.spice` | IBIAS diode behind an enable switch, PMOS rail PB, boost-only rail PBB whose fingers are released over about 10 us |
-| `buffer` | `cells/buffer.spice`, `layout/buffer.py` | PMOS-input two-stage Miller amplifier, Cc 5 pF in series with Mz, replica stack for Mz's gate, boost fingers on PBB for the output PMOS, the replica and the tail; drawn |
+| `bias` | `cells/bias.spice` | IBIAS diode behind an enable switch, PMOS rail PB, boost-only rail PBB whose fingers are released by a constant sink over a few us |
+| `buffer` | `cells/buffer.spice`, `layout/buffer.py` | PMOS-input two-stage Miller amplifier (pair well on AVDD), Cc 5 pF in series with Mz, replica stack for Mz's gate, boost fingers on PBB for the output PMOS, the replica and the tail, start-charge plates on Mz's Cc node; drawn |
+| `precharge` | `cells/precharge.spice` | NANDs of bits 5 to 7 with EN that hold the start-charge plates in power-down and lift them at EN |
 | `level_shifter` | `cells/level_shifter.spice` | DVDD to AVDD, source-driven input, no static path from DVDD, a pull-down that holds the output low while DVDD is absent |
 | `dvdd_detect` | `cells/dvdd_detect.spice` | DVDD-present detector: a 1 mm PMOS strip gated by DVDD sets a mirror of a few nA against DVDD's own NMOS, and its output enables the shifters' pull-downs |
-| `illico_dac` | `cells/illico_dac.spice` | top level with ten shifters, the detector and estimated wire loads |
+| `illico_dac` | `cells/illico_dac.spice` | top level with ten shifters, the detector, the start-charge drive and estimated wire loads |
 | model | `model/illico_dac.va` | Verilog-A model of the macro, fitted to the transistors at each corner |
 | `wake_seq` | `rtl/wake_seq.sv` | synchroniser, boost counter, and READY at the later of 1 cycle after the boost and 4 after the synchronised request |
 
@@ -143,10 +147,10 @@ top plate on zc, tie rings around the NMOS region and the whole block, and
 ties in each n-well. Every port ends on Metal3 at the block's edge.
 signoff's DRC, which runs the kit's main deck without its antenna rules and
 without density rules on the block (left to the chip's fill), finds no
-violation, LVS matches all 21 devices and 9 ports, and the
-capacitance-only extraction adds 405.3 fF of wiring (`signoff run
-signoff/buffer.toml`). The worst N+ point lies 13.3 um from a substrate
-tie by the own LU.b check (`make rules`).
+violation, LVS matches all 29 devices and 13 ports, and the
+capacitance-only extraction adds 484.3 fF of wiring (`signoff run
+signoff/buffer.toml`). The worst N+ point lies 19.3 um from a substrate
+tie, against the rule's 20 um, by the own LU.b check (`make rules`).
 
 ![Layout of the buffer](doc/plots/buffer_layout.png)
 
@@ -166,8 +170,9 @@ targets below run outside CI and record what the documents quote.
 
 | Command | What it runs |
 |---|---|
-| `make crossings` | each block's shortest bench, the supply sequences among them, at the eight crossings of the specification's ranges (about 14 minutes), table in `build/crossings/table.rst` |
-| `make wake-boost` | the wake at codes 128 and 255, boost_cycles 0, 1 and 2 and both request phases at the corners and crossings (about 15 minutes), table in `doc/records/wake_boost.csv` |
+| `make crossings` | each block's shortest bench, the supply sequences among them, at the ten crossings of the specification's ranges (about 25 minutes), table in `build/crossings/table.rst` |
+| `make wake-boost` | the wake at codes 0, 128 and 255, boost_cycles 0, 1 and 2 and both request phases at the corners and crossings (about 30 minutes), table in `doc/records/wake_boost.csv`, and the sequencer bench's macro from it (`tests/seq/dac_wake_runs.svh`) |
+| `make wake-codes` | the wake at nine codes from 0 to 255 at the corners and crossings, against the wake, overshoot and READY targets (about 15 minutes), table in `doc/records/wake_codes.csv` |
 | `make bias-turn-on` | READY's output error against the turn-on time constant of the core's bias source, at tt and slow (about 3 minutes), table in `doc/records/bias_turn_on.csv` |
 | `make nulling` | Mz's resistance against 1/gm5 with the bias frozen along its ramp and at the boost, with the replica and with a fixed rppd (about 5 minutes), table in `doc/records/nulling.csv` and plot |
 | `make records` | the datasheet's transistor curves, and the phase margin against bias with the replica-driven Mz and with a fixed resistor (about 10 minutes) |

@@ -9,21 +9,24 @@ Illico-DAC is an 8-bit voltage DAC macro for a low-power microcontroller.
 An R-2R ladder of rppd units sets the code's voltage between the references
 VREFH (1.7 V) and VREFL (0.2 V), so 1 LSB is 5.86 mV, and a two-stage Miller
 buffer drives it into 50 kOhm parallel with 20 pF. The buffer wakes from
-power-down to within 0.5 LSB of mid-scale in under 0.5 us, well inside the
-specification's 4 us, so firmware can turn the DAC on for each sample and
-off between samples.
+power-down to within 0.5 LSB at any code in under 0.8 us at the three
+corners, well inside the specification's 4 us, so firmware can turn the
+DAC on for each sample and off between samples.
 
 The buffer's nulling resistor is a triode NMOS (Mz) in series with the
 Miller capacitor. Its gate comes from a replica of the second stage, so the
 zero follows the second stage's transconductance while the bias ramps after
 enable and while the wake boost is on. A small sequencer in the 1.2 V core
 domain turns the macro on, boosts its bias for a count set on pins, and
-asserts READY once the output has settled. The boost raises the output
-stage and the replica about x3.1 and the first stage only x1.5, so the
-first stage sets the slew while the output stage has current to spare, and
-it is released over about 10 us, slowly enough that the settled output
-stays inside its band. While the core domain is switched off, a detector
-on AVDD holds the macro in power-down (section 9).
+asserts READY once the output has settled. At enable, plates of the code's
+top three bits and a base plate step from AVSS to AVDD and put the Miller
+capacitor's starting charge on it, so the output reaches low codes without
+overshooting. The boost doubles the output stage and the replica and raises
+the first stage x1.5, so the output stage carries the Miller capacitor's
+and the load's current while the first stage sets the slew, and it is
+released by a constant sink over a few microseconds after BOOST falls.
+While the core domain is switched off, a detector on AVDD holds the macro
+in power-down (section 9).
 
 ```
  DVDD 1.2 V domain                  |  AVDD 3.3 V domain (sg13_hv)
@@ -38,6 +41,8 @@ on AVDD holds the macro in power-down (section 9).
                                     |                     |         v
                                     |                   [ buffer + compensation ]--- VOUT
                                     |                      Cc (cap_cmim) + Mz (triode NMOS, replica gate)
+                                    |                      ^ start-charge plates
+ D[7:5], EN (shifted) ----------------------[ precharge ]--+
 ```
 
 ## 2 Pins
@@ -63,7 +68,7 @@ has the pins below.
 
 | Pin | Direction | Function |
 |---|---|---|
-| clk | input | 4 MHz clock |
+| clk | input | clock, 4 MHz nominal, 4.2 MHz at most (section 4) |
 | rst_n | input | asynchronous reset, active low, released through the synchroniser |
 | en_req | input | request from firmware, asynchronous to clk |
 | boost_cycles[3:0] | input | boost length in clk cycles, static, sampled when the request is synchronised; 2 is the usual setting |
@@ -182,27 +187,30 @@ yet removed. Both are the project's own rows and stand in
 
 ## 4 Wake and sequencer timing
 
-EN_REQ rises at t = 0. EN follows it within gate delays, the bias source
-ramps in about 100 ns, and BOOST raises the output stage's current about
-x3.1 and the first stage's x1.5 until boost_cycles synchronised clock edges
-have passed. The first stage then sets the slew at about 2 to 3 V/us, the
-output approaches its code with little overshoot, and the wake at
-mid-scale ends 0.26 to 0.46 us after EN_REQ at the three corners. The
-boost is released over about 10 us, so that the first stage can follow the
-change in the output stage's current, and the output stays within 0.5 LSB
-of its final value while it is released. The wake time is measured from the
-EN_REQ rise to the last time VOUT leaves the 0.5 LSB band around its value
-15 us later.
+EN_REQ rises at t = 0. EN follows it within gate delays, the start-charge
+plates lift the Miller capacitor's inner node at once, the bias source
+ramps in about 100 ns, and BOOST doubles the output stage's current and
+raises the first stage's x1.5 until boost_cycles synchronised clock edges
+have passed. The first stage then sets the slew at about 3 V/us, the output
+approaches its code with little overshoot, and the wake ends 0.41 to
+0.54 us after EN_REQ at code 0, 0.33 to 0.58 us at code 128 and 0.60 to
+0.70 us at code 255 at the three corners (`make wake-boost`). When BOOST
+falls, the boost decays over a few microseconds and the output moves by up
+to about 0.3 LSB while it does (section 8). The wake time is measured from
+the EN_REQ rise to the last time VOUT leaves the 0.5 LSB band around its
+value 15 us later.
 
 READY rises on the later of two clock edges:
 
 - the edge after BOOST falls (the boost counter's done), and
 - the fourth edge after the synchronised request.
 
-The count of four edges covers the slowest wake recorded over codes 128 and
-255, boost_cycles 0, 1 and 2, both request phases, the corners and the
-crossings (0.858 us) plus one clock cycle, even for a request just before a
-clock edge. A low EN_REQ clears the synchroniser, both counters and READY
+The count of four edges covers the slowest wake recorded over codes 0, 128
+and 255, boost_cycles 0, 1 and 2, both request phases, the corners and the
+crossings (0.921 us) plus one clock cycle, even for a request just before a
+clock edge. The sequencer's testbench, with a macro that settles at that
+wake plus one period, passes with clocks up to 4.2 MHz, the highest
+frequency at which READY still follows the settled output. A low EN_REQ clears the synchroniser, both counters and READY
 at once, so even a pulse shorter than a clock period restarts the whole
 wake with a fresh boost. With boost_cycles 0 to 2, READY therefore rises
 1.26 us after EN_REQ for a request just before a clock edge and 1.49 us
@@ -276,7 +284,7 @@ datasheet` (`doc/datasheet.py`).
 ![Wake at the three corners](plots/ds_wake.png)
 
 *Wake through the sequencer at code 128, boost_cycles 2, EN_REQ 10 ns after
-a clock edge, with the AVDD current, which shows the boost and its slow
+a clock edge, with the AVDD current, which shows the boost and its
 release.*
 
 ![Full-scale step](plots/ds_step.png)
@@ -294,13 +302,15 @@ release.*
 ![Wake time against code](plots/ds_wake_codes.png)
 
 *Wake time from power-down at every code, from the Verilog-A model fitted at
-tt on the extracted buffer (`make model-records`). Transistor runs give
-0.646 us at code 0, 0.257 us at code 128 and 0.672 us at code 255 (boost_cycles 2, request 10 ns after an edge, model bench at tt).*
+tt on the extracted buffer (`make model-records`), with the transistor runs
+of `make wake-codes` at nine codes at tt.*
 
-At low codes the output runs above its code during the wake, by up to
-94 LSB at code 0 (slow), because the Miller capacitor starts discharged
-from power-down while M5 must turn on before the output stops. The wake
-there still ends by 1.03 us at every corner (design notes, section 8).
+On transistors (`make wake-codes`, nine codes from 0 to 255 at the three
+corners and ten crossings) the wake ends within 0.25 to 0.65 us at the
+three corners with at most 6.8 LSB of overshoot (slow, code 0), and the
+output is within 0.27 LSB of its final value when READY rises. Over the
+crossings the slowest wake is 0.807 us (ss, 85 C, 3.0 V, code 255) and the
+largest overshoot 15.9 LSB (ss MOS with bcs passives, code 192).
 
 ## 6 Compensation against bias
 
@@ -309,11 +319,12 @@ of the second stage, so the zero tracks the second stage's
 transconductance. The first curve gives Mz's resistance against 1/gm5 with
 the bias frozen at 5 to 100% of nominal and at the boost (`make nulling`,
 schematic, code 0), for the replica-driven Mz and for a fixed rppd resistor
-of Mz's settled value at tt (6.46 kOhm). From 20% bias to the boost the
-replica keeps Rz close to a fixed multiple of 1/gm5. Over the whole range,
-Rz times gm5 spans a factor of 3.0 to 3.4 at each corner with the replica
-and 22 to 25 with the fixed resistor. Below about 20% bias Mz's resistance
-levels off near 20 kOhm.
+of Mz's settled value at tt (6.17 kOhm). From 20% bias to the boost the
+replica keeps Rz close to a fixed multiple of 1/gm5 (a spread of 1.40 to
+1.55 on the extracted buffer, the own row nulling_spread). Over the whole
+range, Rz times gm5 spans a factor of 3.4 to 3.8 at each corner with the
+replica and 19 to 22 with the fixed resistor. Below about 20% bias Mz's
+resistance levels off near 20 kOhm.
 
 ![Nulling resistance against 1/gm5](plots/ds_nulling_track.png)
 
@@ -344,20 +355,22 @@ The following table gives the phase margin at code 0 at 5, 20 and 100 % of the n
 
 ## 7 Layout
 
-The buffer, with its replica stack, PMOS sources, clamps and the 5 pF
-Miller capacitor, is drawn by `layout/buffer.py` in 126 by 90.9 um. The
-input pair is placed in common centroid in an n-well of its own, and the
-first stage's tracks are ordered symmetrically about tail. The mirror and
-the degeneration resistors are interdigitated. Mz is drawn as four 2 um
-units around Mr1's one, between tied-off dummies, and Mr2's three fingers
-sit between the two halves of M5, so that each pair shares its gate
-centroid. The boost fingers stand beside their pb devices in the AVDD
-n-well, and tie rings surround the NMOS region and the whole block. The
+The buffer, with its replica stack, PMOS sources, clamps, the 5 pF Miller
+capacitor and the start-charge plates, is drawn by `layout/buffer.py` in
+156 by 97 um. The input pair is placed in common centroid in an n-well of
+its own on AVDD, and the first stage's tracks are ordered symmetrically
+about tail. The mirror and the degeneration resistors are interdigitated.
+Mz is drawn as four 2 um units around Mr1's one, between tied-off dummies,
+and Mr2's four fingers sit between the two halves of M5, so that each pair
+shares its gate centroid. The boost fingers stand beside their pb devices
+in the AVDD n-well, and tie rings surround the NMOS region and the whole
+block. The seven 10 um plates and the 12 um base plate stand in two columns
+beside the Miller capacitor, whose top plate they share on TopMetal1. The
 layout passes signoff's DRC with no violation and LVS against the schematic
-(21 devices, 9 ports), and the capacitance-only extraction adds 405.3 fF of
-wiring. signoff's DRC runs the kit's main deck only, without antenna rules
-and without density rules on the block, whose density is left to the
-chip's fill. Every N+ point lies within 13.3 um of a substrate tie.
+(29 devices, 13 ports), and the capacitance-only extraction adds 484.3 fF
+of wiring. signoff's DRC runs the kit's main deck only, without antenna
+rules and without density rules on the block, whose density is left to the
+chip's fill. Every N+ point lies within 19.3 um of a substrate tie.
 
 Every port ends on a Metal3 pin at the block's edge, placed as the
 following table gives, with the origin at the lower left corner.
@@ -368,6 +381,10 @@ following table gives, with the origin at the lower left corner.
 | inn | left | y = 19.2 |
 | avss | bottom | x = 58.6 |
 | enb | bottom | x = 59.4 |
+| pre7 | bottom | x = 131.5 |
+| pre6 | bottom | x = 144.5 |
+| pre5 | bottom | x = 153.0 |
+| preb | bottom | x = 154.0 |
 | pb | top | x = 60.2 |
 | pbb | top | x = 61.0 |
 | en | top | x = 61.8 |
@@ -388,27 +405,41 @@ the wake.
 
 The average supply current is then the charge of one wake and sample times
 the sample rate, plus the power-down current. With READY 1.49 us after
-EN_REQ and a 1 us hold after it, the charge per sample is 677 pC at tt,
-so the DAC draws about 0.68 uA for each kS/s. The boost's slow release
-adds to that charge, because it still runs when EN_REQ falls, and power-down
-ends it at once. The power-down current (11.6 nA at the fast corner)
-matters only below about 17 S/s.
+EN_REQ and a 1 us hold after it, the charge per sample is about 425 pC at
+tt on transistors (AVDD, DVDD and IBIAS, code 128), so the DAC draws about
+0.43 uA for each kS/s, and less than half the always-on current at 100
+kS/s, where a period lasts 10 us. Of that charge about 245 pC is the
+settled current over the 2.5 us and about 105 pC the boost's release after
+BOOST falls. The release runs on while READY is high: the AVDD current is
+37% to 47% above its settled value 2 us after BOOST falls and returns to
+it over a few microseconds, as the second plot shows. Power-down ends the
+release at once. The power-down current (section 3) matters only below a
+few tens of samples per second.
 
 ![Average supply current against sample rate](plots/ds_current_rate.png)
 
 *Average supply current (AVDD, DVDD and IBIAS, references excluded) of a DAC
 woken for each sample at code 128, boost_cycles 2, from the model fitted at
-tt, with transistor runs of one whole period at 1, 10 and 100 kS/s
-(0.679, 6.79 and 67.9 uA).*
+tt, with transistor runs of one whole period at 1, 10 and 100 kS/s.*
+
+![AVDD current after READY](plots/ds_release.png)
+
+*AVDD current after READY over its settled value, code 128, boost_cycles 2,
+EN_REQ 10 ns after a clock edge, at the three corners (wake bench, `make
+records`).*
 
 The usual boost_cycles is 2. A longer boost does not lengthen the wake,
-because the output settles during the boost and stays settled while it is
-released, but READY then rises one cycle after the boost ends. A request
-shorter than a clock period is never lost: EN follows EN_REQ at once, and a
-low EN_REQ restarts the whole wake. VOUT is high impedance in power-down and
-decays into the load (section 9), so the output is valid only from READY
-until EN_REQ falls. A code change while READY is high settles within the
-full-scale step time of section 3.
+because the output settles during the boost, but READY then rises one
+cycle after the boost ends, and the release's move (up to 0.34 LSB) comes
+after READY. A request shorter than a clock period is never lost: EN
+follows EN_REQ at once, and a low EN_REQ restarts the whole wake. While
+rst_n is low with EN_REQ high, EN and BOOST stay high and READY low, so the
+macro draws its boosted current (about 190 uA at tt) until the reset is
+released. VOUT is high impedance in power-down and decays into the load
+(section 9), so the output is valid only from READY until EN_REQ falls. A
+code change while READY is high settles like a step of the same size,
+within the full-scale step time of section 3 (1.28 us at worst, code 0 to
+255), and the plates of the start charge do not move.
 
 ## 9 Supplies, power-down and gate stress
 
@@ -495,31 +526,36 @@ their row in the same run.
 | ladder_msb_single_unit_model | the same, through the model's bit weights | model_midcode_error |
 | fixed_nulling_gate | Mz's gate on a divider at AVDD / 2, in schematic and layout | phase_margin_low_bias, at slow |
 | layout_far_substrate_tie | the NMOS region's tie ring left out | the own LU.b check (buffer configuration) |
+| fixed_nulling_resistor | Mz replaced by a fixed rppd of its settled value, in schematic and layout | nulling_spread |
 | detector_off_en_shifter | the EN shifter's pull-down on AVSS instead of the detector's output | dvdd_absent_current |
 | sequencer_early_ready | READY taken straight from the boost counter's done | sequencer_bench |
+| ready_counter_wraps | READY's minimum count wraps instead of saturating | sequencer_bench |
 
 The runs outside sign-off are the Makefile's record targets. `make
 crossings` runs each block's shortest bench, the supply sequences among
-them, at eight crossings of the supply, temperature, process and passive
-ranges, and meets every limit (144 figures at commit c50b435).
-`make wake-boost` runs the wake at codes 128 and 255, boost_cycles 0, 1 and
-2 and both request phases at the corners and crossings, and `make
-bias-turn-on` sweeps the bias source's turn-on (section 4). `make nulling`,
-`make records` and `make model-records` run the curves of sections 5, 6,
-8 and 9. The project's own targets for the wake (0.8 us at mid-scale, READY
-by 1.5 us, 10 LSB of overshoot at mid-scale, 55 degrees with BOOST held,
-70 degrees on every locked phase-margin row and 100 uA active) and for the
-supplies (section 9) are rows of the same sign-off run and appear in the
-table of section 3.
+them, at ten crossings of the supply, temperature, process and passive
+ranges (267 of 270 figures met at commit d7d8930, the three misses being
+the project's wake targets at code 255 named below). `make wake-codes`
+runs the wake at nine codes and `make wake-boost` at codes 0, 128 and 255,
+boost_cycles 0, 1 and 2 and both request phases, both at the corners and
+crossings, and `make bias-turn-on` sweeps the bias source's turn-on
+(section 4). `make nulling`, `make records` and `make model-records` run
+the curves of sections 5, 6, 8 and 9. The project's own targets for the
+wake at every code, for the release and for the supplies are rows of the
+same sign-off run and appear in the table of section 3.
 
 What stays open is listed here. The ladder, the bias block, the level
-shifters and the DVDD detector are not drawn, so their rows rest on
-schematics with estimated wire loads, and the ladder's own locked row
-(ladder_dnl) waits for its layout in `signoff/pending`. The sequencer's
-layout has no LVS, because the stock flow's own `make lvs` fails as
-installed. Two of the project's own rows stand unmet in `signoff/pending`
-after three recorded attempts each: the gate voltages at 3.6 V (3.98 V
-against 3.3 V) and the reference pins' current in power-down (32.9 uA
-against 100 nA), as section 9 states. signoff's DRC runs the kit's main
-deck only, with no antenna rules and no density rules on the block, which
-are left to the chip's fill, and no no-fill markers are drawn yet.
+shifters, the DVDD detector and the start-charge drive are not drawn, so
+their rows rest on schematics with estimated wire loads, and the ladder's
+own locked row (ladder_dnl) waits for its layout in `signoff/pending`,
+with the bias block's and the level shifters' locked corners. The
+sequencer's layout has no LVS, because the stock flow's own `make lvs`
+fails as installed. The project's own rows that stand unmet in
+`signoff/pending` after three recorded attempts each are the gate voltages
+at 3.6 V and the reference pins' current in power-down (section 9), the
+output's move as the boost is released, the current 2 us after BOOST falls
+and the charge per sample (section 8), and, outside sign-off, the wake at
+code 255 at two hot crossings and the overshoot at ss with bcs passives.
+signoff's DRC runs the kit's main deck only, with no antenna rules and no
+density rules on the block, which are left to the chip's fill, and no
+no-fill markers are drawn yet.
