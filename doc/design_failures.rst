@@ -438,6 +438,23 @@ kept in the project.
   without hysteresis, which costs at most a transient through the first
   inverter.
 
+2.13 Model at slow, code 128
+  The model was reworked for the wake at every code: the start-charge
+  plates, the code-0 block points and M5's saturation (first pass, 12.75%
+  at tt on the schematic), then the replica's gate and the nulling MOS in
+  triode (12.05% at tt, extracted), then a square-law release through the
+  bias block's 10% to 90% times and the replica's diode stack fitted alone
+  (5.28% at tt, 5.27% at fast). At slow the worst case is code 128,
+  boost_cycles 0, request before the edge: 0.330 us on the transistors and
+  0.487 us in the model (47.7%), with the other code-128 cases at 21.6% to
+  22.3%. The transistors' output lands on the 0.5 LSB band's edge there
+  (0.53 LSB of overshoot at boost_cycles 2), so its wake is the band's first
+  entry, while the model's lands outside and settles in. The own row
+  model_agreement_slow stands in ``signoff/pending``. At fast the first
+  fit of the tail node's capacitance found no phase in which the tail
+  charges alone, because the pair conducts from EN with the tail at its
+  power-down level; the tail net's devices simulated alone give it there.
+
 3 Layout
 ========
 

@@ -12,7 +12,8 @@ import numpy as np
 
 from measure.data import MeasureError, figure, read_table, run_folder
 from measure.loop import loop_gain
-from measure.model_nets import buffer_devices, diode_devices, joined, mirror_law, mirror_net, net_capacitance
+from measure.model_nets import (buffer_devices, diode_devices, joined, mirror_law, mirror_net, net_capacitance,
+                                replica_devices, replica_law)
 from measure.model_spice import DECKS, ROOT, compose, environment_file, printed, pwl_source, run
 from measure.reference import LSB, ideal_output
 from measure.timing import first_crossing
@@ -26,6 +27,11 @@ BIAS_SETTLED     = 100e-9
 MODEL_NAME       = "illico_dac_fit"
 BOLTZMANN_OVER_Q = 8.617333262e-5
 DRIVEN_PINS      = ("en_req", "en", "boost")
+
+# Width of the model's logic threshold, and the capacitance that stands for
+# the enable switch's drain and the pin's wire
+LOGIC_WIDTH      = 0.05
+PIN_CAPACITANCE  = 10e-15
 
 # Wake cases: code, boost_cycles, and the request 10 ns before or after a
 # rising clock edge, as (t_request, phase after the last edge)
@@ -49,7 +55,7 @@ FITTED = (
     ("tau_rise_first_ns",    "tau_rise_first",    1e9),
     ("tau_rise_ns",          "tau_rise",          1e9),
     ("tau_release_first_us", "tau_release_first", 1e6),
-    ("tau_release_ns",       "tau_release",       1e9),
+    ("release_knee",         "release_knee",      1),
     ("msb_weight",           "weight7",           1),
     ("ladder_kohm",          "r_ladder",          1e-3),
     ("cc_pf",                "cc",                1e12),
@@ -69,6 +75,13 @@ FITTED = (
     ("quiet_boost",          "quiet_boost",       1),
     ("v_sat_sink_v",         "v_sat_sink",        1),
     ("g_out_us",             "g_out_nom",         1e6),
+    ("v_tail_body",          "v_tail_body",       1),
+    ("v_tail_off_v",         "v_tail_off",        1),
+    ("beta_z_ma_per_v",      "beta_z",            1e3),
+    ("v_threshold_z_v",      "v_threshold_z",     1),
+    ("v_threshold_replica_v", "v_threshold_replica", 1),
+    ("slope_factor_replica", "slope_factor_replica", 1),
+    ("zg_rate_v_per_ns",     "zg_rate",           1e-9),
     ("c_pre5_pf",            "c_pre5",            1e12),
     ("c_pre6_pf",            "c_pre6",            1e12),
     ("c_pre7_pf",            "c_pre7",            1e12),
@@ -212,10 +225,10 @@ def buffer_point(folder, boosted, cc, plates):
 
 
 def bias_run(folder, level):
-    """The bias block's run: its turn-on at fine steps with the buffer's output and tail, then the release."""
+    """The bias block's run: its turn-on at fine steps with the buffer's output, tail and zg, then the release."""
     run(compose(DECKS / "bias.sp", folder), folder, "bias")
     turn_on = read_table(folder / "bias_on.txt", ["time", "en", "boost", "i_pin", "i_main", "i_boost", "out",
-                                                   "xbuf.tail"])
+                                                   "xbuf.tail", "xbuf.zg"])
     whole = read_table(folder / "bias.txt", ["time", "en", "boost", "i_boost"])
     edges = {}
     for name, table in (("turn_on", turn_on), ("whole", whole)):
@@ -238,48 +251,76 @@ def bias_run(folder, level):
     return turn_on, whole, enable, boost, release
 
 
-def bias_timing(turn_on, whole, enable, boost, release):
-    """Lags of the bias and the boost, fitted to the 10%, 50% and 90% times of the block's rails.
+def bias_timing(turn_on, whole, enable, boost, release, nominal, level):
+    """Lags of the bias and the boost, fitted to the passing times of the block's rails.
 
     Each rail is read through a PMOS finger on pb or pbb. The turn-on and
-    the boost's rise are driven by the measured pin current, as the model's
-    lags are; the release by BOOST's fall.
+    the boost's rise are fitted to their 10%, 50% and 90% times, driven by
+    the pin current that the model's lags see: the measured source's
+    current into the model's pin, whose capacitance discharges at EN. The
+    release is fitted to its times from 10% to 90%, from BOOST's fall.
     """
     t = turn_on["time"]
+    r_pin = nominal["v_pin"] / nominal["i_pin"]
     timing = {}
     for name, edge, current, gated in (("on", enable, "i_main", False), ("rise", boost, "i_boost", True)):
         block = fit.passing_times(t, turn_on[f"{current}_scale"], edge, 0.0, 1.0)
         grid = np.arange(t[0], edge + 4 * block[-1], block[0] / 400)
-        target = np.interp(grid, t, turn_on["i_pin_scale"]) * (grid >= edge if gated else 1.0)
-        first, rest, fitted = fit.fit_cascade(grid, target, block, edge, fit.SWING)
-        timing[name] = (first, rest, block, fitted)
+        on = fit.logic_level(np.interp(grid, t, turn_on["en"]), level, LOGIC_WIDTH)
+        target = fit.pin_scale(grid, np.interp(grid, t, turn_on["i_pin"]), on, r_pin, PIN_CAPACITANCE,
+                               nominal["i_pin"], corner_value("SIGNOFF_VDD"))
+        first, rest, fitted = fit.fit_cascade(grid, target * (grid >= edge if gated else 1.0), block, edge,
+                                              fit.SWING)
+        timing[name] = (first, rest, fit.SHARES, block, fitted)
 
-    # The rail carries no current once released
+    # The rail carries no current once released. Its lags are the rise's.
     t = whole["time"]
     boosted = float(np.interp(release, t, whole["i_boost"]))
-    block = fit.passing_times(t, whole["i_boost"], release, boosted, 0.0)
-    grid = np.arange(release - block[0], t[-1], block[0] / 100)
-    first, rest, fitted = fit.fit_cascade(grid, (grid < release).astype(float), block, release, fit.SWING,
-                                          rising=False)
-    timing["release"] = (first, rest, block, fitted)
+    block = np.array([fit.passing_time(t, whole["i_boost"], release, boosted, 0.0, share)
+                      for share in fit.RELEASE_SHARES])
+    if np.any(np.diff(block) <= 0):
+        raise MeasureError("the release's passing times are out of order")
+    grid = np.arange(release - block[0], t[-1], block[0] / 20)
+    release_time, knee, fitted = fit.fit_release(grid, block, release, timing["rise"][1])
+    timing["release"] = (release_time, knee, fit.RELEASE_SHARES, block, fitted)
     return timing
 
 
-def tail_capacitance(turn_on, enable, values):
+def tail_capacitance(turn_on, enable, values, devices_alone):
     """Capacitance that the tail current charges before the pair conducts, from the bias run.
 
     The tail current follows the two rails. Until the pair conducts (5% by
-    the model's tail law) it charges the tail node alone.
+    the model's tail law) it charges the tail node alone. Where the pair
+    already conducts at EN, because the tail floats up to its level in
+    power-down (fast), no such phase exists, and the tail net's devices
+    simulated alone give the capacitance instead.
     """
     t = turn_on["time"]
     tail_current = values["i_tail_nom"] * (turn_on["i_main_scale"]
                                            + (values["tail_boost"] - 1) * turn_on["i_boost_scale"])
     gap = turn_on["xbuf.tail"] - turn_on["out"]
     threshold = values["v_tail_rest"] + values["v_tail_slope"] * math.log(0.05)
+    if float(np.interp(enable, t, gap)) >= threshold:
+        return devices_alone
     conducting = np.nonzero((t > enable) & (gap >= threshold))[0]
     if conducting.size == 0:
         raise MeasureError("the pair never conducts in the bias run")
     return fit.charging_capacitance(t, tail_current, turn_on["xbuf.tail"], enable, t[conducting[0]])
+
+
+def replica_rate(turn_on, enable, values, thermal):
+    """Rate of zg at unit source scale, fitted to zg's rise in the bias run under the model's replica law.
+
+    The replica follows both rails as the output stage does.
+    """
+    t = turn_on["time"]
+    scale = turn_on["i_main_scale"] + (values["source_boost"] - 1) * turn_on["i_boost_scale"]
+
+    def share(gate):
+        return fit.replica_share(gate, values["v_zg_rest"], values["v_threshold_replica"],
+                                 values["slope_factor_replica"], thermal)
+
+    return fit.fit_replica_rate(t, scale, turn_on["xbuf.zg"], enable, share)
 
 
 def node_capacitances(work, nominal, values, thermal):
@@ -304,6 +345,8 @@ def node_capacitances(work, nominal, values, thermal):
     riding = {"out", "inn", "zc"} | tail_group
     x = net_capacitance(work / "node_x", devices, "x", rest, riding, tail_group, values["v_threshold"])
     mirror = net_capacitance(work / "node_mirror", devices, gate, rest, set(), tail_group, rest_gate)
+    tail = net_capacitance(work / "node_tail", devices, "tail", rest, tail_group - {"tail"}, tail_group,
+                           nominal["v_tail"])
     return {
         "i_spec_mirror":       specific,
         "v_threshold_mirror":  threshold,
@@ -313,7 +356,16 @@ def node_capacitances(work, nominal, values, thermal):
         "c_x_tail":            x["c_tail"],
         "c_mirror":            mirror["c_ground"] + mirror["c_out"] + mirror["c_own"],
         "c_mirror_tail":       mirror["c_tail"],
+        "c_tail_alone":        tail["c_total"],
     }
+
+
+def replica_stack(work, nominal, boosted, thermal):
+    """EKV law of the replica's diode stack on zg, from its devices alone."""
+    devices = buffer_devices(environment_file("SIGNOFF_NETLIST").read_text())
+    threshold, slope = replica_law(work / "replica", replica_devices(devices), "zg",
+                                   (nominal["v_zg"], boosted["v_zg"]), thermal)
+    return {"v_threshold_replica": threshold, "slope_factor_replica": slope}
 
 
 # ===================================================================== fitting
@@ -345,18 +397,29 @@ def parameters(weights, ladder_resistance, cc, nominal, boosted, timing, thermal
           fit.ekv_current(point["code0"]["v_x"], specific, threshold, slope, thermal))
          for point in (nominal, boosted)])
 
+    # The tail's body effect from mid-scale to code 0, and Mz's triode law
+    # from the four points' nulling resistance
+    low = nominal["code0"]
+    v_tail_body = ((low["v_tail"] - low["v_out"]) - (nominal["v_tail"] - nominal["v_out"])) \
+        / (low["v_out"] - nominal["v_out"])
+    beta_z, v_threshold_z = fit.triode_conductance(
+        [(1 / point["rz"], point["v_zg"] - 0.5 * (point["v_x"] + point["v_zc"]))
+         for point in (nominal, boosted, nominal["code0"], boosted["code0"])])
+
     values = {f"weight{bit}": weight for bit, weight in enumerate(weights)}
     values.update({
         "r_ladder":          ladder_resistance,
         "r_pin":             nominal["v_pin"] / nominal["i_pin"],
+        "c_pin":             PIN_CAPACITANCE,
         "i_pin_nom":         nominal["i_pin"],
+        "v_logic":           LOGIC_WIDTH,
         "swing":             fit.SWING,
         "tau_on_first":      timing["on"][0],
         "tau_on":            timing["on"][1],
         "tau_rise_first":    timing["rise"][0],
         "tau_rise":          timing["rise"][1],
         "tau_release_first": timing["release"][0],
-        "tau_release":       timing["release"][1],
+        "release_knee":      timing["release"][1],
         "tail_boost":        tail_boost,
         "source_boost":      source_boost,
         "quiet_boost":       ratio(nominal, boosted, "quiet"),
@@ -367,6 +430,7 @@ def parameters(weights, ladder_resistance, cc, nominal, boosted, timing, thermal
         "gain1":             nominal["gain1"],
         "v_tail_rest":       tail_rest,
         "v_tail_slope":      tail_slope,
+        "v_tail_body":       v_tail_body,
         "v_x_rest":          nominal["v_x"],
         "vos":               nominal["v_out"] - nominal["v_inp"],
         "i_source_nom":      nominal["source"],
@@ -378,7 +442,9 @@ def parameters(weights, ladder_resistance, cc, nominal, boosted, timing, thermal
         "g_out_exp":         g_out_exp,
         "v_out_rest":        nominal["v_out"],
         "cc":                cc,
-        "rz_ratio":          nominal["rz"] * fit.ekv_gm(nominal["source"], specific, slope, thermal),
+        "beta_z":            beta_z,
+        "v_threshold_z":     v_threshold_z,
+        "v_zg_rest":         nominal["v_zg"],
     })
     return values
 
@@ -400,15 +466,19 @@ def fit_model(work):
     nominal = buffer_point(work / "buffer_nominal", False, cc, sum(plates.values()))
     boosted = buffer_point(work / "buffer_boosted", True, cc, sum(plates.values()))
     turn_on, whole, enable, boost, release = bias_run(work / "bias", level)
-    timing = bias_timing(turn_on, whole, enable, boost, release)
+    timing = bias_timing(turn_on, whole, enable, boost, release, nominal, level)
 
     values = parameters(weights, ladder_resistance, cc, nominal, boosted, timing, thermal)
     values.update(plates)
     values.update(node_capacitances(work, nominal, values, thermal))
+    values.update(replica_stack(work, nominal, boosted, thermal))
+    values["v_tail_off"] = float(turn_on["xbuf.tail"][0])
+    values["zg_rate"] = replica_rate(turn_on, enable, values, thermal)
 
     # The couplings of X and the mirror to the tail are held apart in the
     # model, so the tail node keeps what the tail current charged less them
-    values["c_tail"] = tail_capacitance(turn_on, enable, values) - values["c_x_tail"] - values["c_mirror_tail"]
+    values["c_tail"] = (tail_capacitance(turn_on, enable, values, values.pop("c_tail_alone"))
+                        - values["c_x_tail"] - values["c_mirror_tail"])
     if values["c_tail"] <= 0:
         raise MeasureError("the tail node's capacitance less its couplings to X and the mirror is not positive")
     frequency, v_diff, v_x, v_zc, v_out, v_tail, band = nominal["node_x"]
@@ -562,9 +632,9 @@ def main():
     figure("midcode_error_transistor_lsb", max(abs(transistors["settled"] - ideal_output(MIDCODE)) / LSB
                                                for transistors, _ in midcode), 4)
 
-    for name, (_, _, block, fitted) in timing.items():
-        for share, when in zip((10, 50, 90), block):
-            figure(f"t_{name}_{share}_ns", when * 1e9, 4)
+    for name, (_, _, shares, block, fitted) in timing.items():
+        for share in fit.SHARES:
+            figure(f"t_{name}_{round(share * 100)}_ns", block[shares.index(share)] * 1e9, 4)
         figure(f"{name}_fit_error_pct", float(np.max(np.abs(fitted / block - 1))) * 100, 4)
     for name, parameter, scale in FITTED:
         figure(name, values[parameter] * scale, 6 if parameter.startswith("weight") else 4)

@@ -13,6 +13,9 @@ BITS   = 8
 LAGS   = 4
 SHARES = (0.1, 0.5, 0.9)
 
+# Shares of the release that its fit passes through
+RELEASE_SHARES = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
+
 # Gate swing of a bias mirror from off to its nominal current, in units of
 # n UT. The turn-on's delay and rise leave it hardly determined, so it is
 # held at the 0.7 V that the diodes of nb and pb swing (about 35 mV each).
@@ -76,6 +79,34 @@ def passing_times(t, value, start, before, after):
     return times
 
 
+def logic_level(v, level, width):
+    """Smooth logic level of a digital input, as the model reads it."""
+    return 0.5 * (1 + np.tanh((np.asarray(v, dtype=float) - level) / width))
+
+
+def pin_scale(t, source, on, r_pin, c_pin, i_nom, start):
+    """Pin current over i_nom as the model's lags see it, from the source's current and EN's level.
+
+    The model's pin conducts on V / r_pin across c_pin, which stands at
+    start in power-down, so at EN its charge adds a short pulse to the
+    source's current. Each step is solved exactly for its mean source and
+    level.
+    """
+    t = np.asarray(t, dtype=float)
+    source = np.asarray(source, dtype=float)
+    on = np.asarray(on, dtype=float)
+    if min(r_pin, c_pin, i_nom) <= 0:
+        raise MeasureError("the pin's resistance, capacitance and nominal current must be positive")
+    voltage = np.empty_like(t)
+    voltage[0] = start
+    for k in range(len(t) - 1):
+        current = 0.5 * (source[k] + source[k + 1])
+        conductance = 0.5 * (on[k] + on[k + 1]) / r_pin + 1e-12
+        settled = current / conductance
+        voltage[k + 1] = settled + (voltage[k] - settled) * math.exp(-(t[k + 1] - t[k]) * conductance / c_pin)
+    return on * voltage / r_pin / i_nom
+
+
 # ------------------------------------------------------------------- cascades --
 
 def mirror_lag(t, target, rising_tau, falling_tau, swing, current=0.0):
@@ -134,6 +165,66 @@ def cascade(t, target, first, rest, swing, start=0.0):
     for _ in range(LAGS - 1):
         value = plain_lag(t, value, rest)
     return value
+
+
+def square_release(t, start, release_time, knee, floor=1e-9):
+    """Current of the model's boost gate node released at start from 1, as in model/illico_dac.va.
+
+    dI/dt = -2 I / (release_time (I^2 + knee^2)^(1/4)), so the root of the
+    current falls linearly above the knee and the current decays as a lag
+    below it. The time from 1 down to each current is integrated on a
+    logarithmic grid and inverted.
+    """
+    if min(release_time, knee) <= 0:
+        raise MeasureError("the release's time and knee must be positive")
+    current = np.geomspace(1.0, floor, 4000)
+    rate = 0.5 * release_time * (current ** 2 + knee ** 2) ** 0.25
+    since = np.concatenate([[0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * -np.diff(np.log(current)))])
+    after = np.asarray(t, dtype=float) - start
+    return np.where(after <= 0, 1.0, np.exp(np.interp(after, since, np.log(current), right=math.log(floor))))
+
+
+def release_cascade(t, start, release_time, knee, rest):
+    """The boost's release: the square-law gate node, then three plain lags, from 1 at t[0]."""
+    if rest <= 0:
+        raise MeasureError("a lag's time constant is not positive")
+    value = square_release(t, start, release_time, knee)
+    for _ in range(LAGS - 1):
+        value = plain_lag(t, value, rest)
+    return value
+
+
+def fit_release(t, times, start, rest):
+    """release_time and knee of the release cascade through the block's passing times.
+
+    times are the block's times at RELEASE_SHARES, counted from start, and
+    are matched in log (least squares). The three lags keep rest, the time
+    constant of the rise, because they are the same nodes. Returns the two
+    constants and the cascade's own times at the shares.
+    """
+    times = np.asarray(times, dtype=float)
+    if times.shape != (len(RELEASE_SHARES),) or np.any(times <= 0) or np.any(np.diff(times) <= 0):
+        raise MeasureError(f"the release's passing times are not {len(RELEASE_SHARES)} rising positive values")
+
+    def passing(log_constants):
+        release_time, knee = np.exp(log_constants)
+        value = release_cascade(t, start, release_time, knee, rest)
+        return np.array([passing_time(t, value, start, 1.0, 0.0, share) for share in RELEASE_SHARES])
+
+    def cost(log_constants):
+        try:
+            return float(np.sum(np.log(passing(log_constants) / times) ** 2))
+        except MeasureError:
+            return 1e3
+
+    # Above the knee the half-way time gives the release's length
+    middle = times[RELEASE_SHARES.index(0.5)] / (1 - math.sqrt(0.5))
+    starts = [(middle, 0.1), (middle, 0.3), (1.2 * middle, 0.03)]
+    found, error = min((simplex(cost, np.log(guess)) for guess in starts), key=lambda result: result[1])
+    if error >= 1e3:
+        raise MeasureError("no release passes through the block's passing times")
+    release_time, knee = np.exp(found)
+    return float(release_time), float(knee), passing(found)
 
 
 def simplex(cost, start, spread=0.5, rounds=400, tolerance=1e-6):
@@ -234,11 +325,14 @@ def tail_node(nominal, boosted, tail_boost, v_pair):
 def charging_capacitance(t, current, voltage, start, end):
     """Capacitance that a current charges by the voltage's rise from start to end."""
     t = np.asarray(t, dtype=float)
-    inside = (t >= start) & (t <= end)
-    if np.count_nonzero(inside) < 4:
-        raise MeasureError("fewer than four samples while the node charges")
+    if not t[0] <= start < end <= t[-1]:
+        raise MeasureError("the node's charging lies outside the run")
+
+    # The simulator's own points with both ends added, so that a short
+    # charge between two steps is integrated all the same
+    grid = np.unique(np.concatenate(([start, end], t[(t > start) & (t < end)])))
     rise = float(np.interp(end, t, voltage) - np.interp(start, t, voltage))
-    charge = float(np.trapezoid(np.asarray(current, dtype=float)[inside], t[inside]))
+    charge = float(np.trapezoid(np.interp(grid, t, np.asarray(current, dtype=float)), grid))
     if rise <= 0 or charge <= 0:
         raise MeasureError("the node does not charge")
     return charge / rise
@@ -342,6 +436,66 @@ def nulling_resistance(frequency, v_x, v_zc, v_out, cc, at, plates=0.0):
     if resistance <= 0:
         raise MeasureError("the nulling resistance is not positive")
     return resistance
+
+
+def triode_conductance(points):
+    """beta and v_threshold of g = beta (V(zg) - V(mean) - v_threshold), least squares over (g, V(zg) - V(mean)).
+
+    The nulling MOS sits in triode at VDS = 0, where its conductance is
+    linear in the gate's overdrive over the mean of its two ends.
+    """
+    if len(points) < 2:
+        raise MeasureError("fewer than two points of the nulling MOS")
+    conductance, overdrive = (np.array(column, dtype=float) for column in zip(*points))
+    if np.ptp(overdrive) <= 0:
+        raise MeasureError("the nulling MOS's points share one overdrive")
+    slope, offset = np.polyfit(overdrive, conductance, 1)
+    if slope <= 0:
+        raise MeasureError("the nulling MOS's conductance does not rise with its gate")
+    return float(slope), float(-offset / slope)
+
+
+def replica_share(v_gate, rest, threshold, slope, thermal):
+    """Current of the replica's stack over its value at rest, as in model/illico_dac.va."""
+    width = 2 * slope * thermal
+
+    def softplus(u):
+        return np.maximum(u, 0) + np.log1p(np.exp(-np.abs(u)))
+
+    return (softplus((np.asarray(v_gate, dtype=float) - threshold) / width) / softplus((rest - threshold) / width)) ** 2
+
+
+def replica_gate(t, scale, start, rate, share):
+    """zg of the model under a sampled source scale: dzg/dt = rate (scale - share(zg)), by midpoint steps."""
+    gate = np.empty(len(t))
+    gate[0] = start
+    for k in range(len(t) - 1):
+        step = t[k + 1] - t[k]
+        drive = 0.5 * (scale[k] + scale[k + 1])
+        middle = gate[k] + 0.5 * step * rate * (drive - share(gate[k]))
+        gate[k + 1] = gate[k] + step * rate * (drive - share(middle))
+    return gate
+
+
+def fit_replica_rate(t, scale, gate, start, share):
+    """zg_rate whose zg passes 10%, 50% and 90% of the block's rise at its times from start (log least squares)."""
+    t = np.asarray(t, dtype=float)
+    gate = np.asarray(gate, dtype=float)
+    before, after = float(gate[0]), float(gate[-1])
+    times = passing_times(t, gate, start, before, after)
+
+    def cost(log_rate):
+        try:
+            model = replica_gate(t, scale, before, math.exp(log_rate[0]), share)
+            return float(np.sum(np.log(passing_times(t, model, start, before, after) / times) ** 2))
+        except MeasureError:
+            return 1e3
+
+    guess = (after - before) / (times[2] - times[0])
+    found, error = simplex(cost, [math.log(guess)], spread=0.5, rounds=60, tolerance=1e-4)
+    if error >= 1e3:
+        raise MeasureError("no replica rate lets zg pass through the block's times")
+    return math.exp(found[0])
 
 
 # --------------------------------------------------------- second-stage NMOS --

@@ -10,7 +10,7 @@
     I(node, avss) <+ c_state * (V(node, avss) - (input)) / (tau); \
     I(node, avss) <+ c_state * ddt(V(node, avss));
 
-// Mirror gate node, the first lag of the bias and the boost
+// Mirror gate node, the first lag of the bias
 `define mirror(node, input, rising_tau, falling_tau) \
     I(node, avss) <+ c_state * ddt(V(node, avss)); \
     I(node, avss) <+ -c_state * mirror_rate(input, V(node, avss), rising_tau, falling_tau, swing);
@@ -22,7 +22,7 @@ module illico_dac(avdd, avss, dvdd, vrefh, vrefl, ibias,
     inout d0, d1, d2, d3, d4, d5, d6, d7, en, boost, vout;
     electrical avdd, avss, dvdd, vrefh, vrefl, ibias;
     electrical d0, d1, d2, d3, d4, d5, d6, d7, en, boost, vout;
-    electrical vdac, tail, mirror, x, zc;
+    electrical vdac, tail, mirror, x, zc, zg;
     electrical bias_gate, bias2, bias3, bias4, boost_gate, boost2, boost3, boost4;
 
     // ==========================================================================
@@ -53,8 +53,8 @@ module illico_dac(avdd, avss, dvdd, vrefh, vrefl, ibias,
     parameter real tau_on            = 13e-9    from (0:inf);
     parameter real tau_rise_first    = 4e-9     from (0:inf);
     parameter real tau_rise          = 5e-9     from (0:inf);
-    parameter real tau_release_first = 4e-6     from (0:inf);
-    parameter real tau_release       = 30e-9    from (0:inf);
+    parameter real tau_release_first = 5e-6     from (0:inf);
+    parameter real release_knee      = 0.1      from (0:inf);
 
     // Boosted over unboosted, at the same pin current
     parameter real tail_boost    = 1.5          from [1:inf);
@@ -72,6 +72,8 @@ module illico_dac(avdd, avss, dvdd, vrefh, vrefl, ibias,
     parameter real c_tail        = 0.16e-12     from [0:inf);
     parameter real v_tail_rest   = 0.84;
     parameter real v_tail_slope  = 0.1          from (0:inf);
+    parameter real v_tail_body   = 0.0;
+    parameter real v_tail_off    = 0.95         from [0:inf);
     parameter real v_x_rest      = 0.66;
     parameter real c_x           = 1.1e-12      from [0:inf);
     parameter real c_x_off       = 0.28e-12     from [0:inf);
@@ -96,9 +98,14 @@ module illico_dac(avdd, avss, dvdd, vrefh, vrefl, ibias,
     parameter real g_out_exp     = 1.0;
     parameter real v_out_rest    = 0.95;
 
-    // Compensation
+    // Compensation, and the replica's gate that drives the nulling MOS
     parameter real cc            = 5e-12        from (0:inf);
-    parameter real rz_ratio      = 6.7          from (0:inf);
+    parameter real beta_z        = 1.2e-3       from (0:inf);
+    parameter real v_threshold_z = 0.8;
+    parameter real v_zg_rest            = 1.58;
+    parameter real zg_rate              = 1e8   from (0:inf);
+    parameter real v_threshold_replica  = 1.31;
+    parameter real slope_factor_replica = 3.0   from (0:inf);
 
     // Start charge, plates from zc to the drives of bits 5 to 7 and the base
     parameter real c_pre5        = 0.18e-12     from [0:inf);
@@ -152,34 +159,77 @@ module illico_dac(avdd, avss, dvdd, vrefh, vrefl, ibias,
         mirror_current = (exp(min(swing * g, 80.0)) - 1.0) / (exp(swing) - 1.0);
     endfunction
 
-    // dg/dt of a mirror gate node towards the current target
-    // Rising, g is the gate of a diode-connected mirror, charged by the
-    // target less its own current, which grows as exp(swing g). It slews
-    // from off until its current meets the target, so the current shows a
-    // delay and then a fast rise. Falling, g lags towards the target's gate
-    // and the current falls about as a plain lag. The direction is taken
-    // relative to the current, because a fixed width would hold a node that
-    // is just leaving off on the falling branch.
-    analog function real mirror_rate;
-        input target, g, rising_tau, falling_tau, swing;
-        real target, g, rising_tau, falling_tau, swing;
-        real current, residual, rising, held;
+    // Weight of the rising branch of a mirror gate node
+    // The direction is taken relative to the current, because a fixed
+    // width would hold a node that is just leaving off on the falling branch.
+    analog function real rising_share;
+        input target, current, residual;
+        real target, current, residual;
+        rising_share = 0.5 * (1.0 + tanh((target - current) / (0.01 * (target + current) + residual)));
+    endfunction
+
+    // dg/dt of a mirror gate node g rising towards the current target
+    // g is the gate of a diode-connected mirror, charged by the target less
+    // its own current, which grows as exp(swing g). It slews from off until
+    // its current meets the target, so the current shows a delay and then
+    // a fast rise.
+    analog function real charging_rate;
+        input target, current, residual, rising_tau, swing;
+        real target, current, residual, rising_tau, swing;
+        charging_rate = (target - current) / (swing * (1.0 + residual) * rising_tau);
+    endfunction
+
+    // dg/dt of a mirror gate node lagging towards the target's gate
+    // The current falls about as a plain lag.
+    analog function real settling_rate;
+        input target, g, residual, falling_tau, swing;
+        real target, g, residual, falling_tau, swing;
+        real held;
         begin
-            current  = mirror_current(g, swing);
-            residual = 1.0 / (exp(swing) - 1.0);
-            rising   = 0.5 * (1.0 + tanh((target - current) / (0.01 * (target + current) + residual)));
-            held     = 0.5 * (target + sqrt(target * target + residual * residual));
-            mirror_rate = rising * (target - current) / (swing * (1.0 + residual) * rising_tau)
-                        + (1.0 - rising) * (ln(1.0 + held / residual) / swing - g) / (swing * falling_tau);
+            held = 0.5 * (target + sqrt(target * target + residual * residual));
+            settling_rate = (ln(1.0 + held / residual) / swing - g) / (swing * falling_tau);
         end
     endfunction
 
-    // Time constant of a boost lag: rise, or release while it falls with
-    // EN high. The choice is smoothed over 1% of the boost.
-    analog function real boost_tau;
-        input rising, falling, target, state, on;
-        real rising, falling, target, state, on;
-        boost_tau = rising + (falling - rising) * on * 0.5 * (1.0 + tanh((state - target) / 0.01));
+    // dg/dt of a mirror gate node towards the current target
+    analog function real mirror_rate;
+        input target, g, rising_tau, falling_tau, swing;
+        real target, g, rising_tau, falling_tau, swing;
+        real current, residual, rising;
+        begin
+            current  = mirror_current(g, swing);
+            residual = 1.0 / (exp(swing) - 1.0);
+            rising   = rising_share(target, current, residual);
+            mirror_rate = rising * charging_rate(target, current, residual, rising_tau, swing)
+                        + (1.0 - rising) * settling_rate(target, g, residual, falling_tau, swing);
+        end
+    endfunction
+
+    // dg/dt of the boost's gate node
+    // Released with EN high, a fixed sink slews the finger gates, so the
+    // root of the current falls by 1 / release_time per second until the
+    // current nears the knee, below which it decays as a lag of
+    // release_time sqrt(knee) / 2. The law is taken to the gate through
+    // dI/dg = swing I, with I / (I + residual) written as a tanh of the
+    // gate's distance to the target's gate, which keeps the rate bounded
+    // where the current is near zero. In power-down the rail is clamped
+    // and the node falls as the bias's.
+    analog function real boost_rate;
+        input target, g, rising_tau, release_time, knee, on, swing;
+        real target, g, rising_tau, release_time, knee, on, swing;
+        real current, residual, rising, excess, held, released;
+        begin
+            current  = mirror_current(g, swing);
+            residual = 1.0 / (exp(swing) - 1.0);
+            rising   = rising_share(target, current, residual);
+            excess   = current - target;
+            held     = 0.5 * (target + sqrt(target * target + residual * residual));
+            released = -2.0 * tanh(swing * g - ln(1.0 + held / residual))
+                       / (release_time * swing * sqrt(sqrt(excess * excess + knee * knee)));
+            boost_rate = rising * charging_rate(target, current, residual, rising_tau, swing)
+                       + (1.0 - rising) * (on * released
+                                           + (1.0 - on) * settling_rate(target, g, residual, rising_tau, swing));
+        end
     endfunction
 
     // ==========================================================================
@@ -191,7 +241,7 @@ module illico_dac(avdd, avss, dvdd, vrefh, vrefl, ibias,
     real tail_scale, source_scale;
     real tail_current, gm1, source, quiet, drive, pull_up, pull_down;
     real v_pair, v_low, pair, q_mirror, mirrored;
-    real ut, width, q, sink, q_source, gm2_replica;
+    real ut, width, q, sink, v_offset_tail, replica, width_replica, v_mean;
 
     analog begin
         ut      = $vt;
@@ -229,11 +279,13 @@ module illico_dac(avdd, avss, dvdd, vrefh, vrefl, ibias,
         // nominal pin. In power-down it falls with the rise lags, as the
         // rail is clamped.
         boost_target = boosted * pin_scale;
-        `mirror(boost_gate, boost_target, tau_rise_first, on * tau_release_first + (1.0 - on) * tau_rise_first)
+        I(boost_gate, avss) <+ c_state * ddt(V(boost_gate, avss));
+        I(boost_gate, avss) <+ -c_state * boost_rate(boost_target, V(boost_gate, avss), tau_rise_first,
+                                                     tau_release_first, release_knee, on, swing);
         boost_first = mirror_current(V(boost_gate, avss), swing);
-        `lag(boost2, boost_first, boost_tau(tau_rise, tau_release, boost_first, V(boost2, avss), on))
-        `lag(boost3, V(boost2, avss), boost_tau(tau_rise, tau_release, V(boost2, avss), V(boost3, avss), on))
-        `lag(boost4, V(boost3, avss), boost_tau(tau_rise, tau_release, V(boost3, avss), V(boost4, avss), on))
+        `lag(boost2, boost_first, tau_rise)
+        `lag(boost3, V(boost2, avss), tau_rise)
+        `lag(boost4, V(boost3, avss), tau_rise)
         b = V(boost4, avss);
 
         // Branch currents over their unboosted values
@@ -259,10 +311,14 @@ module illico_dac(avdd, avss, dvdd, vrefh, vrefl, ibias,
         // gate, and the tail current charges the node first.
         v_pair = 0.5 * i_tail_nom / gm1_nom;
         v_low  = -v_pair * ln(exp(-(V(vdac, avss) + vos) / v_pair) + exp(-V(vout, avss) / v_pair));
-        pair   = i_tail_nom * exp(min((V(tail, avss) - v_low - v_tail_rest) / v_tail_slope, 40.0));
+        // The pair's well sits on AVDD, so the body effect lifts the tail
+        // further as the output falls. In power-down the pair's leakage
+        // against the tail source's holds the node near v_tail_off.
+        v_offset_tail = v_tail_rest + v_tail_body * (V(vout, avss) - v_out_rest);
+        pair   = i_tail_nom * exp(min((V(tail, avss) - v_low - v_offset_tail) / v_tail_slope, 40.0));
         I(avdd, tail) <+ tail_current * tanh(V(avdd, tail) / v_sat);
         I(tail, avss) <+ pair + c_tail * ddt(V(tail, avss));
-        I(tail, avss) <+ (g_clamp * (1.0 - on) + g_floor) * V(tail, avss);
+        I(tail, avss) <+ g_clamp * (1.0 - on) * (V(tail, avss) - v_tail_off) + g_floor * V(tail, avss);
 
         // Mirror
         // M2's share of the pair charges the mirror's gate, which must
@@ -301,15 +357,21 @@ module illico_dac(avdd, avss, dvdd, vrefh, vrefl, ibias,
         // fit leaves it.
         I(vout, avss) <+ scaled(g_out_nom, source_scale, g_out_exp) * (V(vout, avss) - v_out_rest);
 
-        // Compensation
-        // The nulling MOS conducts gm2 / rz_ratio, with gm2 taken at the
-        // source current, which the replica copies without the load. Its
-        // scale is held off zero far less than the others, because the
-        // replica's gate holds Mz off until the bias has come up, and Mz
-        // conducting from EN would charge X from the lifted zc too early.
-        q_source    = sqrt(i_source_nom * sqrt(source_scale * source_scale + 1e-10) / i_spec);
-        gm2_replica = i_spec * q_source * (1.0 - exp(-q_source)) / (slope_factor * ut);
-        I(x, zc)    <+ gm2_replica / rz_ratio * V(x, zc);
+        // Replica's gate
+        // The replica's current charges zg at zg_rate, less what its two
+        // stacked diodes take, whose EKV law is normalized to its value at
+        // v_zg_rest.
+        width_replica = 2.0 * slope_factor_replica * ut;
+        replica = softplus((V(zg, avss) - v_threshold_replica) / width_replica)
+                / softplus((v_zg_rest - v_threshold_replica) / width_replica);
+        I(zg, avss) <+ c_state * ddt(V(zg, avss));
+        I(zg, avss) <+ -c_state * zg_rate * (source_scale - replica * replica);
+
+        // Nulling MOS in triode, from the gate's overdrive over the mean of
+        // its two ends. It conducts only once zg stands v_threshold_z above
+        // X and zc, so a low X at EN opens it early and a high X late.
+        v_mean = 0.5 * (V(x, avss) + V(zc, avss));
+        I(x, zc)    <+ beta_z * width * softplus((V(zg, avss) - v_mean - v_threshold_z) / width) * V(x, zc);
         I(zc, vout) <+ cc * ddt(V(zc, vout));
 
         // Start charge
@@ -325,6 +387,7 @@ module illico_dac(avdd, avss, dvdd, vrefh, vrefl, ibias,
         // power-down, where the transistors' diode holds it near 0.06 V.
         I(x, avss)      <+ (g_clamp * (1.0 - on) + g_floor) * V(x, avss);
         I(zc, avss)     <+ (g_clamp * (1.0 - on) + g_floor) * V(zc, avss);
+        I(zg, avss)     <+ (g_clamp * (1.0 - on) + g_floor) * V(zg, avss);
         I(mirror, avss) <+ (g_clamp * (1.0 - on) + g_floor) * V(mirror, avss);
         I(vdac, avss)   <+ g_floor * V(vdac, avss);
     end

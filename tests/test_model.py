@@ -85,9 +85,11 @@ rload   vout   held  50k
         assert values[f"ndut#{state}"] == pytest.approx(0.0, abs=1e-8)
     for gate in ("bias_gate", "boost_gate"):
         assert 0.0 <= values[f"ndut#{gate}"] < 0.05
-    assert values["ndut#tail"] == pytest.approx(0.0, abs=1e-6)
+    # The tail rests where the pair's leakage leaves it, the rest at AVSS
+    assert values["ndut#tail"] == pytest.approx(model_card(PARAMETERS)["v_tail_off"], abs=1e-6)
     assert values["ndut#x"] == pytest.approx(0.0, abs=1e-6)
     assert values["ndut#zc"] == pytest.approx(0.0, abs=1e-6)
+    assert values["ndut#zg"] == pytest.approx(0.0, abs=1e-6)
     assert values["ndut#vdac"] == pytest.approx(ideal_output(128), abs=0.1 * LSB)
 
 
@@ -604,3 +606,55 @@ def test_levels_of_the_other_nets():
     assert "v_xr  xr  sense_ground  0" in lines
     with pytest.raises(MeasureError):
         level_lines("x", devices, {name: level for name, level in rest.items() if name != "n7"}, set(), {"tail"})
+
+
+# =================================================================== release
+
+def test_square_release_falls_as_a_square_above_its_knee():
+    t = np.linspace(0, 6e-6, 6001)
+    current = fit.square_release(t, 1e-6, 4e-6, 1e-4)
+    assert current[t <= 1e-6] == pytest.approx(1.0)
+    for after in (0.5e-6, 1e-6, 2e-6, 3e-6):
+        assert np.interp(1e-6 + after, t, current) == pytest.approx((1 - after / 4e-6) ** 2, rel=0.01)
+
+
+def test_release_is_fitted_back():
+    t = np.arange(0, 30e-6, 10e-9)
+    value = fit.release_cascade(t, 0.1e-6, 5e-6, 0.25, 3e-9)
+    times = np.array([fit.passing_time(t, value, 0.1e-6, 1.0, 0.0, share) for share in fit.RELEASE_SHARES])
+    release_time, knee, fitted = fit.fit_release(t, times, 0.1e-6, 3e-9)
+    assert release_time == pytest.approx(5e-6, rel=0.02)
+    assert knee == pytest.approx(0.25, rel=0.05)
+    assert fitted == pytest.approx(times, rel=0.01)
+
+
+def test_release_with_garbled_times_fails():
+    t = np.arange(0, 30e-6, 10e-9)
+    with pytest.raises(MeasureError):
+        fit.fit_release(t, [1e-6, 2e-6, 3e-6], 0.1e-6, 3e-9)
+
+
+# ==================================================================== pin and zg
+
+def test_pin_charge_reaches_the_lags():
+    # The pin's charge at EN adds c_pin (start - settled) to the current
+    # that the lags see
+    t = np.linspace(0, 100e-9, 20001)
+    on = (t >= 10e-9).astype(float)
+    source = np.full_like(t, 5e-6)
+    scale = fit.pin_scale(t, source, on, 140e3, 10e-15, 5e-6, 3.3)
+    assert scale[-1] == pytest.approx(1.0, rel=1e-3)
+    excess = np.trapezoid((scale - on) * 5e-6, t)
+    assert excess == pytest.approx(10e-15 * (3.3 - 0.7), rel=0.01)
+
+
+def test_replica_rate_is_fitted_back():
+    t = np.linspace(0, 400e-9, 1601)
+    scale = np.clip((t - 50e-9) / 40e-9, 0.0, 1.0)
+
+    def share(gate):
+        return fit.replica_share(gate, 1.58, 1.31, 3.0, THERMAL)
+
+    gate = fit.replica_gate(t, scale, 0.0, 8e7, share)
+    assert gate[-1] == pytest.approx(1.58, abs=2e-3)
+    assert fit.fit_replica_rate(t, scale, gate, 50e-9, share) == pytest.approx(8e7, rel=0.01)

@@ -61,7 +61,7 @@ vsense_pb   sense_pb   0    1.5
 vsense_pbb  sense_pbb  0    1.5
 
 * ==========================================================================
-* Turn-on in steps of 0.25 ns, for the rails and the buffer's tail, then
+* Turn-on in steps of 0.25 ns, for the rails and the buffer's tail and zg, then
 * the whole run for the release
 * ==========================================================================
 
@@ -72,7 +72,7 @@ tran 0.25n 1.1u 0 0.25n
 let i_pin = i(vibias)
 let i_main = i(vsense_pb)
 let i_boost = i(vsense_pbb)
-wrdata bias_on.txt v(en) v(boost) i_pin i_main i_boost v(out) v(xbuf.tail)
+wrdata bias_on.txt v(en) v(boost) i_pin i_main i_boost v(out) v(xbuf.tail) v(xbuf.zg)
 tran 1n 41.1u 0 5n
 let i_boost = i(vsense_pbb)
 wrdata bias.txt v(en) v(boost) i_boost
