@@ -16,9 +16,9 @@ from layout.rule_check import farthest, load, segments, substrate
 ROOT = Path(__file__).resolve().parents[1]
 FAULT = ROOT / "tests" / "faults" / "layout_far_substrate_tie.patch"
 
-# Second stage: two halves of 8 fingers of 10 um at 1 um, each 11.34 um by
-# 10 um of active, with Mr2 between them
-SECOND_STAGE_HALF_AREA = 113.4
+# Second stage: two halves of 10 fingers of 16 um at 1 um, each 14.1 um by
+# 16 um of active, with Mr2 between them
+SECOND_STAGE_HALF_AREA = 225.6
 
 
 def drawn_copy(folder, patch=None):
