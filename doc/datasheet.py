@@ -599,8 +599,11 @@ def replace_block(text, name, body, path=DATASHEET):
 
 STRESS_NOTE = re.compile(r"^note: (\w+)\.(\S+) ([np]mos) \(d (\S+), g (\S+), s (\S+)\) \|VGS\| (\S+) V, \|VGD\| (\S+) V, "
                          r"above \S+ V for (\S+)% of the run and (\S+)% of power-down$")
+# The start-charge drive's NANDs are named by their own instances, one level
+# below xpre, in the stress run's device names
 BLOCKS = {"xshift": "level shifters", "xladder": "ladder", "xbuffer": "buffer", "xbias": "bias",
-          "xdetect": "DVDD detector"}
+          "xdetect": "DVDD detector", "xpre": "start-charge drive", "xbit5": "start-charge drive",
+          "xbit6": "start-charge drive", "xbit7": "start-charge drive"}
 
 
 def stress_block(log, run):

@@ -109,12 +109,12 @@ at each corner. The budget is 0.1 LSB.
 
 The step at code 1 comes from the buffer, whose second stage
 has the least overdrive with the output near 0.2 V. With mismatch, the
-largest DNL over the 20 fixed-seed samples of ``signoff run`` (commit
-c50b435) is 0.156 LSB at tt, 0.149 LSB at slow and 0.162 LSB at fast, and
-the largest mid-code error is 0.71, 0.72 and 0.71 LSB. The detector's
-devices come before the ladder's and the buffer's in the netlist, so each
-sample draws other mismatch than in the runs before it (0.196 LSB and
-0.42 LSB at worst). Every level shifter output sits on its
+largest DNL over the 20 fixed-seed samples of ``signoff run`` (``.ci/run``
+at commit 60245be) is 0.156 LSB at tt, 0.149 LSB at slow and 0.161 LSB at
+fast, and the largest mid-code error is 0.72, 0.74 and 0.68 LSB. Each
+block added to the netlist changes the order of the draws, so each sample
+draws other mismatch than in the runs before it (0.196 LSB and 0.42 LSB
+at worst in the first version). Every level shifter output sits on its
 rail at every code of every sample (shifters_on_rail).
 
 3 Planted faults
@@ -130,37 +130,44 @@ mid-code error to 42.5 LSB, so the own row model_midcode_error fails
 
 ``sequencer_early_ready`` takes READY straight from the boost counter's
 done, so it rises on the edge where BOOST falls instead of one edge later,
-and ignores the minimum count. The sequencer's testbench counts 83 failures
-on it in ``signoff run`` (section 9).
+and ignores the minimum count. The sequencer's testbench counts 131
+failures on it in ``signoff run`` (section 9). ``ready_counter_wraps``
+lets READY's minimum count wrap instead of saturating, so READY comes late
+at some boost lengths, and the bench counts 18.
 
 ``fixed_nulling_gate`` ties Mz's gate to a divider at AVDD / 2, near the
 settled gate voltage at tt (1.63 V). The patch makes the slip in the
 schematic and in the layout alike (two rppd bars in place of the replica
 stack), and the faulted layout passes DRC and LVS. On the extracted buffer
-(``signoff sim signoff/illico_dac.toml loop`` on the patched copy) the margin
-at 20% bias and code 0 is 71.5 degrees at tt, 3.0 degrees at slow and 67.8
-degrees at fast, so phase_margin_low_bias catches it at slow. The slow
-corner needs 1.80 V on the gate, and Mz is nearly off at 1.5 V. On the first
-schematic the slow figure was 2.1 degrees. In a scratch block bench of the
-buffer, not kept in the project, a gate held at each corner's own settled
-value by an ideal source gave 71 to 75 degrees at 20% bias, against 87 to 95
-degrees with the replica, and no change in the wake time at that time.
-The nulling record of section 8 shows where the replica acts: along the
-bias ramp Mz's resistance follows 1/gm5 within a factor of about 3, against
-a factor of about 24 for a fixed resistor.
+(``signoff run`` at commit 60245be) the margin at 20% bias and code 0 is
+18.1 degrees at slow and at most 68.8 degrees at the other corners, so
+phase_margin_low_bias catches it at slow, where Mz is nearly off with its
+gate at 1.5 V. On the buffer before the wake at every code the slow figure
+was 3.0 degrees. In a scratch block bench of the buffer, not kept in the
+project, a gate held at each corner's own settled value by an ideal source
+gave 71 to 75 degrees at 20% bias, against 87 to 95 degrees with the
+replica, and no change in the wake time at that time.
+
+``fixed_nulling_resistor`` puts a fixed rppd of Mz's settled resistance at
+tt (6.17 kOhm) in Mz's place, in the schematic and the layout, and leaves
+the replica unused. Every margin row still passes with it, but the spread
+of Rz x gm5 over 20% to 100% bias and the boost (nulling_spread, section
+12) is 5.63 to 6.04 over the three corners in ``signoff run``, against
+1.40 to 1.55 with the replica, so the own row catches it.
 
 ``layout_far_substrate_tie`` leaves out the tie ring of the NMOS region.
-The far end of the second stage's right half is then 32.7 um from the outer
-ring (``tests/test_layout.py``), and the own LU.b check fails. The kit's
-deck (``signoff run signoff/buffer.toml --only drc`` on the patched copy)
-flags LU.b on eleven N+ shapes (the three clamps, the seven units of Mz's
+The far end of the second stage's right half is then 39.6 um from the outer
+ring, against 19.3 um with the ring (``tests/test_layout.py``), and the own
+LU.b check fails. On the layout before the wake at every code (commit
+c50b435) the kit's deck (``signoff run signoff/buffer.toml --only drc`` on
+the patched copy) flagged LU.b on eleven N+ shapes (the three clamps, the seven units of Mz's
 row and the right half of the second stage), which have no tie at all
 within 20 um, but not on the left half, whose near end lies within reach of
 the outer ring.
 
 ``detector_off_en_shifter`` ties the EN shifter's pull-down to AVSS instead
 of the DVDD-present detector's output. With DVDD absent the EN shifter then
-floats, and dvdd_absent_current reads 16.0 to 23.1 uA over the three
+floats, and dvdd_absent_current reads 15.8 to 23.1 uA over the three
 corners in ``signoff run`` (section 11).
 
 4 Gate voltages
@@ -175,15 +182,17 @@ VOUT decays. It writes every node on ngspice's own time points, and
 ``measure/stress.py`` takes |VGS| and |VGD| of every transistor with the
 share of the run and of power-down above 3.3 V.
 
-In ``signoff run`` 181 of the 248 transistors (buffer extracted) exceed
-3.3 V, at most 3.98 V. The largest values are the level shifters' PMOS,
+In ``signoff run`` at commit 60245be 183 of the 260 transistors (buffer
+extracted) exceed 3.3 V, at most 3.98 V; the start-charge drive's NANDs
+and inverter are logic gates on AVDD as well. The largest values are the level shifters' PMOS,
 whose gate (n2) falls about 0.4 V below AVSS for less than 2 ns when the
 input falls. The supply bench, which reported the gate voltages before on a
 50 ns grid, gave 3.68 V (design failures, section 2.10). Three groups
 stay above the rating:
 
-- every logic gate on AVDD (the shifters, the ladder's inverters and the
-  detector's inverters), whose on-device holds AVDD across its oxide;
+- every logic gate on AVDD (the shifters, the ladder's inverters, the
+  detector's inverters and the start-charge drive), whose on-device holds
+  AVDD across its oxide;
 - the power-down clamps, the NMOS with AVDD on the gate and the PMOS that
   pull pb and pbb to AVDD with AVSS on the gate;
 - the output PMOS and the replica's PMOS, whose gates sit at AVDD in
@@ -539,21 +548,25 @@ in ``signoff run``.
 
 The sequencer's testbench (``tests/seq/wake_seq_tb.sv``, in Icarus, row
 sequencer_bench) drives ``rtl/wake_seq.sv`` together with a behavioural
-model of the macro's wake. The model settles 0.858 us after EN rises, the
-slowest of the 11 per-corner worst runs of ``make wake-boost`` typed into
-it, and leaves the settled state when EN falls. BOOST plays no part in it,
-because no recorded run leaves the band again while the boost is released.
-The bench checks every wake for the edge counts of BOOST and READY, for
-READY never before the model has settled, never during BOOST and never
-while cleared, and for EN following EN_REQ. Its
-cases are listed below. All 57 wakes reach READY with no failure.
+model of the macro's wake. The model settles 1.171 us after EN rises, which
+is the slowest of the 234 runs of ``make wake-boost`` at commit d7d8930 at
+codes 0, 128 and 255 (0.921 us at ss, 85 C, 3.0 V, code 255, boost_cycles
+0) plus one 250 ns clock period. ``measure/seq_macro.py`` writes that
+figure from the wake record into ``tests/seq/dac_wake_runs.svh``, and a
+test fails when the file no longer matches the record. The model leaves the
+settled state when EN falls. BOOST plays no part in it, because no recorded
+run leaves the band again while the boost is released. The bench checks
+every wake for the edge counts of BOOST and READY, for READY never before
+the model has settled, never during BOOST and never while cleared, and for
+EN following EN_REQ. Its cases are listed below. All 81 wakes reach READY
+with no failure.
 
 .. list-table::
    :header-rows: 1
 
    * - Case
      - Runs
-   * - boost_cycles 0, 1, 2 and 15
+   * - boost_cycles 0 to 15
      - both request phases
    * - EN_REQ low for 100 ns between clock edges
      - boost_cycles 0 and 2, at 2 and 5 edges into the wake and after READY
@@ -574,11 +587,21 @@ Icarus has no metastability, so an EN_REQ edge near a clock edge always
 resolves the same way. The bench accepts either outcome of the synchroniser
 as long as BOOST and READY follow from the same one, but only one of them
 occurs. Run against deliberately broken copies of the RTL, not kept in the
-project, the bench found 53 failures with a minimum of 3 cycles from the
-synchronised request, 4 with a settle count of 2 edges after the boost, 46
-with the former minimum of 6 cycles and 174 without the clear from EN_REQ.
-The planted fault ``sequencer_early_ready`` (READY taken straight from
-done) gives 83.
+project, with the macro of the earlier record (0.858 us, make wake-boost at
+commit 6d5ca2f), the bench found 64 failures with a minimum of 3 cycles from the
+synchronised request, 28 with a settle count of 2 edges after the boost,
+50 with the former minimum of 6 cycles and 202 without the clear from
+EN_REQ, and the planted faults ``sequencer_early_ready`` (READY taken
+straight from done) and ``ready_counter_wraps`` (the minimum count wraps
+instead of saturating) gave 131 and 18, with READY 0.75 us late at
+boost_cycles 4 in the second. Their counts in ``signoff run`` are in
+section 3.
+
+The bench is run again with its clock raised in steps of 0.1 MHz from
+4 MHz until it first fails (figure seq_tb.max_clock_mhz, own row
+sequencer_clock_limit). It passes up to 4.2 MHz with the present record;
+above it READY rises before the model has settled in the wakes requested
+just before a clock edge.
 
 The reset test (``tests/seq/wake_seq_reset.sv``, row sequencer_reset) holds
 rst_n low from power-up with EN_REQ low in one instance and high in another,
@@ -648,8 +671,10 @@ its unboosted current times s + (r - 1) b.
        so its current waits while the gate slews and then rises fast;
        falling, it is a plain lag
    * - Boost
-     - b follows BOOST x I_pin / I_pin,nom through the same cascade, with
-       tau_rise rising and tau_release falling while EN is high
+     - b follows BOOST x I_pin / I_pin,nom through the same cascade with
+       tau_rise; released with EN high, its root falls linearly over
+       tau_release_first, with an exponential tail below release_knee, as
+       the constant sink discharges the square-law fingers
    * - Branches
      - the tail, the output stage's source (with the replica) and the
        quiescent rest each scale by s + (r - 1) b with their own measured
@@ -669,14 +694,22 @@ its unboosted current times s + (r - 1) b.
        to the output and C_x,tail to the tail, with gm1 / gain1 to its
        rest voltage
    * - Second stage
-     - an EKV-shaped NMOS on X against the PMOS source current, with the
-       output conductance taken near rest only
+     - an EKV-shaped NMOS on X against the PMOS source current, saturating
+       over v_sat_sink at low VOUT, with an output conductance linear from
+       code 0 to full scale
+   * - Replica gate
+     - zg is charged at zg_rate by the replica's current against its diode
+       stack's EKV law (v_threshold_replica, slope_factor_replica)
    * - Compensation
-     - Cc in series with gm2 / rz_ratio, gm2 taken at the source current,
-       which the replica copies without the load
+     - Cc in series with the nulling MOS in triode, beta_z times the
+       overdrive of zg over the mean of X and zc less v_threshold_z
+   * - Start charge
+     - plates c_pre5, c_pre6, c_pre7 and c_preb from zc to ideal drives at
+       AVDD x max(bit, EN) and AVDD x EN
    * - Power-down
-     - 1 mS clamps on X, ZC and the tail node switched by EN, 1 nS on
-       every internal node
+     - 1 mS clamps on X, zc and zg switched by EN, and on the tail node
+       towards its power-down level v_tail_off, 1 nS on every internal
+       node
 
 The bias rails turn on after a delay of about 100 ns (pbb) and 150 ns (pb)
 and then rise within 25 to 50 ns, because each diode node slews at the pin
@@ -687,7 +720,7 @@ mirror gate node gives the delay and the fast rise, and its swing is held
 at 20 (the 0.7 V that nb and pb swing, at about 35 mV each).
 
 The wake also needs the tail node, the mirror under the pair and the
-couplings of X. While the output rises at about 8.7 V/us, M5 is off and the
+couplings of X. While the output rises, M5 is off at first and the
 pair is off until the tail node has caught up. The mirror's gate then has
 to charge from about 0.1 V to the threshold of M3 and M4 before M4 pulls X
 down, so X first rides up with the output through Cc, and the tail, which
@@ -709,6 +742,16 @@ Cc. The source current is V / R of a load heavier than the stage can
 supply. The rest of the AVDD current, less the tail, is the quiescent part.
 The boost ratios are the boosted over the unboosted values. v_tail_rest and
 v_tail_slope come from V(tail) at the two points.
+
+The buffer's block points are taken at mid-scale (0.95 V) and at code 0
+(0.2 V), each unboosted and boosted. v_sat_sink and the output conductance
+come from the code-0 points. The plates are the netlist's cap_cmim on zc,
+each size simulated alone and summed per drive net. beta_z and
+v_threshold_z come from the nulling resistance and V(zg), V(x) and V(zc)
+at the four points, and the replica's diode stack, found in the netlist by
+its connections, is swept alone for its EKV law; zg_rate is fitted to zg's
+10%, 50% and 90% times in the bias run. The release is fitted to the pbb
+finger's 10%, 50% and 90% times after BOOST falls.
 
 The mirror and the capacitances of X come from the netlist's devices
 simulated alone (``measure/model_nets.py``), because extraction renumbers
@@ -761,7 +804,9 @@ way to the pbb finger's current after BOOST falls. In the same run, until
 the pair conducts (5% by the model's tail law), the tail current, which
 follows the two rails, charges the tail node alone. C_tail is that charge
 over the tail's rise, less C_x,tail and C_mirror,tail, which the model
-holds apart.
+holds apart. At fast the tail floats up to its level in power-down and the
+pair conducts from EN, so the tail net's devices simulated alone give
+C_tail there.
 
 The bench then runs the wake bench's deck on transistors in 12 cases
 (codes 0, 128 and 255, boost_cycles 0 and 2, EN_REQ 10 ns before and after
@@ -769,9 +814,11 @@ a rising clock edge), and the model with EN_REQ, EN and BOOST replayed from
 each. wake_error_pct is the worst of the 12 errors, and every case prints
 both wake times and its error. The bench takes about 3.2 minutes at tt.
 
-The cases at tt are listed below (``signoff run`` at commit c50b435,
-extracted buffer). model_agreement is judged at tt
-only. A negative error means the model wakes first.
+The cases at tt are listed below (``signoff sim signoff/illico_dac.toml
+model --corner tt`` at commit 3b5e235, extracted buffer). model_agreement
+is judged at tt, and the own rows model_agreement_slow and
+model_agreement_fast judge the same figure at slow and fast. A negative
+error means the model wakes first.
 
 .. list-table::
    :header-rows: 1
@@ -785,79 +832,78 @@ only. A negative error means the model wakes first.
    * - 0
      - 0
      - before
-     - 0.6082 us
-     - 0.6132 us
-     - 0.82%
+     - 0.4497 us
+     - 0.4313 us
+     - -4.08%
    * - 0
      - 0
      - after
-     - 0.6130 us
-     - 0.6355 us
-     - 3.67%
+     - 0.4102 us
+     - 0.3885 us
+     - -5.27%
    * - 0
      - 2
      - before
-     - 0.6459 us
-     - 0.6529 us
-     - 1.08%
+     - 0.4102 us
+     - 0.3885 us
+     - -5.28%
    * - 0
      - 2
      - after
-     - 0.6461 us
-     - 0.6531 us
-     - 1.08%
+     - 0.4102 us
+     - 0.3885 us
+     - -5.27%
    * - 128
      - 0
      - before
-     - 0.2560 us
-     - 0.2369 us
-     - -7.46%
+     - 0.5761 us
+     - 0.6038 us
+     - 4.81%
    * - 128
      - 0
      - after
-     - 0.2570 us
-     - 0.2371 us
-     - -7.74%
+     - 0.5468 us
+     - 0.5740 us
+     - 4.97%
    * - 128
      - 2
      - before
-     - 0.2560 us
-     - 0.2369 us
-     - -7.46%
+     - 0.5306 us
+     - 0.5495 us
+     - 3.57%
    * - 128
      - 2
      - after
-     - 0.2569 us
-     - 0.2371 us
-     - -7.71%
+     - 0.5306 us
+     - 0.5495 us
+     - 3.57%
    * - 255
      - 0
      - before
-     - 0.7037 us
-     - 0.7322 us
-     - 4.05%
+     - 0.6970 us
+     - 0.7319 us
+     - 5.00%
    * - 255
      - 0
      - after
-     - 0.6996 us
-     - 0.7052 us
-     - 0.80%
+     - 0.6944 us
+     - 0.7244 us
+     - 4.33%
    * - 255
      - 2
      - before
-     - 0.6720 us
-     - 0.6801 us
-     - 1.21%
+     - 0.6508 us
+     - 0.6748 us
+     - 3.70%
    * - 255
      - 2
      - after
-     - 0.6719 us
-     - 0.6800 us
-     - 1.21%
+     - 0.6508 us
+     - 0.6748 us
+     - 3.69%
 
-The fitted figures at the three corners are below, from ``signoff sim
-signoff/illico_dac.toml model`` at each corner on the extracted buffer, at
-commit c50b435 (tt from its sign-off run).
+The fitted figures at the three corners are below, from the same bench at
+each corner at commit 3b5e235 on the extracted buffer.
 
 .. list-table::
    :header-rows: 1
@@ -867,101 +913,64 @@ commit c50b435 (tt from its sign-off run).
      - slow
      - fast
    * - wake_error_pct, worst of 12
-     - 7.74
-     - 5.46
-     - 43.9
+     - 5.28
+     - 47.7
+     - 5.27
    * - mid-code error, model / transistors
-     - 0.073 / 0.058 LSB
-     - 0.074 / 0.061 LSB
-     - 0.078 / 0.063 LSB
+     - 0.096 / 0.093 LSB
+     - 0.086 / 0.083 LSB
+     - 0.114 / 0.110 LSB
    * - pb rail 10 / 50 / 90% after EN
-     - 151 / 169 / 201 ns
-     - 172 / 188 / 216 ns
-     - 130 / 150 / 186 ns
+     - 146 / 164 / 193 ns
+     - 167 / 182 / 208 ns
+     - 126 / 145 / 178 ns
    * - pbb rail 10 / 50 / 90% after BOOST
-     - 100 / 109 / 125 ns
-     - 112 / 119 / 133 ns
-     - 89 / 99 / 118 ns
+     - 89 / 94 / 109 ns
+     - 99 / 104 / 117 ns
+     - 78 / 85 / 103 ns
    * - pbb release 10 / 50 / 90%
-     - 0.52 / 3.10 / 7.83 us
-     - 0.60 / 3.55 / 8.87 us
-     - 0.47 / 2.87 / 7.32 us
+     - 0.26 / 1.54 / 3.89 us
+     - 0.30 / 1.75 / 4.37 us
+     - 0.24 / 1.44 / 3.65 us
    * - tail and source boost ratios
-     - 1.50, 3.46
-     - 1.50, 3.46
-     - 1.50, 3.45
+     - 1.50, 2.02
+     - 1.50, 2.02
+     - 1.50, 2.02
    * - tail current, gm1
-     - 11.2 uA, 57.3 uS
-     - 11.0 uA, 61.6 uS
-     - 11.5 uA, 54.2 uS
+     - 11.2 uA, 59.0 uS
+     - 10.9 uA, 62.5 uS
+     - 11.4 uA, 56.5 uS
    * - C_tail, C_x, C_x,off
-     - 0.133, 1.076, 0.304 pF
-     - 0.126, 1.140, 0.291 pF
-     - 0.136, 1.036, 0.319 pF
-   * - C_x,out, C_x,tail
-     - 45.8, 36.7 fF
-     - 44.8, 37.3 fF
-     - 47.4, 36.1 fF
-   * - C_mirror, C_mirror,tail
-     - 167, 36.5 fF
-     - 161, 37.0 fF
-     - 176, 35.9 fF
-   * - mirror threshold
-     - 0.572 V
-     - 0.674 V
-     - 0.469 V
+     - 0.136, 1.46, 0.545 pF
+     - 0.142, 1.56, 0.523 pF
+     - 0.083, 1.41, 0.572 pF
+   * - C_mirror, mirror threshold
+     - 177 fF, 0.572 V
+     - 171 fF, 0.674 V
+     - 185 fF, 0.469 V
    * - source current, gm2, Rz
-     - 69.6 uA, 851 uS, 5.35 kOhm
-     - 68.0 uA, 939 uS, 4.92 kOhm
-     - 71.4 uA, 779 uS, 5.74 kOhm
-   * - Cc, R_ladder
-     - 5.06 pF, 25.0 kOhm
-     - 5.56 pF, 27.3 kOhm
-     - 4.55 pF, 22.8 kOhm
+     - 69.6 uA, 1019 uS, 5.29 kOhm
+     - 68.0 uA, 1152 uS, 4.84 kOhm
+     - 71.4 uA, 918 uS, 5.68 kOhm
+   * - v_sat_sink, loop gain at code 0
+     - 72.9 mV, 72.7 dB
+     - 71.6 mV, 74.2 dB
+     - 75.8 mV, 70.7 dB
+   * - replica threshold, zg_rate
+     - 1.314 V, 78 mV/ns
+     - 1.527 V, 74 mV/ns
+     - 1.096 V, 109 mV/ns
+   * - Cc, unit plate, base plate
+     - 5.06, 0.152, 0.218 pF
+     - 5.56, 0.167, 0.240 pF
+     - 4.55, 0.137, 0.196 pF
 
-The cascades meet the rails' turn-on times within 2%. The release, whose
-fast first 10% comes from the switch's charge, is met within 14%. At tt the
-worst cases are at code 128, where the model wakes 19 to 20 ns first. Its
-output starts to rise 3 ns early, slews 1% faster and lands in about 14 ns
-from 0.93 V where the transistors take 20 ns, so it enters the 0.5 LSB band
-(2.9 mV) sooner. The transistors land within 1.6 mV of their final value,
-so the code 128 wake stays sensitive to every capacitance on X. The table
-below gives the error of the case at code 128, boost_cycles 0, request
-before the edge, and the worst of the 12, with one fitted value moved by
-20% and the rest as fitted at tt.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Value moved
-     - Down 20%, code 128 / worst
-     - Up 20%, code 128 / worst
-   * - C_x,off
-     - 2.59 / 4.28%
-     - 8.94 / 9.21%
-   * - C_x,tail
-     - -8.89 / 9.33%
-     - -5.13 / 5.56%
-   * - C_mirror
-     - -0.15 / 4.16%
-     - -0.94 / 4.06%
-   * - C_tail
-     - 18.1 / 18.5%
-     - 9.00 / 9.00%
-   * - C_x
-     - 16.2 / 16.2%
-     - 26.1 / 27.4%
-
-The error is not monotonic in any of them. A small change decides whether
-the model's output enters the band on its rise or overshoots, leaves the
-band and comes back, which moves its wake by 20 to 60 ns. At slow the
-worst case is code 0, boost_cycles 0, request after the edge (5.45%), and
-every code 128 case lies within 3.3%. At fast the worst cases are at code
-0, where the transistors' output drifts 0.6 to 0.76 LSB above its final
-value while the boost decays. Their wake there is the last exit of that
-drift from the 0.5 LSB band (0.81 and 1.03 us at boost_cycles 2), which
-the model, with a drift of at most 0.2 LSB, leaves at 0.58 us (28% and
-44%). The other fast cases lie within 6.4%.
+The cascades meet the rails' turn-on times within 2.5% and the release
+within 4%. At tt and fast every case lies within 5.3%. At slow the worst
+cases are at code 128 (design failures, section 2.13): the transistors'
+output lands on the 0.5 LSB band's edge, so a landing a little higher or
+lower moves its wake by about 0.1 us, and the model's lands outside it.
+The row model_agreement_slow stands in ``signoff/pending``.
 
 With EN low the model's operating point converges without gmin or source
 stepping, draws no AVDD current and leaves VOUT to the load
@@ -973,19 +982,15 @@ the own row model_midcode_error (3 LSB, the specification's limit for the
 transistors) catches it as the fault ``ladder_msb_single_unit_model``.
 
 Two records use the model, fitted at tt on the extracted buffer (``make
-model-records``). The wake at every code from 0 to 255 is longest at the
-ends of the range, 0.653 us at code 0 and 0.680 us at code 255, and
-shortest at mid-scale, 0.231 us at code 127 and 0.237 us at code 128
-(``doc/records/model_wake_codes.csv``). Near mid-scale the output lands
-inside the 0.5 LSB band from its slew, while further out it lands outside
-and settles into the band, so the wake changes by up to 77 ns from one
-code to the next around code 127. The second record is the average supply
-current when firmware wakes the DAC for each sample, holds it 1 us after
-READY and powers it down until the next sample
-(``doc/records/model_duty.csv``). The model's charge per sample is 677 pC,
-so the current is 0.677 uA per kS/s. Transistor runs of one whole period
-in the same record gave 0.679, 6.79 and 67.9 uA at 1, 10 and 100 kS/s,
-against 0.677, 6.77 and 67.7 uA from the model.
+model-records`` at commit 60245be). The wake at every code from 0 to 255
+is shortest at code 0 (0.389 us) and longest at code 255 (0.675 us), and
+takes 0.550 us at code 128 (``doc/records/model_wake_codes.csv``). The
+second record is the average supply current when firmware wakes the DAC
+for each sample, holds it 1 us after READY and powers it down until the
+next sample (``doc/records/model_duty.csv``). The model's charge per sample
+is 426 pC, so the current is 0.426 uA per kS/s. Transistor runs of one
+whole period in the same record gave 0.432, 4.29 and 42.8 uA at 1, 10 and
+100 kS/s, against 0.426, 4.26 and 42.6 uA from the model.
 
 11 Supplies and power-down
 ==========================
@@ -1015,7 +1020,8 @@ DVDD and IBIAS pins over the last 1 us, the time from the last supply edge
 (from DVDD's fall in case 2) until that sum stays at or below 100 nA, the
 peak of the sum, and a count of shifters that do not end at their input's
 level (low with DVDD absent), with the ladder at code 0 when DVDD is
-absent. The table below gives the sign-off run at commit c50b435.
+absent. The table below gives the sign-off run (``.ci/run`` on a clean
+clone at commit 60245be).
 
 .. list-table::
    :header-rows: 1
@@ -1028,27 +1034,27 @@ absent. The table below gives the sign-off run at commit c50b435.
      - Misses
    * - 1, DVDD absent
      - tt / slow / fast
-     - 13.2 / 8.0 / 21.1
-     - 1.14 / 0.86 / 1.51
-     - 131 / 259 / 60
+     - 13.3 / 8.1 / 20.9
+     - 1.18 / 0.88 / 1.55
+     - 131.7 / 259.9 / 60.2
      - 0
    * - 2, DVDD falls while awake
      - tt / slow / fast
-     - 13.2 / 8.0 / 21.1
-     - 2.79 / 2.44 / 3.17
-     - 458 / 450 / 473
+     - 13.4 / 8.2 / 21.0
+     - 2.90 / 2.53 / 3.32
+     - 439.6 / 407.3 / 481.8
      - 0
    * - 3, AVDD then DVDD
      - tt / slow / fast
-     - 12.8 / 8.0 / 20.5
+     - 12.9 / 8.1 / 20.3
      - 0.01 / 0.01 / 0.01
-     - 240 / 259 / 329
+     - 392.2 / 306.9 / 462.2
      - 0
    * - 4, DVDD then AVDD
      - tt / slow / fast
-     - 5.9 / 2.7 / 13.0
-     - 1.39 / 0.08 / 2.08
-     - 6.6 / 7.3 / 5.9
+     - 6.0 / 2.8 / 12.8
+     - 1.42 / 0.10 / 2.11
+     - 6.8 / 7.5 / 6.1
      - 0
 
 The peaks in case 2 include the boosted wake before DVDD falls, and those of

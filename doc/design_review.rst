@@ -42,9 +42,10 @@ stands in ``signoff/pending`` until it is built.
      - With a 4-cycle boost, READY rises while the bias step at the boost
        release still moves the output by 3 to 14 LSB.
      - high
-     - The boost is released over about 10 us, so the output stays inside
-       its band (V1). READY rises one edge after the boost ends and never
-       before four edges after the synchronised request.
+     - The boost is released by a constant sink over a few microseconds,
+       so the output moves by at most 0.27 LSB at the corners (V1, W3).
+       READY rises one edge after the boost ends and never before four
+       edges after the synchronised request.
      - function bench: VOUT within 0.5 LSB at READY (``failures_ready_early``);
        wake bench; seq_tb count check.
    * - R2
@@ -161,12 +162,12 @@ stands in ``signoff/pending`` until it is built.
      - READY waits for the later of one edge after the boost and four
        edges after the synchronised request, a count that covers the
        slowest recorded wake at any boost count plus one cycle.
-     - ``make wake-boost`` (132 transistor runs at codes 128 and 255):
-       the slowest wake is 0.858 us (ss, 85 C, 3.0 V, code 255,
-       boost_cycles 0), and READY comes at least 0.404 us after the
+     - ``make wake-boost`` (234 transistor runs at codes 0, 128 and 255):
+       the slowest wake is 0.921 us (ss, 85 C, 3.0 V, code 255,
+       boost_cycles 0), and READY comes at least 0.341 us after the
        settled output (design notes, section 8). Function bench with
-       ready_settled at boost_cycles 0, 1 and 2; sequencer_bench at 0, 1,
-       2 and 15 at both phases.
+       ready_settled at boost_cycles 0, 1 and 2; ready_settled_code0;
+       sequencer_bench at every boost length at both phases.
    * - L4
      - The model bench cannot probe devices of the extracted buffer, and
        the model is singular in power-down.
@@ -191,21 +192,21 @@ stands in ``signoff/pending`` until it is built.
        band, so the wake ends at 1.41 to 1.43 us.
      - high
      - The output stage and the replica are boosted on a rail of their
-       own and released over about 10 us, slowly enough for the first
-       stage to move X within 0.2 LSB. The ways tried first, with their
-       figures, are in the design failures, section 1.7.
+       own and released over a few microseconds, so the first stage moves
+       X with the output within 0.27 LSB at the corners (W3). The ways
+       tried first, with their figures, are in the design failures,
+       sections 1.7 and 1.17.
      - Own rows wake_target (0.8 us) and ready_time (1.5 us) on the wake
        bench; ``make wake-boost``.
    * - V2
      - M5 stays off while the boosted output PMOS charges the load, so the
        output overshoots 26 to 43 LSB.
      - medium
-     - The output stage is boosted about x3.1 and the tail x1.5, so the
-       tail sets the slew and M5 carries the output current while the
-       output rises (B2).
-     - Own row wake_overshoot (10 LSB) at code 128; ``make wake-boost``
-       at codes 128 and 255. Code 0 still overshoots (design notes,
-       section 8).
+     - The output stage is boosted x2 and the tail x1.5, so the tail sets
+       the slew, and the start-charge plates bring X to its level as the
+       output arrives (B2, W1).
+     - Own row wake_overshoot (10 LSB) at codes 0, 64, 128 and 255;
+       ``make wake-codes`` and ``make wake-boost``.
    * - V3
      - With DVDD at 0 and AVDD on, each level shifter floats and AVDD
        draws 151 to 229 uA.
@@ -252,11 +253,9 @@ stands in ``signoff/pending`` until it is built.
      - high
      - The figure is the worst error over codes 0, 128 and 255, boost
        counts 0 and 2 and both request phases at tt.
-     - model_agreement at tt over the 12 cases: 7.74% at worst (code 128,
-       boost_cycles 0, request after an edge), with every code-128 case
-       between 7.4 and 7.8%. The code-128 wake lasts only 0.26 us, so
-       20% on one of X's capacitances moves it by up to 16% (design
-       notes, section 10).
+     - model_agreement at tt over the 12 cases: 5.28% at worst (code 0,
+       boost_cycles 0, request after an edge), every case within 5.3%
+       (design notes, section 10).
    * - V9
      - The flow's slow and fast Liberty swapped, or the derate removed,
        still passes seq_flow.
@@ -314,9 +313,9 @@ stands in ``signoff/pending`` until it is built.
      - A record of Mz's resistance against 1/gm5 along the bias ramp and at
        the boost, with the replica and with a fixed rppd; the documents
        claim only what it shows.
-     - ``make nulling``: Rz times gm5 spans x3.0 to x3.4 with the replica
-       against x22 to x25 with the fixed resistor, from 5% bias to the
-       boost.
+     - ``make nulling``: Rz times gm5 spans x3.4 to x3.8 with the replica
+       against x19 to x22 with the fixed resistor, from 5% bias to the
+       boost; the own row nulling_spread (W6) from 20% bias.
    * - B1
      - A READY target of 1.25 us contradicts the READY rule.
      - high
@@ -354,7 +353,7 @@ stands in ``signoff/pending`` until it is built.
        boost.
      - medium
      - The replica's boost doubles its current as the output stage's
-       boost doubles the output stage's. The tail is boosted x1.375.
+       boost doubles the output stage's. The tail is boosted x1.5.
      - Own row phase_margin_boosted at codes 0 and 255.
    * - W1
      - Below about code 100 the wake overshoots by up to 94 LSB, because
@@ -371,9 +370,10 @@ stands in ``signoff/pending`` until it is built.
      - At codes 0 to 3 READY rises before the output has settled, and the
        wake takes up to 3.6 us.
      - high
-     - Output boost cut to 62.5 uA, M5 doubled, tail boost 3.75 uA
-       (design failures, sections 1.18 and 1.19). READY's counts and the
-       sequencer bench's macro come from the slowest wake of the record.
+     - Output boost cut to 62.5 uA, M5 doubled, the input pair's well on
+       AVDD (design failures, sections 1.18 and 1.19). READY's counts and
+       the sequencer bench's macro come from the slowest wake of the
+       record.
      - Own rows ready_settled (codes 128 and 255), ready_settled_code0 and
        loop_gain; ``make wake-boost``.
    * - W3
@@ -391,7 +391,9 @@ stands in ``signoff/pending`` until it is built.
      - The model's block benches add code 0, boosted and not, and fit M5's
        saturation and the output conductance. The start charge is in the
        model.
-     - model_agreement (locked) and the own rows at slow and fast.
+     - model_agreement (locked), 5.3% at tt; own rows
+       model_agreement_fast (5.3%) and model_agreement_slow (47.7%,
+       pending).
    * - W5
      - The sequencer's bench misses a READY counter that does not saturate
        and states no clock limit.

@@ -5,8 +5,9 @@ microcontroller on IHP SG13G2 (sg13_hv MOS, AVDD 3.0 to 3.6 V, -40 to
 85 C). An R-2R ladder of rppd units sets the code's voltage between the
 references (0.2 V and 1.7 V, so 1 LSB is 5.86 mV), and a two-stage Miller
 buffer drives it into 50 kOhm parallel with 20 pF. The buffer wakes from
-power-down to within 0.5 LSB of mid-scale in 0.26 to 0.46 us, well inside
-the specification's 4 us, so firmware can duty-cycle it between samples.
+power-down to within 0.5 LSB at any code in 0.25 to 0.65 us at the three
+corners, well inside the specification's 4 us, so firmware can duty-cycle
+it between samples.
 Its nulling resistor is a triode NMOS in series with a cap_cmim, and the
 NMOS's gate comes from a replica of the second stage, so the zero follows
 the second stage's gm while the bias ramps and while the wake boost is on.
@@ -55,67 +56,82 @@ and signed off on its extracted netlist; the other blocks are schematics.
 
 The table gives each row of the specification with its worst figure over
 the corners (tt 3.3 V 27 C, slow ss 3.0 V -40 C, fast ff 3.6 V 85 C) and
-the fixed-seed mismatch run. The figures come from `signoff run` on both
-configurations at commit c50b435. The buffer's configuration ends in
-`SIGNOFF PASS`, and the DAC's in `SIGNOFF OPEN`, because two of the
-project's own rows stand in `signoff/pending` (below), while every row of
-the specification is met. The datasheet (`doc/datasheet.md`) gives each
-row at each corner. In every row the buffer is its extracted layout, while
-the ladder, the bias block, the level shifters and the DVDD detector are
-schematics, with estimated wire loads between the blocks.
+the fixed-seed mismatch run. The figures come from `.ci/run` on a clean
+clone at commit 60245be. The buffer's configuration ends in `SIGNOFF
+PASS`, and the DAC's in `SIGNOFF OPEN`, because six of the project's own
+rows stand in `signoff/pending` (below), while every row of the
+specification is met. The datasheet (`doc/datasheet.md`) gives each row at
+each corner. In every row the buffer is its extracted layout, while the
+ladder, the bias block, the level shifters, the DVDD detector and the
+start-charge drive are schematics, with estimated wire loads between the
+blocks.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| Wake to 0.5 LSB, mid-scale | 4 us | 0.460 us | slow | extracted buffer in the DAC | met |
-| Full-scale step settling | 5 us | 1.28 us | slow | extracted buffer in the DAC | met |
-| Phase margin, codes 0, 128, 255 | 55 deg | 74.5 deg | fast, code 255 | extracted buffer in the DAC | met |
-| Phase margin, 20% bias, code 0 | 55 deg | 84.1 deg | fast | extracted buffer in the DAC | met |
-| Phase margin of the buffer alone, VIN 0.2, 0.95, 1.7 V | 55 deg | 74.4 deg | fast, 1.7 V | extracted buffer | met |
-| DNL, 20 samples | 0.75 LSB | 0.162 LSB | fast, sample 5 | extracted buffer in the DAC | met |
-| Mid-code error, 20 samples | 3 LSB | 0.72 LSB | slow, sample 5 | extracted buffer in the DAC | met |
-| Active supply current | 150 uA | 98.0 uA | tt, code 128 | extracted buffer in the DAC | met |
+| Wake to 0.5 LSB, mid-scale | 4 us | 0.531 us | tt | extracted buffer in the DAC | met |
+| Full-scale step settling | 5 us | 1.31 us | slow | extracted buffer in the DAC | met |
+| Phase margin, codes 0, 128, 255 | 55 deg | 75.4 deg | fast, code 255 | extracted buffer in the DAC | met |
+| Phase margin, 20% bias, code 0 | 55 deg | 84.7 deg | fast | extracted buffer in the DAC | met |
+| Phase margin of the buffer alone, VIN 0.2, 0.95, 1.7 V | 55 deg | 75.3 deg | fast, 1.7 V | extracted buffer | met |
+| DNL, 20 samples | 0.75 LSB | 0.161 LSB | fast, sample 5 | extracted buffer in the DAC | met |
+| Mid-code error, 20 samples | 3 LSB | 0.74 LSB | slow, sample 17 | extracted buffer in the DAC | met |
+| Active supply current | 150 uA | 97.8 uA | tt, code 128 | extracted buffer in the DAC | met |
 | Power-down supply current | 100 nA | 11.6 nA | fast | extracted buffer in the DAC | met |
 | Function at typical | 0 failures | 0 | tt | extracted buffer in the DAC | met |
 | Function at every corner, AVDD 3.0 and 3.6 V | 0 failures | 0 | all | extracted buffer in the DAC | met |
-| Wake within 2 us (stretch) | 2 us | 0.460 us | slow | extracted buffer in the DAC | met |
-| PSRR at 100 kHz (stretch) | 40 dB | 43.8 dB | slow | extracted buffer in the DAC | met |
-| Model wake against transistors, 12 cases | 10% | 7.74% | tt | model against extracted buffer in the DAC | met |
+| Wake within 2 us (stretch) | 2 us | 0.531 us | tt | extracted buffer in the DAC | met |
+| PSRR at 100 kHz (stretch) | 40 dB | 44.0 dB | slow | extracted buffer in the DAC | met |
+| Model wake against transistors, 12 cases | 10% | 5.28% | tt | model against extracted buffer in the DAC | met |
 | Sequencer testbench | 0 failures | 0 | | logic (Icarus) | met |
 | Sequencer reset test | 0 unknown outputs | 0 | | logic (Icarus) | met |
 | Sequencer route | 0 violations | 0 | | ORFS flow | met |
 | Sequencer setup slack, 5% derate | 0 ns | 149.35 ns | slow | ORFS flow | met |
 | Sequencer hold slack, 5% derate | 0 ns | 0.176 ns | fast | ORFS flow | met |
 
-The project's own targets for the wake and the supplies stand beside these
-rows, from the same run. The last two are unmet after three recorded
-attempts each (`doc/design_failures.rst`, sections 1.12 and 1.13).
+The project's own targets for the wake at every code, the release and the
+supplies stand beside these rows, from the same run. The unmet ones stand
+in `signoff/pending` with their reasons and recorded attempts
+(`doc/design_failures.rst`, sections 1.12, 1.13, 1.17 and 2.13).
 
 | Own row | Target | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Wake to 0.5 LSB at code 128, boost_cycles 2 | 0.8 us | 0.460 us | slow | met |
+| Wake to 0.5 LSB at codes 0, 64, 128 and 255 | 0.8 us | 0.651 us | tt, code 255 | met |
+| Overshoot in the wake, the same codes | 10 LSB | 6.8 LSB | slow, code 0 | met |
+| Error at READY, code 0, boost_cycles 0 to 2, both phases | 0.5 LSB | 0.24 LSB | fast | met |
 | EN_REQ to READY at boost_cycles 2 | 1.5 us | 1.492 us | every corner (sixth edge) | met |
-| Overshoot in the wake, code 128 | 10 LSB | 5.9 LSB | slow | met |
-| Phase margin with BOOST held, codes 0 and 255 | 55 deg | 86.2 deg | fast, code 255 | met |
-| Every locked phase-margin row | 70 deg | 74.4 deg | fast | met |
-| Active supply current at tt | 100 uA | 98.0 uA | tt | met |
-| Pin currents with DVDD absent, AVDD ramped | 100 nA | 21.1 nA | fast | met |
+| DC loop gain at codes 0 and 255, boosted and not | 60 dB | 69.4 dB | fast, code 0, boosted | met |
+| Phase margin with BOOST held, codes 0 and 255 | 70 deg | 86.2 deg | fast, code 255 | met |
+| Every locked phase-margin row | 70 deg | 75.3 deg | fast | met |
+| Spread of Rz x gm5, 20% to 100% bias and the boost | 1.6 | 1.55 | fast | met |
+| Active supply current at tt | 100 uA | 97.8 uA | tt | met |
+| Charge per sample below the always-on charge at 100 kS/s | 1 | 0.44 | slow | met |
+| Sequencer clock limit | 4 MHz | 4.2 MHz | | met |
+| Model against transistors at fast | 10% | 5.27% | fast | met |
+| Pin currents with DVDD absent, AVDD ramped | 100 nA | 20.9 nA | fast | met |
 | Shifters and ladder after four supply sequences | 0 misses | 0 | all | met |
-| Last supply edge to pin currents of 100 nA | 10 us | 3.17 us | fast, DVDD falling | met |
+| Last supply edge to pin currents of 100 nA | 10 us | 3.32 us | fast, DVDD falling | met |
+| VOUT's move as the boost is released, codes 0, 128, 255 | 0.25 LSB | 0.27 LSB | fast, code 255 | unmet, pending |
+| AVDD current 2 us after BOOST falls, over settled | 20% | 46.8% | slow | unmet, pending |
+| Charge per sample, tt, code 128 | 400 pC | 425 pC | tt | unmet, pending |
+| Model against transistors at slow | 10% | 47.7% | slow, code 128 | unmet, pending |
 | Reference pins in power-down | 100 nA | 32.9 uA | fast, code 128 | unmet, pending |
 | Largest gate voltage at 3.6 V | 3.3 V | 3.98 V | fast | unmet, pending |
 
 Three more own rows hold at every corner: the output is within 0.5 LSB
-when READY rises (ready_settled, 0 failures), every level shifter output
-sits on its rail at every code of the linearity sweep (shifters_on_rail, 0
-in all 60 samples), and the model's mid-code error stays within 3 LSB
-(model_midcode_error, 0.073 LSB). The drawn buffer passes signoff's DRC
-and LVS, and the planted faults are caught (`doc/design_notes.rst`, section
-3). Extraction moves the phase margin by at most 0.4 degrees and the wake
-by at most 8 ns against the schematic (section 5 of the same notes). Each
-block's shortest bench also meets every limit at the eight crossings of the
-specification's ranges (section 7), and the wake record over codes 128 and
-255, boost_cycles 0, 1 and 2 and both request phases at the corners and
-crossings has its slowest wake at 0.858 us (section 8).
+when READY rises at codes 128 and 255 (ready_settled, 0 failures), every
+level shifter output sits on its rail at every code of the linearity
+sweep (shifters_on_rail, 0 in all 60 samples), and the model's mid-code
+error stays within 3 LSB (model_midcode_error, 0.096 LSB). The drawn
+buffer passes signoff's DRC and LVS, and the seven planted faults of the
+DAC and the buffer's layout fault are caught (`doc/design_notes.rst`,
+section 3). Extraction moves the phase margin by at most 0.4 degrees
+against the schematic (section 5 of the same notes). Each block's shortest
+bench meets every limit at the ten crossings of the specification's ranges
+except three of the project's wake targets at code 255 (section 7), and
+the wake records over nine codes (`make wake-codes`) and over codes 0, 128
+and 255 with boost_cycles 0, 1 and 2 and both request phases (`make
+wake-boost`) at the corners and crossings have their slowest wakes at
+0.807 us and 0.921 us (sections 8 and 12).
 
 The wake through the sequencer at tt is plotted below by `make wake`
 (extracted buffer, code 128, EN_REQ 10 ns after a rising clock edge, boost
@@ -123,19 +139,18 @@ of two cycles).
 
 ![Wake at tt](doc/plots/wake_tt.png)
 
-The stress bench finds 181 of 248 transistors above the kit's 3.3 V
+The stress bench finds 183 of 260 transistors above the kit's 3.3 V
 rating for sg13_hv gates (process specification, sections 2.4 and 2.5) at
 the fast corner, at most 3.98 V: every logic gate on AVDD, the power-down
 clamps, and the output and replica PMOS, whose drains sit at or decay to
-0 V in power-down. The supply bench's coarser time grid had reported 3.68
-V. Three pulled-in gate-drive rails broke the ladder and the function row
-at slow, and the datasheet (section 9) lists the devices. In power-down the
-code stays on the ladder, so the references carry 27.5 to 32.9 uA at code
-128, because holding the code at 0 moved the wake by 35 to 80 ns and the
-model could no longer follow it within the locked 10%. At code 0 the
-output overshoots by up to 94 LSB during the wake, because Cc starts
-discharged while M5 must turn on before the output stops (design notes,
-section 8); the rows and targets above are at mid-scale.
+0 V in power-down. Three pulled-in gate-drive rails broke the ladder and
+the function row at slow, and the datasheet (section 9) lists the devices.
+In power-down the code stays on the ladder, so the references carry 27.5
+to 32.9 uA at code 128, because holding the code at 0 moved the wake by 35
+to 80 ns and the model could no longer follow it within the locked 10%.
+The boost's release moves the output by up to 0.27 LSB and leaves the
+AVDD current up to 47% above settled 2 us after BOOST falls, a trade of
+the first stage's Cc dX/dt / gm1 (design notes, section 12).
 
 ## 3 Layout
 
