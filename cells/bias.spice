@@ -22,9 +22,10 @@ xsd    nbb   boostb nbb avss sg13_hv_nmos w=0.3u l=0.6u ng=1   $ dummy on the op
 xcb    nbb   avss  cap_cmim w=10u l=10u                          $ 0.15 pF with the finger gates sets the release
 
 * When BOOST falls the finger gates are pulled down by a constant current,
-* so the boost decays over about 3 us. The output then lags by Cc dX/dt / gm1
-* while X falls to its unboosted level, about 0.25 LSB at this rate; a 1.5 us
-* release gave 0.45 LSB. The sink stays on, so no switching edge reaches nbb.
+* so the boost decays over about 4 us (90% at 3.9 us, tt). The output then
+* lags by Cc dX/dt / gm1 while X falls to its unboosted level, 0.18 to 0.27
+* LSB at this rate; a sink half as long moved it by 0.45 LSB. The sink stays
+* on, so no switching edge reaches nbb.
 xrd    nbb   nb    avss avss sg13_hv_nmos w=0.5u l=40u  ng=1   $ nb mirror at 1/400, about 12 nA
 
 * ------------------------------------------------------------- power-down --
