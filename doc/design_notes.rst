@@ -516,7 +516,10 @@ boost_cycles 0 to 2 READY rises 1.262 or 1.492 us after EN_REQ, depending
 on the phase, and in all 234 runs it comes at least 0.341 us after the
 output has settled (ss, 85 C, 3.0 V, code 255, boost_cycles 0). The
 largest output error at READY is 0.34 LSB, most of it the release's move
-(section 12). The sequencer bench's macro settles at the slowest of these
+(section 12). One edge fewer would raise READY at 1.012 us for a request
+just before an edge, below the slowest wake plus one period (1.171 us), so
+the count of four edges stays and READY comes at the sixth edge (1.492 us)
+for a request just after one. The sequencer bench's macro settles at the slowest of these
 wakes plus one clock period, 1.171 us, read from the record (section 9).
 
 The core's bias source was assumed to turn on within about 100 ns. A sweep
