@@ -76,7 +76,7 @@ crossings: build
 RECORDS        := build/records
 BOOST_SWEEP    := --at code=0,128,255 --at boost_cycles=0,1,2 --at t_request=0.99u,1.01u
 CODE_SWEEP     := --at code=0,1,8,32,64,96,128,192,255
-BIAS_TAU_SWEEP := --at bias_tau=0.1u,0.3u,1u,2u,3u --at t_request=0.99u,1.01u
+BIAS_TAU_SWEEP := --at bias_tau=0.1u,0.3u,1u,2u,3u --at code=0,128,255 --at t_request=0.99u,1.01u
 RAMP_SWEEP     := --at bias_scale=0.05,0.1,0.2,0.3,0.5,0.75,1
 BIAS_SWEEP     := --at code=0 --at bias_scale=0.05,0.1,0.2,0.3,0.5,0.75,1
 FIXED_RZ       := -D buffer=$(RECORDS)/buffer_fixed_rz.spice
@@ -115,11 +115,11 @@ wake-codes: build
 	    $(RECORDS)/wake_codes/corners $(RECORDS)/wake_codes/crossings
 
 # READY's output error against the turn-on time constant of the core's
-# bias source, at tt and slow and both request phases
+# bias source, at tt and slow, codes 0, 128 and 255 and both request phases
 bias-turn-on: build
 	rm -rf $(RECORDS)/bias_turn_on
 	mkdir -p doc/records
-	signoff sim records/illico_dac.toml wake --corner tt,slow $(BIAS_TAU_SWEEP) -j 4 \
+	signoff sim records/illico_dac.toml wake --corner tt,slow $(BIAS_TAU_SWEEP) -j 5 \
 	    --out $(RECORDS)/bias_turn_on > $(RECORDS)/bias_turn_on.log 2>&1 \
 	    || echo "rows missed at some turn-on times: see $(RECORDS)/bias_turn_on.log"
 	$(PYTHON) -m measure.bias_turn_on doc/records/bias_turn_on.csv $(RECORDS)/bias_turn_on

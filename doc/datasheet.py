@@ -553,7 +553,8 @@ def turn_on_block(path):
     closing = ("READY assumes that IBIAS reaches its value with a time constant of "
                f"{longest:g} us or less." if longest is not None else
                "READY finds the output outside 0.5 LSB even for the fastest IBIAS turn-on swept.")
-    return ("The following table gives the largest output error when READY rises, over both request phases, "
+    return ("The following table gives the largest output error when READY rises, over every code and both "
+            "request phases of the record, "
             "against the time constant with which the core's bias source turns on.\n\n"
             + markdown_table(header, lines) + "\n\n" + closing + "\n\n" + run_note(run))
 

@@ -523,13 +523,14 @@ for a request just after one. The sequencer bench's macro settles at the slowest
 wakes plus one clock period, 1.171 us, read from the record (section 9).
 
 The core's bias source was assumed to turn on within about 100 ns. A sweep
-of its time constant (``make bias-turn-on`` at commit d7d8930, tt and slow,
-both phases, code 128) gives READY's output error below 0.5 LSB up to
-1 us, and 4.4 LSB at slow and 0.54 LSB at tt for 2 us with the request
-just before an edge, where READY comes 1.262 us after EN_REQ. The
-datasheet states 1 us as the turn-on that READY assumes. Before the wake
-at every code, with the 150 uA boost and a 0.26 us wake at code 128, it
-was 2 us.
+of its time constant (``make bias-turn-on`` at commit 7675242, tt and
+slow, codes 0, 128 and 255, both phases) gives READY's output error below
+0.5 LSB up to 0.3 us. At 1 us code 255 is 3.4 LSB away at tt and 8.4 LSB
+at slow with the request just before an edge, where READY comes 1.262 us
+after EN_REQ, while code 128 stays within 0.2 LSB up to 1 us. The
+datasheet states 0.3 us as the turn-on that READY assumes. The sweep at
+code 128 alone had given 1 us, and before the wake at every code, with the
+150 uA boost and a 0.26 us wake at code 128, 2 us.
 
 The nulling record (``make nulling`` at commit d7d8930, schematic, code 0)
 freezes the bias at 5 to 100% of nominal and at the boost and gives Mz's

@@ -230,8 +230,9 @@ stands in ``signoff/pending`` until it is built.
        a 3 us turn-on it found the output 13.7 to 16.6 LSB away.
      - medium
      - The datasheet states the turn-on that READY assumes.
-     - ``make bias-turn-on`` at tt and slow, both request phases: within
-       0.5 LSB at READY up to 2 us, 0.58 LSB at 3 us.
+     - ``make bias-turn-on`` at tt and slow, codes 0, 128 and 255, both
+       request phases: within 0.5 LSB at READY up to 0.3 us; at 1 us code
+       255 is 8.4 LSB away at slow.
    * - V6
      - VOUT's behaviour in power-down is not stated.
      - medium

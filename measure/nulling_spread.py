@@ -6,6 +6,7 @@ import re
 import sys
 
 from measure.data import MeasureError, figure, run_folder
+from measure.reference import LSB, VREFL
 
 # Tag, bias scale and boost of each point the deck runs
 POINTS = (
@@ -17,6 +18,11 @@ POINTS = (
     ("b100", 1.0,  1),
 )
 FIGURES = ("vout_dc_v", "rz_kohm", "gm5_us", "rz_gm5")
+
+# The loop must hold code 0 at every point, else M5 leaves its operating
+# region and gm5 and Rz describe no working buffer
+VOUT_CODE0 = VREFL
+VOUT_TOLERANCE = 3 * LSB
 
 POINT = re.compile(r"^nulling_point bias_scale=(\S+) boost=(\S+)$")
 VALUE = re.compile(r"^(\w+) = (\S+)$")
@@ -65,6 +71,8 @@ def products(points):
         for name in ("rz_kohm", "gm5_us", "rz_gm5"):
             if not figures[name] > 0:
                 raise MeasureError(f"{name} = {figures[name]:g} at {where} is not positive")
+        if abs(figures["vout_dc_v"] - VOUT_CODE0) > VOUT_TOLERANCE:
+            raise MeasureError(f"VOUT = {figures['vout_dc_v']:.4g} V at {where}, not code 0")
         found[tag] = figures
     return found
 

@@ -40,11 +40,15 @@ def overshoot(t, vout, start):
     return max(float(np.max(np.asarray(vout)[after])) - final, 0.0) / LSB
 
 
-def release(t, vout, current, fall, start):
+def release(t, vout, current, fall, start, woken):
     """VOUT's largest move from its final value after BOOST falls, in LSB, and the
-    supply current 2 us after the fall over the settled current, in percent."""
+    supply current 2 us after the fall over the settled current, in percent.
+
+    At short boost counts BOOST falls while the output still slews, so the
+    move is taken from the later of the fall and the wake's end (woken).
+    """
     final = value_at(t, vout, start + SETTLED_AFTER)
-    after = np.asarray(t) >= fall
+    after = np.asarray(t) >= max(fall, woken)
     move = float(np.max(np.abs(np.asarray(vout)[after] - final))) / LSB
     settled = value_at(t, current, start + SETTLED_AFTER)
     if settled <= 0:
@@ -69,7 +73,8 @@ def main():
     t = table["time"]
     level = 0.5 * np.max(table["clk"])
     start, phase = request_phase(t, table["clk"], table["en_req"], level)
-    figure("t_wake_us", wake_time(t, table["vout"], start) * 1e6, 4)
+    woken = start + wake_time(t, table["vout"], start)
+    figure("t_wake_us", (woken - start) * 1e6, 4)
     figure("overshoot_lsb", overshoot(t, table["vout"], start), 4)
     figure("en_req_phase_ns", phase * 1e9, 4)
     rises = {}
@@ -87,7 +92,7 @@ def main():
 
     # Release and charge per sample
     supply = table["i_avdd"] + table["i_dvdd"] + table["i_ibias"]
-    move, excess = release(t, table["vout"], table["i_avdd"], fall, start)
+    move, excess = release(t, table["vout"], table["i_avdd"], fall, start, woken)
     figure("release_move_lsb", move, 4)
     figure("i_release_pct", excess, 4)
     sample = charge(t, supply, start, rises["ready"] + HOLD)

@@ -32,19 +32,25 @@ def read_run(folder):
     return figures
 
 
-def collect(out_folders):
-    """(corner, code, boost_cycles, figures) for every run under each signoff sim output folder."""
-    rows = []
+def sweep_runs(out_folders, pattern, kind):
+    """(name match, figures) of every wake run under each signoff sim output folder."""
+    found = []
     for out in out_folders:
         runs = sorted((Path(out) / "spec" / "wake").glob("*"))
         if not runs:
             raise MeasureError(f"{out}: no wake runs")
         for run in runs:
-            match = RUN_NAME.match(run.name)
+            match = pattern.match(run.name)
             if not match:
-                raise MeasureError(f"{run}: not a code, boost and phase sweep")
-            rows.append((match["corner"], int(float(match["code"])), int(float(match["boost"])), read_run(run)))
-    return rows
+                raise MeasureError(f"{run}: not a {kind}")
+            found.append((match, read_run(run)))
+    return found
+
+
+def collect(out_folders):
+    """(corner, code, boost_cycles, figures) for every run under each signoff sim output folder."""
+    return [(match["corner"], int(float(match["code"])), int(float(match["boost"])), figures)
+            for match, figures in sweep_runs(out_folders, RUN_NAME, "code, boost and phase sweep")]
 
 
 def write_table(rows, path, run):

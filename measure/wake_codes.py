@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from measure.data import MeasureError, commit
-from measure.wake_boost import read_run
+from measure.wake_boost import sweep_runs
 
 RUN_NAME = re.compile(r"^(?P<corner>[a-z]+(?:_[a-z0-9]+)?)_code_(?P<code>[\d.]+)$")
 COLUMNS = ("t_wake_us", "overshoot_lsb", "ready_error_lsb", "release_move_lsb", "i_release_pct")
@@ -19,19 +19,11 @@ TARGETS = {"t_wake_us": 0.8, "overshoot_lsb": 10, "ready_error_lsb": 0.5}
 def collect(out_folders):
     """(corner, code, figures) for every run under each signoff sim output folder."""
     rows = []
-    for out in out_folders:
-        runs = sorted((Path(out) / "spec" / "wake").glob("*"))
-        if not runs:
-            raise MeasureError(f"{out}: no wake runs")
-        for run in runs:
-            match = RUN_NAME.match(run.name)
-            if not match:
-                raise MeasureError(f"{run}: not a code sweep")
-            figures = read_run(run)
-            for name in COLUMNS:
-                if name not in figures:
-                    raise MeasureError(f"{run}: no {name}")
-            rows.append((match["corner"], int(float(match["code"])), figures))
+    for match, figures in sweep_runs(out_folders, RUN_NAME, "code sweep"):
+        for name in COLUMNS:
+            if name not in figures:
+                raise MeasureError(f"{match.string}: no {name}")
+        rows.append((match["corner"], int(float(match["code"])), figures))
     return sorted(rows, key=lambda row: (row[0], row[1]))
 
 

@@ -75,6 +75,13 @@ def test_non_positive_product_fails(text):
         products(read_points(flipped))
 
 
+@pytest.mark.parametrize("vout", ["0.2200", "0.1800"])
+def test_output_off_its_code_fails(text, vout):
+    moved = re.sub(r"^vout_dc_v = \S+$", f"vout_dc_v = {vout}", text, count=1, flags=re.MULTILINE)
+    with pytest.raises(MeasureError, match="not code 0"):
+        products(read_points(moved))
+
+
 def test_repeated_point_fails(text):
     with pytest.raises(MeasureError, match="printed twice"):
         read_points(text + text)

@@ -156,6 +156,17 @@ def test_turn_on_assumed_is_the_longest_settled_run(tmp_path):
     assert bias_turn_on.assumed(rows[::-1]) == pytest.approx(0.3)
 
 
+def test_turn_on_worst_code_decides(tmp_path):
+    for code, errors in (("0.0", (0.1, 0.2, 0.3)), ("255.0", (0.1, 0.7, 0.9))):
+        for tau, error in zip(("0.1u", "0.3u", "1u"), errors):
+            turn_on_run(tmp_path, f"tt_bias_tau_{tau}_code_{code}_t_request_0.99u", error)
+    rows = bias_turn_on.collect(tmp_path)
+    assert sorted({figures["code"] for _, _, figures in rows}) == [0, 255]
+    assert bias_turn_on.assumed(rows) == pytest.approx(0.1)
+    bias_turn_on.write_table(rows, tmp_path / "turn_on.csv", "a test run")
+    assert "tt,0.3,255,10,0.3,1.492,0.7" in (tmp_path / "turn_on.csv").read_text().splitlines()
+
+
 def test_turn_on_none_settled(tmp_path):
     turn_on_run(tmp_path, "tt_bias_tau_100n_t_request_0.99u", 0.9)
     assert bias_turn_on.assumed(bias_turn_on.collect(tmp_path)) is None

@@ -134,7 +134,7 @@ def test_release_move_and_current_after_the_fall():
     start, fall = 1e-6, 2e-6
     vout = 0.95 - 0.3 * LSB * np.exp(-np.maximum(t - fall, 0) / 1e-6) * (t >= fall)
     current = 90e-6 + 60e-6 * np.exp(-np.maximum(t - fall, 0) / 1e-6) * (t >= fall) + 60e-6 * (t < fall)
-    move, excess = release(t, vout, current, fall, start)
+    move, excess = release(t, vout, current, fall, start, start + 0.4e-6)
     assert move == pytest.approx(0.3, rel=1e-3)
     assert excess == pytest.approx(100 * 60 / 90 * np.exp(-2), rel=1e-3)
 
@@ -142,7 +142,20 @@ def test_release_move_and_current_after_the_fall():
 def test_release_without_settled_current_fails():
     t = np.linspace(0, 20e-6, 201)
     with pytest.raises(MeasureError, match="no settled supply current"):
-        release(t, np.full(t.size, 0.95), np.zeros(t.size), 2e-6, 1e-6)
+        release(t, np.full(t.size, 0.95), np.zeros(t.size), 2e-6, 1e-6, 1.4e-6)
+
+
+def test_release_move_starts_after_the_wake_when_boost_falls_first():
+    t = np.linspace(0, 20e-6, 20001)
+    start, fall, woken = 1e-6, 1.3e-6, 1.6e-6
+    final = 1.69
+    vout = np.where(t < woken, final - 100 * LSB * (woken - t) / (woken - start), final)
+    vout = vout - 0.2 * LSB * ((t > 2e-6) & (t < 3e-6))
+    current = np.full(t.size, 90e-6)
+    move, _ = release(t, vout, current, fall, start, woken)
+    assert move == pytest.approx(0.2, rel=1e-2)
+    late, _ = release(t, vout, current, 2.5e-6, start, woken)
+    assert late == pytest.approx(0.2, rel=1e-2)
 
 
 def test_charge_is_the_current_integral():

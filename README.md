@@ -188,7 +188,7 @@ targets below run outside CI and record what the documents quote.
 | `make crossings` | each block's shortest bench, the supply sequences among them, at the ten crossings of the specification's ranges (about 25 minutes), table in `build/crossings/table.rst` |
 | `make wake-boost` | the wake at codes 0, 128 and 255, boost_cycles 0, 1 and 2 and both request phases at the corners and crossings (about 30 minutes), table in `doc/records/wake_boost.csv`, and the sequencer bench's macro from it (`tests/seq/dac_wake_runs.svh`) |
 | `make wake-codes` | the wake at nine codes from 0 to 255 at the corners and crossings, against the wake, overshoot and READY targets (about 15 minutes), table in `doc/records/wake_codes.csv` |
-| `make bias-turn-on` | READY's output error against the turn-on time constant of the core's bias source, at tt and slow (about 3 minutes), table in `doc/records/bias_turn_on.csv` |
+| `make bias-turn-on` | READY's output error against the turn-on time constant of the core's bias source, at tt and slow, codes 0, 128 and 255 (about 5 minutes), table in `doc/records/bias_turn_on.csv` |
 | `make nulling` | Mz's resistance against 1/gm5 with the bias frozen along its ramp and at the boost, with the replica and with a fixed rppd (about 5 minutes), table in `doc/records/nulling.csv` and plot |
 | `make records` | the datasheet's transistor curves, and the phase margin against bias with the replica-driven Mz and with a fixed resistor (about 10 minutes) |
 | `make model-records` | the model's wake at every code and the average current against sample rate, with transistor runs at three rates (about 3 minutes), tables in `doc/records` |

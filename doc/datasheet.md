@@ -57,7 +57,7 @@ shifters that draw no static current from DVDD.
 | DVDD | supply | 1.08 to 1.32 V | core supply, input reference of the level shifters; while it is absent the macro is held in power-down |
 | VREFH | input | 1.7 V | top reference, not counted in the supply current |
 | VREFL | input | 0.2 V | bottom reference, not counted in the supply current |
-| IBIAS | input | 5 uA sunk | bias current from the core's bias generator, enabled with EN_REQ; high impedance in power-down |
+| IBIAS | input | 5 uA sunk | bias current from the core's bias generator, enabled with EN_REQ and settled with a time constant of 0.3 us or less (section 4); high impedance in power-down |
 | D[7:0] | input | DVDD | code, straight binary |
 | EN | input | DVDD | enable from the sequencer; low is power-down |
 | BOOST | input | DVDD | wake boost from the sequencer |
@@ -487,8 +487,12 @@ macro draws its boosted current (about 190 uA at tt) until the reset is
 released. VOUT is high impedance in power-down and decays into the load
 (section 9), so the output is valid only from READY until EN_REQ falls. A
 code change while READY is high settles like a step of the same size,
-within the full-scale step time of section 3 (1.28 us at worst, code 0 to
-255), and the plates of the start charge do not move.
+within the full-scale step time of section 3 (1.31 us at worst, code 0 to
+255), and the plates of the start charge do not move. Without the boost a
+full-scale step up overshoots by 12 to 24 LSB (slow to fast, step bench of
+the sign-off run) before it settles, because the unboosted output stage
+cannot carry Cc's and the load's current at the first stage's slew, and
+the buffer before the wake at every code did the same (13 to 25 LSB).
 
 ## 9 Supplies, power-down and gate stress
 
