@@ -536,7 +536,8 @@ def wake_boost_block(runs, run):
             f"{slowest['en_req_phase_ns']:g} ns after a clock edge.\n\n" + run_note(run))
 
 
-TURN_ON_COLUMNS = ["corner", "bias_tau_us", "en_req_phase_ns", "t_wake_us", "t_ready_rise_us", "ready_error_lsb"]
+TURN_ON_COLUMNS = ["corner", "bias_tau_us", "code", "en_req_phase_ns", "t_wake_us", "t_ready_rise_us",
+                   "ready_error_lsb"]
 
 
 def turn_on_block(path):

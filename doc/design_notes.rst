@@ -110,7 +110,7 @@ at each corner. The budget is 0.1 LSB.
 The step at code 1 comes from the buffer, whose second stage
 has the least overdrive with the output near 0.2 V. With mismatch, the
 largest DNL over the 20 fixed-seed samples of ``signoff run`` (``.ci/run``
-at commit 60245be) is 0.156 LSB at tt, 0.149 LSB at slow and 0.161 LSB at
+at commit 7507e36) is 0.156 LSB at tt, 0.149 LSB at slow and 0.161 LSB at
 fast, and the largest mid-code error is 0.72, 0.74 and 0.68 LSB. Each
 block added to the netlist changes the order of the draws, so each sample
 draws other mismatch than in the runs before it (0.196 LSB and 0.42 LSB
@@ -139,7 +139,7 @@ at some boost lengths, and the bench counts 18.
 settled gate voltage at tt (1.63 V). The patch makes the slip in the
 schematic and in the layout alike (two rppd bars in place of the replica
 stack), and the faulted layout passes DRC and LVS. On the extracted buffer
-(``signoff run`` at commit 60245be) the margin at 20% bias and code 0 is
+(``signoff run`` at commit 7507e36) the margin at 20% bias and code 0 is
 18.1 degrees at slow and at most 68.8 degrees at the other corners, so
 phase_margin_low_bias catches it at slow, where Mz is nearly off with its
 gate at 1.5 V. On the buffer before the wake at every code the slow figure
@@ -182,7 +182,7 @@ VOUT decays. It writes every node on ngspice's own time points, and
 ``measure/stress.py`` takes |VGS| and |VGD| of every transistor with the
 share of the run and of power-down above 3.3 V.
 
-In ``signoff run`` at commit 60245be 183 of the 260 transistors (buffer
+In ``signoff run`` at commit 7507e36 183 of the 260 transistors (buffer
 extracted) exceed 3.3 V, at most 3.98 V; the start-charge drive's NANDs
 and inverter are logic gates on AVDD as well. The largest values are the level shifters' PMOS,
 whose gate (n2) falls about 0.4 V below AVSS for less than 2 ns when the
@@ -1025,7 +1025,7 @@ DVDD and IBIAS pins over the last 1 us, the time from the last supply edge
 peak of the sum, and a count of shifters that do not end at their input's
 level (low with DVDD absent), with the ladder at code 0 when DVDD is
 absent. The table below gives the sign-off run (``.ci/run`` on a clean
-clone at commit 60245be).
+clone at commit 7507e36).
 
 .. list-table::
    :header-rows: 1
@@ -1150,7 +1150,8 @@ capacitor from the finger gates were tried (design failures, section
 1.17). The 40 um sink keeps the output's error when READY rises, 0.5 us
 after BOOST falls at boost_cycles 2, at 0.34 LSB or less over the corners
 and crossings. The charge per sample (EN_REQ to 1 us after READY, AVDD,
-DVDD and IBIAS) is 425 pC at tt, code 128, of which about 245 pC is the
+DVDD and IBIAS) is 425 pC at tt, code 128 (430 pC at code 0 and 421 pC at
+code 255), of which about 245 pC is the
 settled current and about 105 pC the release after BOOST falls; it stays
 below half the always-on charge at 100 kS/s.
 

@@ -57,7 +57,7 @@ and signed off on its extracted netlist; the other blocks are schematics.
 The table gives each row of the specification with its worst figure over
 the corners (tt 3.3 V 27 C, slow ss 3.0 V -40 C, fast ff 3.6 V 85 C) and
 the fixed-seed mismatch run. The figures come from `.ci/run` on a clean
-clone at commit 60245be. The buffer's configuration ends in `SIGNOFF
+clone at commit 7507e36. The buffer's configuration ends in `SIGNOFF
 PASS`, and the DAC's in `SIGNOFF OPEN`, because six of the project's own
 rows stand in `signoff/pending` (below), while every row of the
 specification is met. The datasheet (`doc/datasheet.md`) gives each row at
@@ -95,7 +95,7 @@ in `signoff/pending` with their reasons and recorded attempts
 
 | Own row | Target | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Wake to 0.5 LSB at codes 0, 64, 128 and 255 | 0.8 us | 0.651 us | tt, code 255 | met |
+| Wake to 0.5 LSB at codes 0, 64, 128 and 255, both request phases | 0.8 us | 0.651 us | tt, code 255 | met |
 | Overshoot in the wake, the same codes | 10 LSB | 6.8 LSB | slow, code 0 | met |
 | Error at READY, code 0, boost_cycles 0 to 2, both phases | 0.5 LSB | 0.24 LSB | fast | met |
 | EN_REQ to READY at boost_cycles 2 | 1.5 us | 1.492 us | every corner (sixth edge) | met |
@@ -104,15 +104,15 @@ in `signoff/pending` with their reasons and recorded attempts
 | Every locked phase-margin row | 70 deg | 75.3 deg | fast | met |
 | Spread of Rz x gm5, 20% to 100% bias and the boost | 1.6 | 1.55 | fast | met |
 | Active supply current at tt | 100 uA | 97.8 uA | tt | met |
-| Charge per sample below the always-on charge at 100 kS/s | 1 | 0.44 | slow | met |
+| Charge per sample below the always-on charge at 100 kS/s, codes 0, 128, 255 | 1 | 0.44 | slow, code 0 | met |
 | Sequencer clock limit | 4 MHz | 4.2 MHz | | met |
 | Model against transistors at fast | 10% | 5.27% | fast | met |
 | Pin currents with DVDD absent, AVDD ramped | 100 nA | 20.9 nA | fast | met |
 | Shifters and ladder after four supply sequences | 0 misses | 0 | all | met |
 | Last supply edge to pin currents of 100 nA | 10 us | 3.32 us | fast, DVDD falling | met |
 | VOUT's move as the boost is released, codes 0, 128, 255 | 0.25 LSB | 0.27 LSB | fast, code 255 | unmet, pending |
-| AVDD current 2 us after BOOST falls, over settled | 20% | 46.8% | slow | unmet, pending |
-| Charge per sample, tt, code 128 | 400 pC | 425 pC | tt | unmet, pending |
+| AVDD current 2 us after BOOST falls, codes 0, 128, 255 | 20% | 46.9% | slow, code 255 | unmet, pending |
+| Charge per sample, tt, codes 0, 128, 255 | 400 pC | 430 pC | tt, code 0 | unmet, pending |
 | Model against transistors at slow | 10% | 47.7% | slow, code 128 | unmet, pending |
 | Reference pins in power-down | 100 nA | 32.9 uA | fast, code 128 | unmet, pending |
 | Largest gate voltage at 3.6 V | 3.3 V | 3.98 V | fast | unmet, pending |
