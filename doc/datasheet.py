@@ -552,7 +552,9 @@ def turn_on_block(path):
     settled = [tau for tau in taus if all(row["ready_error_lsb"] <= 0.5 for row in rows if row["bias_tau_us"] == tau)]
     longest = max((tau for tau in settled if all(each in settled for each in taus if each <= tau)), default=None)
     closing = ("READY assumes that IBIAS reaches its value with a time constant of "
-               f"{longest:g} us or less." if longest is not None else
+               f"{longest:g} us or less from a pin that rests at AVDD. With the pin held at AVSS in "
+               "power-down, READY at boost_cycles 0 or 1 rises before the output has settled."
+               if longest is not None else
                "READY finds the output outside 0.5 LSB even for the fastest IBIAS turn-on swept.")
     return ("The following table gives the largest output error when READY rises, over every code and both "
             "request phases of the record, "

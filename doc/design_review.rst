@@ -14,7 +14,7 @@ from the review of the layout, model and logic plan, made after every
 transistor row was met on the schematic. V1 to V15 come from the review of
 the built design, in which every locked row was met with the buffer
 extracted, and B1 to B5 from the review of the plan of revision B. W1 to
-W9 come from the review of the wake as built, and P1 and P2 from the review
+W10 come from the review of the wake as built, and P1 and P2 from the review
 of the plan for the wake at every code (Illico-DAC architecture, section
 14). A
 finding marked open belongs to the drawing of the ladder, the bias block
@@ -430,6 +430,12 @@ stands in ``signoff/pending`` until it is built.
        Until then ``signoff/pending`` names every locked file that no
        configuration runs.
      - ``signoff/pending``.
+   * - W10
+     - The documents omit where IBIAS rests while off, and quote wakes at a
+       25 ns turn-on only.
+     - medium
+     - The datasheet and README state both beside each wake figure.
+     - ``make bias-turn-on`` (0.3 us).
    * - P1
      - An output boost of 95 uA turns M5 off at high codes.
      - high

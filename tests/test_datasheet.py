@@ -259,8 +259,9 @@ def test_turn_on_block_names_the_longest_settled_time_constant(tmp_path):
     path.write_text(TURN_ON_HEADER + "\n".join(rows) + "\n")
     text = datasheet.turn_on_block(path)
     assert "| 1 | 0.5 | 0.25 |" in text.splitlines()
-    assert text.endswith("with a time constant of 1 us or less.\n\nRun: make bias-turn-on at commit 1234abc; "
-                         "a test record.")
+    assert text.endswith("with a time constant of 1 us or less from a pin that rests at AVDD. With the pin "
+                         "held at AVSS in power-down, READY at boost_cycles 0 or 1 rises before the output has "
+                         "settled.\n\nRun: make bias-turn-on at commit 1234abc; a test record.")
 
 
 # ------------------------------------------------------------------- inputs --

@@ -6,8 +6,10 @@ microcontroller on IHP SG13G2 (sg13_hv MOS, AVDD 3.0 to 3.6 V, -40 to
 references (0.2 V and 1.7 V, so 1 LSB is 5.86 mV), and a two-stage Miller
 buffer drives it into 50 kOhm parallel with 20 pF. The buffer wakes from
 power-down to within 0.5 LSB at any code in 0.25 to 0.65 us at the three
-corners, well inside the specification's 4 us, so firmware can duty-cycle
-it between samples.
+corners with a bias source that turns on in 25 ns (up to 0.83 us at tt and
+slow with the 0.3 us turn-on that the datasheet allows in its section 2,
+boost_cycles 2, and longer with a shorter boost), well inside the
+specification's 4 us, so firmware can duty-cycle it between samples.
 Its nulling resistor is a triode NMOS in series with a cap_cmim, and the
 NMOS's gate comes from a replica of the second stage, so the zero follows
 the second stage's gm while the bias ramps and while the wake boost is on.
@@ -64,7 +66,8 @@ specification is met. The datasheet (`doc/datasheet.md`) gives each row at
 each corner. In every row the buffer is its extracted layout, while the
 ladder, the bias block, the level shifters, the DVDD detector and the
 start-charge drive are schematics, with estimated wire loads between the
-blocks.
+blocks. Every wake and READY figure of this section has IBIAS 5 uA, turned
+on with EN_REQ with a 25 ns time constant from a pin at AVDD.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|

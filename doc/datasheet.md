@@ -10,8 +10,10 @@ An R-2R ladder of rppd units sets the code's voltage between the references
 VREFH (1.7 V) and VREFL (0.2 V), so 1 LSB is 5.86 mV, and a two-stage Miller
 buffer drives it into 50 kOhm parallel with 20 pF. The buffer wakes from
 power-down to within 0.5 LSB at any code in under 0.8 us at the three
-corners, well inside the specification's 4 us, so firmware can turn the
-DAC on for each sample and off between samples.
+corners with a bias source that turns on in 25 ns (up to 0.83 us at tt and
+slow with the 0.3 us turn-on that section 2 allows, boost_cycles 2, and
+longer with a shorter boost), well inside the specification's 4 us, so
+firmware can turn the DAC on for each sample and off between samples.
 
 The buffer's nulling resistor is a triode NMOS (Mz) in series with the
 Miller capacitor. Its gate comes from a replica of the second stage, so the
@@ -57,7 +59,7 @@ shifters that draw no static current from DVDD.
 | DVDD | supply | 1.08 to 1.32 V | core supply, input reference of the level shifters; while it is absent the macro is held in power-down |
 | VREFH | input | 1.7 V | top reference, not counted in the supply current |
 | VREFL | input | 0.2 V | bottom reference, not counted in the supply current |
-| IBIAS | input | 5 uA sunk | bias current from the core's bias generator, enabled with EN_REQ and settled with a time constant of 0.3 us or less (section 4); high impedance in power-down |
+| IBIAS | input | 5 uA sunk | bias current from the core's bias generator, enabled with EN_REQ and settled with a time constant of 0.3 us or less (section 4); while it is off, the source leaves the pin at AVDD, never pulled to AVSS; high impedance in power-down |
 | D[7:0] | input | DVDD | code, straight binary |
 | EN | input | DVDD | enable from the sequencer; low is power-down |
 | BOOST | input | DVDD | wake boost from the sequencer |
@@ -79,8 +81,9 @@ has the pins below.
 ## 3 Electrical characteristics
 
 Conditions are AVDD 3.0 to 3.6 V, DVDD 1.08 to 1.32 V, -40 to 85 C, the
-references at 1.7 V and 0.2 V through 10 Ohm, IBIAS 5 uA, and a load of
-50 kOhm parallel with 20 pF, unless a row says otherwise. The corners are tt
+references at 1.7 V and 0.2 V through 10 Ohm, IBIAS 5 uA, turned on with
+EN_REQ with a 25 ns time constant from a pin at AVDD, and a load of 50 kOhm
+parallel with 20 pF, unless a row says otherwise. The corners are tt
 (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, resistors and capacitors at their
 worst-case models) and fast (ff, 3.6 V, 85 C, best-case models). Rows with
 samples hold in every one of 20 fixed-seed mismatch samples at each of the
@@ -214,17 +217,17 @@ the transistors by 47.7% at code 128, where it is 5.3% at tt and fast.
 ## 4 Wake and sequencer timing
 
 EN_REQ rises at t = 0. EN follows it within gate delays, the start-charge
-plates lift the Miller capacitor's inner node at once, the bias source
-ramps in about 100 ns, and BOOST doubles the output stage's current and
-raises the first stage's x1.5 until boost_cycles synchronised clock edges
-have passed. The first stage then sets the slew at about 3 V/us, the output
-approaches its code with little overshoot, and the wake ends 0.41 to
-0.54 us after EN_REQ at code 0, 0.33 to 0.58 us at code 128 and 0.60 to
-0.70 us at code 255 at the three corners (`make wake-boost`). When BOOST
-falls, the boost decays over a few microseconds and the output moves by up
-to about 0.3 LSB while it does (section 8). The wake time is measured from
-the EN_REQ rise to the last time VOUT leaves the 0.5 LSB band around its
-value 15 us later.
+plates lift the Miller capacitor's inner node at once, with a bias source
+that turns on in 25 ns, the bias ramps in about 100 ns, and BOOST doubles
+the output stage's current and raises the first stage's x1.5 until
+boost_cycles synchronised clock edges have passed. The first stage then
+sets the slew at about 3 V/us, the output approaches its code with little
+overshoot, and the wake ends 0.41 to 0.54 us after EN_REQ at code 0, 0.33
+to 0.58 us at code 128 and 0.60 to 0.70 us at code 255 at the three
+corners (`make wake-boost`). When BOOST falls, the boost decays over a few
+microseconds and the output moves by up to about 0.3 LSB while it does
+(section 8). The wake time is measured from the EN_REQ rise to the last
+time VOUT leaves the 0.5 LSB band around its value 15 us later.
 
 READY rises on the later of two clock edges:
 
@@ -233,16 +236,17 @@ READY rises on the later of two clock edges:
 
 The count of four edges covers the slowest wake recorded over codes 0, 128
 and 255, boost_cycles 0, 1 and 2, both request phases, the corners and the
-crossings (0.921 us) plus one clock cycle, even for a request just before a
-clock edge. The sequencer's testbench, with a macro that settles at that
-wake plus one period, passes with clocks up to 4.2 MHz, the highest
-frequency at which READY still follows the settled output. A low EN_REQ clears the synchroniser, both counters and READY
-at once, so even a pulse shorter than a clock period restarts the whole
-wake with a fresh boost. With boost_cycles 0 to 2, READY therefore rises
-1.26 us after EN_REQ for a request just before a clock edge and 1.49 us
-for one just after, the sixth edge, and with boost_cycles above 2 it rises
-one cycle after the boost ends. The output is valid from READY until
-EN_REQ falls.
+crossings (0.921 us, at a 25 ns turn-on) plus one clock cycle, even for a
+request just before a clock edge. The sequencer's testbench, with a macro
+that settles at that wake plus one period, passes with clocks up to 4.2
+MHz, the highest frequency at which READY still follows the settled
+output. A low EN_REQ clears the synchroniser, both counters and READY at
+once, so even a pulse shorter than a clock period restarts the whole wake
+with a fresh boost. With boost_cycles 0 to 2, READY therefore rises 1.26
+us after EN_REQ for a request just before a clock edge and 1.49 us for one
+just after, the sixth edge, and with boost_cycles above 2 it rises one
+cycle after the boost ends. The output is valid from READY until EN_REQ
+falls.
 
 <!-- begin generated: wake_boost -->
 <!-- Generated by doc/datasheet.py; do not edit by hand. -->
@@ -313,7 +317,7 @@ The following table gives the largest output error when READY rises, over every 
 | 2 | 1e+02 | 87 |
 | 3 | 1.6e+02 | 1.4e+02 |
 
-READY assumes that IBIAS reaches its value with a time constant of 0.3 us or less.
+READY assumes that IBIAS reaches its value with a time constant of 0.3 us or less from a pin that rests at AVDD. With the pin held at AVSS in power-down, READY at boost_cycles 0 or 1 rises before the output has settled.
 
 Run: make bias-turn-on at commit 7675242; extracted buffer, other blocks as schematics, boost_cycles 2.
 
@@ -354,10 +358,11 @@ of `make wake-codes` at nine codes at tt.*
 
 On transistors (`make wake-codes`, nine codes from 0 to 255 at the three
 corners and ten crossings) the wake ends within 0.25 to 0.65 us at the
-three corners with at most 6.8 LSB of overshoot (slow, code 0), and the
-output is within 0.27 LSB of its final value when READY rises. Over the
-crossings the slowest wake is 0.807 us (ss, 85 C, 3.0 V, code 255) and the
-largest overshoot 15.9 LSB (ss MOS with bcs passives, code 192).
+three corners at a 25 ns turn-on with at most 6.8 LSB of overshoot (slow,
+code 0), and the output is within 0.27 LSB of its final value when READY
+rises. Over the crossings the slowest wake is 0.807 us (ss, 85 C, 3.0 V,
+code 255) and the largest overshoot 15.9 LSB (ss MOS with bcs passives,
+code 192).
 
 ## 6 Compensation against bias
 
@@ -445,12 +450,12 @@ following table gives, with the origin at the lower left corner.
 ## 8 Application note: duty-cycled operation
 
 The DAC is meant to be powered only while its output is used. For each
-sample, firmware raises EN_REQ together with the core's bias source, waits
-for READY, uses the output, and drops EN_REQ again. Between samples the
-macro draws its power-down current, and VOUT is high impedance, so a
-hold capacitor or the load must keep what the output left. The code on
-D[7:0] can be set before EN_REQ rises, because the ladder settles during
-the wake.
+sample, firmware raises EN_REQ together with the core's bias source (whose
+output rests at AVDD while it is off, section 2), waits for READY, uses
+the output, and drops EN_REQ again. Between samples the macro draws its
+power-down current, and VOUT is high impedance, so a hold capacitor or the
+load must keep what the output left. The code on D[7:0] can be set before
+EN_REQ rises, because the ladder settles during the wake.
 
 The average supply current is then the charge of one wake and sample times
 the sample rate, plus the power-down current. With READY 1.49 us after
