@@ -431,11 +431,12 @@ stands in ``signoff/pending`` until it is built.
        configuration runs.
      - ``signoff/pending``.
    * - W10
-     - The documents omit where IBIAS rests while off, and quote wakes at a
-       25 ns turn-on only.
+     - The documents omit where IBIAS rests while off and which turn-on
+       the wakes assume.
      - medium
-     - The datasheet and README state both beside each wake figure.
-     - ``make bias-turn-on`` (0.3 us).
+     - Both documents name the pin at AVDD and the 25 ns turn-on.
+     - None: ``make bias-turn-on`` runs the pin at AVDD and boost_cycles 2
+       only.
    * - P1
      - An output boost of 95 uA turns M5 off at high codes.
      - high
